@@ -1,0 +1,35 @@
+# spike_channel
+
+PYTHON ?= python3
+CONFIG := signoff/spike_channel.toml
+CORNER ?= tt
+
+.PHONY: all function test signoff sim cases lock clean
+
+all: function
+
+# Channel detecting five spikes at one corner
+function:
+	signoff sim $(CONFIG) function --corner $(CORNER)
+
+# Tests of the project's own measurement code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off, every corner and sample
+signoff:
+	signoff run $(CONFIG)
+
+# One bench at one corner, e.g. make sim BENCH=detect CORNER=ff_hot
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Regenerate the counter's synthetic records
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,106 @@
+Comparator testbench: trips, hysteresis, delay and supply ripple
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/dda.spice
+.include ../cells/comparator.spice
+
+.param vdd=3.3
+.param vin=1.4
+.param th=0
+.param ripple=0
+.param ramp=3.6m
+.param start=0.3m
+
+* Supplies with optional 50 mV square ripple
+vsupply vdd 0 dc {vdd} pulse({vdd-0.025*ripple} {vdd+0.025*ripple} 0 5n 5n 4.995u 10u)
+vcompsupply cvdd 0 dc {vdd} pulse({vdd-0.025*ripple} {vdd+0.025*ripple} 0 5n 5n 4.995u 10u)
+
+* DDA driver, ramping in from 4 mV below vcm to 14 mV above and back
+* The ramp is 5 mV/ms at in, so the delay moves a trip by under 0.05 mV.
+vinp inp1 0 pwl(0 {vin-1m} {start} {vin-1m} {start+ramp} {vin+3.5m} {start+2*ramp} {vin-1m})
+vinn inn1 0 {vin}
+ibias ibias 0 1u
+XCWB ibias 0 cparasitic c=20f
+xdda inp1 inn1 vcm in ibias vdd 0 dda
+
+* Common mode and threshold current
+vref ref 0 1.4
+rcm ref vcm 350k
+ccm vcm 0 10p
+ith vdd ith {th*20n}
+
+* Comparator with a digital load
+icbias cbias 0 1u
+xcomp in ith vcm out cbias cvdd 0 comparator
+XLN load out 0 0 sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLP load out vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCWO out 0 cparasitic c=20f
+
+* Second comparator stepped by 8 mV through 1 kohm for the delay
+vstep step 0 pwl(0 1.396 1m 1.396 1.000005m 1.404)
+rstep step instep 1k
+icbiasd cbiasd 0 1u
+vdelaysupply dvdd 0 {vdd}
+xdelay instep ref ref outd cbiasd dvdd 0 comparator
+XCWD outd 0 cparasitic c=20f
+
+.control
+set num_threads=1
+
+* Fall back on a 20 ms pseudo-transient for the operating point
+* Newton's method can fail on the comparator's hysteresis loop once vcm
+* comes through 350 kohm. The pseudo-transient then settles vcm and the loop.
+optran 0 0 0 20u 20m 0
+
+* Ramp at each threshold code
+* Read each trip 1 us before the output edge. The edge kicks in by about
+* 0.5 mV once the comparator has decided, which would bias the reading.
+foreach code 0 8 15
+  alterparam th=$code
+  reset
+  tran 2u 7.6m 0 5u
+  let half = vecmax(v(vdd))/2
+  let input = v(in)-v(vcm)
+  meas tran time_up when v(out)=$&half rise=1
+  meas tran time_down when v(out)=$&half fall=1
+  let before_up = time_up-1e-6
+  let before_down = time_down-1e-6
+  meas tran up find input at=$&before_up
+  meas tran down find input at=$&before_down
+  let up_mv = up*1000
+  let down_mv = down*1000
+  let hyst_mv = up_mv-down_mv
+  echo "trip_up_code{$code}_mv = $&up_mv"
+  echo "trip_down_code{$code}_mv = $&down_mv"
+  if $code eq 0
+    meas tran crossing when v(outd)=$&half rise=1
+    meas tran supply_low avg i(vcompsupply) from=0.1m to=0.3m
+    meas tran supply_high avg i(vcompsupply) from=2.5m to=3.5m
+    let delay = (crossing-1e-3)*1e6
+    let idd = -supply_low*1e6
+    let idd_high = -supply_high*1e6
+    echo "delay_us = $&delay"
+    echo "idd_ua = $&idd"
+    echo "idd_high_ua = $&idd_high"
+  end
+  if $code eq 8
+    echo "hyst_code8_mv = $&hyst_mv"
+  end
+end
+
+* Slow crossing at code 8 with ripple on both supplies
+alterparam th=8
+alterparam ripple=1
+alterparam ramp=1.5m
+reset
+tran 1u 3.4m 0 5u
+let half = vecmax(v(vdd))/2
+let high = v(out) gt half
+let points = length(high)
+let change = high[1,points-1]-high[0,points-2]
+let edges = mean(abs(change))*length(change)
+echo "ripple_edges = $&edges"
+.endc
+
+.end

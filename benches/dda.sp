@@ -1,0 +1,98 @@
+DDA testbench: gain, bandwidth, loop gain and supply rejection
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/dda.spice
+.include ../cells/comparator.spice
+
+.param vdd=3.3
+.param vin=1.4
+.param th=8
+
+* Closed loop with a differential input
+vsupply vdd 0 {vdd}
+vcompsupply cvdd 0 {vdd}
+ibias ibias 0 1u
+XCWB ibias 0 cparasitic c=20f
+vinp inp1 0 dc {vin} ac 0.5
+vinn inn1 0 dc {vin} ac -0.5
+vref ref 0 1.4
+rcm ref vcm 350k
+ccm vcm 0 10p
+xdda inp1 inn1 vcm out ibias vdd 0 dda
+xcomp out ith vcm cout cbias cvdd 0 comparator
+icbias cbias 0 1u
+ith cvdd ith {th*20n}
+XCWO cout 0 cparasitic c=20f
+
+* Closed loop with ripple on the supply
+vsupplyr vddr 0 dc {vdd} ac 1
+ibiasr ibiasr 0 1u
+XCWBR ibiasr 0 cparasitic c=20f
+vinpr inp1r 0 {vin}
+vinnr inn1r 0 {vin}
+rcmr ref vcmr 350k
+ccmr vcmr 0 10p
+xddar inp1r inn1r vcmr outr ibiasr vddr 0 dda
+xcompr outr ithr vcmr coutr cbiasr vddr 0 comparator
+icbiasr cbiasr 0 1u
+ithr vddr ithr {th*20n}
+XCWOR coutr 0 cparasitic c=20f
+
+* Loop broken at the pair-2 gate
+* Hold vcm on an ideal source in this copy. The vcm pin also drives pair 2,
+* so a live vcm would leave a second loop unbroken. The ideal source gives
+* the full feedback factor of 1/4, which is the worse case for the margin.
+vsupplyl vddl 0 {vdd}
+ibiasl ibiasl 0 1u
+XCWBL ibiasl 0 cparasitic c=20f
+vinl inl 0 {vin}
+xcore inl inl ref outl tapl fbl ibiasl vddl 0 dda_core
+vloop fbl tapl dc 0 ac 1
+xcompl outl ithl ref coutl cbiasl vddl 0 comparator
+icbiasl cbiasl 0 1u
+ithl vddl ithl {th*20n}
+XCWOL coutl 0 cparasitic c=20f
+
+.control
+set num_threads=1
+
+* Fall back on a 20 ms pseudo-transient for the operating point
+* Newton's method can fail on the comparator's hysteresis loop once vcm
+* comes through 350 kohm. The pseudo-transient then settles vcm and the loop.
+optran 0 0 0 20u 20m 0
+
+* Find the operating point
+op
+let out_dc = v(out)
+let idd = -i(vsupply)*1e6
+echo "out_dc_v = $&out_dc"
+echo "idd_ua = $&idd"
+
+* Sweep the small-signal responses
+ac dec 40 10 10meg
+let gain_ac = (v(out)-v(vcm))/(v(inp1)-v(inn1))
+let gain_db = db(gain_ac)
+meas ac gain_1k find vm(gain_ac) at=1k
+meas ac gain_ref find gain_db at=10
+let level = gain_ref-3
+meas ac bw when gain_db=$&level fall=1
+let loop = -v(tapl)/v(fbl)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac crossover when loop_db=0 fall=1
+meas ac phase_cross find loop_phase at=$&crossover
+let pm = 180+phase_cross
+let ripple = vm(outr,vcmr)/vm(vddr)
+meas ac ripple_100k find ripple at=100k
+let psr = -20*log10(ripple_100k)
+
+* Report the figures
+echo "gain = $&gain_1k"
+echo "dda_bw_hz = $&bw"
+echo "crossover_hz = $&crossover"
+echo "pm_deg = $&pm"
+echo "psr_100k_db = $&psr"
+.endc
+
+.end

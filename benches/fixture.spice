@@ -1,0 +1,65 @@
+* Channel testbench fixture
+
+* kit models at typical, for a run by hand
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+* defaults for a run by hand
+.param vdd=3.3 ripple=0 ramp=0 acvdd=0 actis=1
+.param ccode=8 tcode=8
+.param amp=80u t0=1m period=2m nspk=5 nsig=0 tsample=10u
+
+* supply: 1 ohm source, optional 100 kHz square ripple with 5 ns edges, optional 100 us ramp from 0 V
+* A clean supply gets no edges at all, to spare the simulator 4000 breakpoints.
+vsup vdd_src 0 dc {vdd} ac {acvdd} pulse({vdd - ripple/2} {vdd + ripple/2} 0 5n 5n 4.995u {ripple > 0 ? 10u : 1})
+vramp vdd_ramp vdd_src pwl(0 {-ramp*vdd} 100u 0)
+rsup vdd_ramp vdd 1
+csup vdd 0 10p
+
+* reference current from its own supply, with a real source's output resistance
+vrefsup vdd_ref 0 dc {vdd}
+iref vdd_ref iref dc 1u pwl(0 {(1 - ramp)*1u} 100u 1u)
+rref iref vdd 1g
+cref iref 0 0.5p
+
+* tissue: biphasic spike train, seeded noise, and the small-signal source
+.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
+.func lobe(p) {p < 0 ? 0 : p < 0.25m ? -sin(pi*p/0.25m) : p < 0.85m ? 0.4*sin(pi*(p - 0.25m)/0.6m) : 0}
+.func phase(t) {t - t0 - period*floor((t - t0)/period)}
+.func active(t) {t >= t0 && t < t0 + (nspk - 0.5)*period}
+bspike tis_spike 0 v = amp*(active(time) ? lobe(phase(time)) : 0)
+vnoise tis_noise tis_spike dc 0 trrandom(2 {nsig > 0 ? tsample : 1} 0 {nsig} 0)
+vtis tis tis_noise dc 0 ac {actis}
+
+* marker: high for the detection window after each spike start
+bmark mark 0 v = active(time) && phase(time) < 0.6m ? 1 : 0
+
+* recording electrode with its 50 mV offset, and the reference electrode
+voff tis el_rec 0.05
+cel_rec el_rec inp 160p
+rel_rec el_rec inp 100meg noisy=0
+cel_ref 0 inn 160p
+rel_ref 0 inn 100meg noisy=0
+
+* static code pins through 1 kohm
+vcs3 cs3_d 0 {vdd*bit(ccode, 8)}
+vcs2 cs2_d 0 {vdd*bit(ccode, 4)}
+vcs1 cs1_d 0 {vdd*bit(ccode, 2)}
+vcs0 cs0_d 0 {vdd*bit(ccode, 1)}
+vth3 th3_d 0 {vdd*bit(tcode, 8)}
+vth2 th2_d 0 {vdd*bit(tcode, 4)}
+vth1 th1_d 0 {vdd*bit(tcode, 2)}
+vth0 th0_d 0 {vdd*bit(tcode, 1)}
+rcs3 cs3_d cs3 1k
+rcs2 cs2_d cs2 1k
+rcs1 cs1_d cs1 1k
+rcs0 cs0_d cs0 1k
+rcf3 cs3_d cf3 1k
+rcf2 cs2_d cf2 1k
+rcf1 cs1_d cf1 1k
+rcf0 cs0_d cf0 1k
+rth3 th3_d th3 1k
+rth2 th2_d th2 1k
+rth1 th1_d th1 1k
+rth0 th0_d th0 1k

@@ -1,0 +1,23 @@
+function: whole channel, five 80 uV spikes, clean supply
+.include ../cells/spike_channel.spice
+.include fixture.spice
+.include dut.spice
+.param nspk=5 t0=1m period=2m
+.options method=gear reltol=1e-4 rshunt=1e12
+
+.control
+set num_threads=1
+save v(spike) v(mark) v(xdut.dda_out) v(xdut.vcm_out)
+tran 1u 10m 0 1u
+
+* spike peak at the DDA output, above vcm_out
+let dda_mv = (v(xdut.dda_out) - v(xdut.vcm_out))*1e3
+meas tran dda_peak_mv max dda_mv from=1m to=2m
+meas tran dda_rest_mv avg dda_mv from=0.2m to=0.9m
+
+* waveform for the spike counter
+set wr_singlescale
+set wr_vecnames
+wrdata spike_wave.txt v(spike) v(mark)
+.endc
+.end

@@ -1,0 +1,21 @@
+preamp_noise: input-referred noise of the amplifier, 300 Hz to 5 kHz, electrode noise excluded
+.include ../cells/spike_channel.spice
+.include fixture.spice
+.include dut.spice
+.options method=gear reltol=1e-4 rshunt=1e12
+
+.control
+set num_threads=1
+noise v(xdut.pre_out) vtis dec 50 300 5k
+setplot noise2
+let noise_uvrms = inoise_total*1e6
+print noise_uvrms
+
+* channel noise at the DDA output, referred to the tissue, for comparison
+setplot const
+noise v(xdut.dda_out, xdut.vcm_out) vtis dec 50 300 5k
+setplot noise4
+let channel_noise_uvrms = inoise_total*1e6
+print channel_noise_uvrms
+.endc
+.end

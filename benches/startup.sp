@@ -1,0 +1,28 @@
+startup: vdd and iref rise from 0 V in 100 us, one 80 uV spike 8 ms later
+.include ../cells/spike_channel.spice
+.include fixture.spice
+.include dut.spice
+.param ramp=1 nspk=1 t0=8m period=2m
+.options method=gear reltol=1e-4 rshunt=1e12
+
+.control
+set num_threads=1
+save v(spike) v(mark) v(vdd) v(xdut.por) v(xdut.dda_out) v(xdut.vcm_out)
+tran 1u 10m 0 1u
+
+* end of the power-on pulse
+let por_half = v(xdut.por) - v(vdd)/2
+meas tran por_end when por_half=0 fall=last
+let por_end_ms = por_end*1e3
+print por_end_ms
+
+* spike peak at the DDA output
+let dda_mv = (v(xdut.dda_out) - v(xdut.vcm_out))*1e3
+meas tran dda_peak_mv max dda_mv from=8m to=9m
+
+* waveform for the spike counter
+set wr_singlescale
+set wr_vecnames
+wrdata spike_wave.txt v(spike) v(mark)
+.endc
+.end

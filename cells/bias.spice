@@ -1,0 +1,232 @@
+* Bias block
+
+.subckt bias iref cs3 cs2 cs1 cs0 cf3 cf2 cf1 cf0 th3 th2 th1 th0 ipre ilpfs ilpff idda icmp ith
++ vcm_pre vcm_out por vdd vss
+
+* Mirror iref to the 1 uA outputs
+XMref iref iref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1 uA, 256 um2 for 0.4 mV
+XMpre ipre iref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
+XMdda idda iref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
+XMcmp icmp iref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
+
+* Feed the PMOS diodes
+* The two division legs are trimmed at tt to give 15.7 nA and 48 nA at code 8,
+* because a 1 um device does not scale with W against XMref.
+XMlegvcm pvcm iref vss vss sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 250 nA
+XMlegslow pslow iref vss vss sg13_hv_nmos w=1.15u l=8u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u $ 31 nA, first slow division
+XMlegfast pfast iref vss vss sg13_hv_nmos w=1.68u l=8u ng=1 as=0.5712p ad=0.5712p ps=4.04u pd=4.04u $ 48 nA, first fast division
+XMlegth pth iref vss vss sg13_hv_nmos w=2.71u l=8u ng=1 as=0.9214p ad=0.9214p ps=6.1u pd=6.1u $ 80 nA, four threshold units
+
+* Set the common-mode references
+XMvcmdiode pvcm pvcm vdd vdd sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 250 nA
+XMvcmpre vcm_pre pvcm vdd vdd sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 1 uA into 1.43 Mohm
+XMvcmout vcm_out pvcm vdd vdd sg13_hv_pmos w=62u l=8u ng=1 as=21.08p ad=21.08p ps=124.68u pd=124.68u $ 3.9 uA into 356 kohm
+XCvcmpre vcm_pre vss cap_cmim w=83u l=83u $ 10.3 pF
+XCvcmout vcm_out vss cap_cmim w=83u l=83u $ 10.3 pF
+XCWvcmpre vcm_pre vss cparasitic c=10f
+XCWvcmout vcm_out vss cparasitic c=10f
+
+* Load vcm_pre with 28 units
+XRrpre1 vcm_pre rpre1 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre2 rpre1 rpre2 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre3 rpre2 rpre3 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre4 rpre3 rpre4 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre5 rpre4 rpre5 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre6 rpre5 rpre6 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre7 rpre6 rpre7 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre8 rpre7 rpre8 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre9 rpre8 rpre9 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre10 rpre9 rpre10 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre11 rpre10 rpre11 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre12 rpre11 rpre12 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre13 rpre12 rpre13 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre14 rpre13 rpre14 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre15 rpre14 rpre15 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre16 rpre15 rpre16 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre17 rpre16 rpre17 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre18 rpre17 rpre18 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre19 rpre18 rpre19 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre20 rpre19 rpre20 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre21 rpre20 rpre21 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre22 rpre21 rpre22 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre23 rpre22 rpre23 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre24 rpre23 rpre24 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre25 rpre24 rpre25 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre26 rpre25 rpre26 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre27 rpre26 rpre27 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrpre28 rpre27 vss vss rppd w=0.5u l=100u $ 51 kohm unit
+
+* Load vcm_out with 7 units
+* Keep vcm_out under 400 kohm, because the threshold and DDA divider currents return through it.
+XRrout1 vcm_out rout1 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrout2 rout1 rout2 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrout3 rout2 rout3 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrout4 rout3 rout4 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrout5 rout4 rout5 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrout6 rout5 rout6 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRrout7 rout6 vss vss rppd w=0.5u l=100u $ 51 kohm unit
+
+* Divide 31 nA to the slow unit
+XMslowdiode0 pslow pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 7.8 nA unit
+XMslowdiode1 pslow pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 7.8 nA unit
+XMslowdiode2 pslow pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 7.8 nA unit
+XMslowdiode3 pslow pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 7.8 nA unit
+XMslowcopy nslow pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit of four
+XMslowref0 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
+XMslowref1 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
+XMslowref2 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
+XMslowref3 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
+XMslowref4 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
+XMslowref5 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
+XMslowref6 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
+XMslowref7 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
+
+* Scale the slow current, 8 units always on
+XMslowon0 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowon1 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowon2 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowon3 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowon4 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowon5 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowon6 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowon7 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+
+* Switch 8 units on cs3
+XMslowb3u0 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb3u1 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb3u2 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb3u3 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb3u4 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb3u5 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb3u6 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb3u7 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowsw3 ilpfs cs3 slow3 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+
+* Switch 4 units on cs2
+XMslowb2u0 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb2u1 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb2u2 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb2u3 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowsw2 ilpfs cs2 slow2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+
+* Switch 2 units on cs1
+XMslowb1u0 slow1 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb1u1 slow1 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowsw1 ilpfs cs1 slow1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+
+* Switch 1 unit on cs0
+XMslowb0u0 slow0 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowsw0 ilpfs cs0 slow0 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+XCWilpfs ilpfs vss cparasitic c=5f
+
+* Divide 48 nA to the fast unit
+XMfastdiode0 pfast pfast vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 24 nA unit
+XMfastdiode1 pfast pfast vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 24 nA unit
+XMfastcopy nfast pfast vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit of two
+XMfastref0 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
+XMfastref1 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
+XMfastref2 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
+XMfastref3 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
+XMfastref4 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
+XMfastref5 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
+XMfastref6 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
+XMfastref7 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
+
+* Scale the fast current, 8 units always on
+XMfaston0 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfaston1 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfaston2 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfaston3 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfaston4 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfaston5 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfaston6 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfaston7 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+
+* Switch 8 units on cf3
+XMfastb3u0 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb3u1 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb3u2 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb3u3 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb3u4 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb3u5 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb3u6 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb3u7 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastsw3 ilpff cf3 fast3 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+
+* Switch 4 units on cf2
+XMfastb2u0 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb2u1 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb2u2 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb2u3 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastsw2 ilpff cf2 fast2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+
+* Switch 2 units on cf1
+XMfastb1u0 fast1 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb1u1 fast1 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastsw1 ilpff cf1 fast1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+
+* Switch 1 unit on cf0
+XMfastb0u0 fast0 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastsw0 ilpff cf0 fast0 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+XCWilpff ilpff vss cparasitic c=5f
+
+* Invert the threshold code
+XMthinvn3 thb3 th3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMthinvp3 thb3 th3 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
+XMthinvn2 thb2 th2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMthinvp2 thb2 th2 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
+XMthinvn1 thb1 th1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMthinvp1 thb1 th1 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
+XMthinvn0 thb0 th0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMthinvp0 thb0 th0 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
+
+* Source 20 nA units into ith
+XMthdiode0 pth pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthdiode1 pth pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthdiode2 pth pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthdiode3 pth pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+
+* Switch 8 units on th3
+XMthb3u0 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb3u1 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb3u2 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb3u3 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb3u4 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb3u5 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb3u6 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb3u7 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthsw3 ith thb3 thd3 vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while th is high
+
+* Switch 4 units on th2
+XMthb2u0 thd2 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb2u1 thd2 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb2u2 thd2 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb2u3 thd2 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthsw2 ith thb2 thd2 vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while th is high
+
+* Switch 2 units on th1
+XMthb1u0 thd1 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb1u1 thd1 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthsw1 ith thb1 thd1 vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while th is high
+
+* Switch 1 unit on th0
+XMthb0u0 thd0 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthsw0 ith thb0 thd0 vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while th is high
+XCWith ith vss cparasitic c=5f
+
+* Charge the power-on capacitor
+* Nothing discharges porramp, so the pulse relies on the supply rising from 0 V.
+XMporsrc1 porstack pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two slow units in series, 3.9 nA
+XMporsrc2 porramp pslow porstack vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two slow units in series, 3.9 nA
+XCpor porramp vss cap_cmim w=59u l=59u $ 5.2 pF, 2 ms to the inverter threshold
+
+* Buffer the power-on pulse
+XMporn1 porx porramp vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, limits current on the slow ramp
+XMporp1 porx porramp vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, limits current on the slow ramp
+XMporn2 pory porx vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic
+XMporp2 pory porx vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ logic
+XMporn3 por pory vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the preamp switches
+XMporp3 por pory vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the preamp switches
+XCWpor por vss cparasitic c=10f
+
+.ends bias

@@ -1,0 +1,67 @@
+* Continuous-time comparator with steered hysteresis
+
+.subckt comparator in ith vcm out ibias vdd vss
+
+* Bias diode and mirrors
+XMB1 ibias ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit, 0.25 uA at 1 uA in
+XMB2 ibias ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit, 0.25 uA at 1 uA in
+XMB3 ibias ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit, 0.25 uA at 1 uA in
+XMB4 ibias ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit, 0.25 uA at 1 uA in
+XMT1 tail ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units, 0.5 uA tail
+XMT2 tail ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units, 0.5 uA tail
+XML1 gain ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units, 1 uA second stage
+XML2 gain ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units, 1 uA second stage
+XML3 gain ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units, 1 uA second stage
+XML4 gain ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units, 1 uA second stage
+
+* Hysteresis current
+* Six units in series give one sixth of a unit, about 42 nA, which an NMOS
+* mirror turns into the 40 nA sink. Across Rth that is the 1.5 mV hysteresis.
+XMH1 hp1 ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
+XMH2 hp2 ibias hp1 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
+XMH3 hp3 ibias hp2 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
+XMH4 hp4 ibias hp3 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
+XMH5 hp5 ibias hp4 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
+XMH6 hgate ibias hp5 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
+XMHG hgate hgate href vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lifts hgate one Vgs above href
+XMHD href href vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink mirror diode, 5% current match
+XMHS sink href vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 40 nA sink
+
+* Steer the sink
+* The sink is drawn from ith while out is high and from vcm while out is
+* low, so vcm carries the same current in both states. The vcm side sits
+* on hgate (about 1.2 V) rather than on a rail, so it always gives the sink
+* a path and is cut off once the ith side pulls the sink up to ith. A sink
+* with no path stops the operating point from converging.
+XMSH ith high sink vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps vdd coupling into ith low
+XMSL vcm hgate sink vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, passes 40 nA
+
+* Threshold resistor
+XRTH ith vcm vss rppd w=1u l=145u $ 37.5 kohm, 0.75 mV per 20 nA code step
+
+* Input pair
+* in drives the diode side, so the second stage inverts and three inverters
+* follow. Place the four units ABBA.
+XMPA1 diode in tail tail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset 0.45 mV for the pair, weak inversion
+XMPY1 first ith tail tail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset 0.45 mV for the pair, weak inversion
+XMPY2 first ith tail tail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset 0.45 mV for the pair, weak inversion
+XMPA2 diode in tail tail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset 0.45 mV for the pair, weak inversion
+
+* Mirror load
+XMNA1 diode diode na vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked pair, gm/ID near 10, offset 0.37 mV
+XMNA2 na diode vss vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked pair, gm/ID near 10, offset 0.37 mV
+XMNY1 first diode ny vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked pair, gm/ID near 10, offset 0.37 mV
+XMNY2 ny diode vss vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked pair, gm/ID near 10, offset 0.37 mV
+
+* Second stage
+XMG gain first vss vss sg13_hv_nmos w=2u l=2.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA at the mirror's current density, small gate load
+
+* Output inverters
+XMI1N high gain vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long L limits crossover current
+XMI1P high gain vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long L limits crossover current
+XMI2N low high vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one switch and one inverter
+XMI2P low high vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives one switch and one inverter
+XMI3N out low vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the digital load
+XMI3P out low vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the digital load
+
+.ends comparator

@@ -1,0 +1,115 @@
+# spike_channel
+
+spike_channel is the spike-detection channel of a wearable neural-recording SoC on IHP SG13G2.
+It takes one electrode pair and gives one clean digital pulse for each extracellular spike of
+80 uV, while a microcontroller and a radio switch on the same 3.0 to 3.6 V supply. A
+capacitive-feedback preamplifier gives 40 dB. Two first-order gm-C low-pass sections near
+1.55 kHz and 4.8 kHz follow it in parallel, and a differential difference amplifier (DDA) takes
+both sections at its gates and gives 4 times their difference. That difference of low-pass
+filters is a band-pass centred near 2.7 kHz, and because it is formed at the DDA's gates, the
+high-impedance gm-C outputs see only gate capacitance. A continuous-time comparator with
+hysteresis turns the DDA output into the spike pulse.
+
+The whole channel is transistor level on the kit's thick-oxide devices (sg13_hv_nmos,
+sg13_hv_pmos), cap_cmim capacitors and rppd resistors, for 0 to 70 C. Every block is a
+hand-written SPICE subcircuit in `cells/`.
+
+```
+ tissue - electrode - inp -+                   +- lpf slow (1.55 kHz) -+
+                           +- preamp (40 dB) --+                       +- dda (x4) - comparator - spike
+ tissue - reference - inn -+      |            +- lpf fast (4.8 kHz) --+      |            |
+                                  | vcm_pre, por     |         |              | vcm_out    | ith
+ iref - bias: mirrors, vcm_pre, vcm_out, power-on pulse, scalers cs[3:0] and cf[3:0], threshold th[3:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs `signoff`, the sign-off command of this design environment (`signoff help`),
+ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with pytest. Only a
+run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every
+failure listed in `signoff/pending`, which means that the channel is not yet signed off.
+
+Run the main job, the channel detecting five spikes at the typical corner:
+
+```
+make function
+```
+
+Run the tests of the project's own measurement code:
+
+```
+make test
+```
+
+The whole sign-off over every corner and mismatch sample is `make signoff` (about 30 minutes on
+8 cores). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`. CI runs `.ci/run`,
+which installs pytest, runs `make test` and then `signoff run` on every configuration in
+`signoff/`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V. vss is the substrate. |
+| inp | analog in | Recording electrode. A negative-going spike gives a positive pulse at the DDA output. |
+| inn | analog in | Reference electrode. |
+| iref | analog in | 1 uA reference current into the pin, from a source at vdd. |
+| cs3..cs0, cf3..cf0 | static digital | Cutoff codes of the slow and fast sections. Each section's tail is (8 + code)/16 of its nominal current. Nominal code 8. Both take the same code. |
+| th3..th0 | static digital | Threshold code. The upper trip is th x 0.75 mV above vcm_out at the DDA output, and the lower trip is 1.5 mV below the upper one. Nominal code 8. |
+| spike | digital out | High while the DDA output is above the trip. |
+
+## Blocks
+
+| Block | File | Circuit | Current at tt |
+|---|---|---|---|
+| Preamplifier | `cells/preamp.spice` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, back-to-back PMOS pseudo-resistors, and fast-settle switches closed by the power-on pulse | 12 uA |
+| Low-pass section | `cells/lpf.spice` | Single-stage OTA with a weak-inversion PMOS pair, in unity feedback into 18.7 pF of cap_cmim. Two instances, 15.7 nA and 48 nA tails at code 8 | 0.05 uA and 0.1 uA |
+| Difference stage | `cells/dda.spice` | Two-stage Miller DDA, both tails from one common-centroid mirror, NMOS output device referred to vss, rppd divider R2 = 3 R1 of four 100 kohm units | 3.1 uA |
+| Comparator | `cells/comparator.spice` | PMOS input stage and NMOS gain stage, three inverters, threshold resistor of 37.5 kohm on vcm_out, 40 nA of hysteresis current steered by the output | 1.5 uA idle |
+| Bias | `cells/bias.spice` | NMOS diode for iref, 1 uA mirrors, two-step division to 0.98 nA and 3.0 nA units with (8 + code) scalers, 20 nA threshold units, vcm_pre and vcm_out references, power-on pulse | 5.4 uA |
+| Top level | `cells/spike_channel.spice` | Wires the blocks, with estimated wire loads | |
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corners of
+`signoff/spike_channel.limits.toml` (tt at 3.3 V and 27 C, ss_cold at 3.0 V and 0 C with
+worst-case passives, ff_hot at 3.6 V and 70 C with best-case passives). The whole-channel decks
+share `benches/fixture.spice` (supply, reference current, electrode model of 160 pF beside
+100 Mohm with a 50 mV offset, spike train, code pins through 1 kohm) and `benches/dut.spice` (the
+channel with an hv inverter and 20 fF of wire on the spike pin).
+
+| Bench | Figures | Method |
+|---|---|---|
+| preamp_ac | gain_min_db, gain_max_db, f_low_hz, f_high_hz | AC from the preamplifier's input pins, loaded by both sections, 300 Hz to 5 kHz |
+| preamp_noise | noise_uvrms | `.noise` referred to the tissue source, electrode resistors noiseless, 300 Hz to 5 kHz |
+| psrr | psrr_db, psr_cmp_100k_db | AC on vdd and on the tissue at 1 kHz, preamplifier output and comparator input, each referred to the tissue by its own gain; vdd to the comparator input at 100 kHz |
+| band | centre_khz, code_chosen, cutoff_ratio, dog_peak_gain | AC of the whole channel at every common cutoff code, keeping the centre nearest 2.73 kHz |
+| detect | detected, false_pulses, noise_in_uvrms, dda_noise_mvrms | 20 ms, ten spikes 2 ms apart, 50 mV 100 kHz square ripple with 5 ns edges on vdd, and seeded noise of the channel's own input-referred density from a `.noise` run in the same deck |
+| function | detected, false_pulses, dda_peak_mv | 10 ms, five spikes, clean supply, no added noise |
+| threshold | input_uv, dda_gain, resting | One mismatch sample per run at threshold code 15; bisection of the spike amplitude with the same sample |
+| supply | current_ua | Mean vdd current over 1 ms of an idle transient, iref not counted |
+| stability | pm_min_deg, pm_pre_por_deg | Loop gain of the preamplifier (power-on pulse low and high), both sections and the DDA, each loop broken at an amplifier gate by a probe source that keeps the DC point |
+| startup | detected, false_pulses, por_end_ms | vdd and iref rise from 0 V in 100 us, one spike at 8 ms, pulses counted from 3 ms to 10 ms |
+| trim | trip_code0_mv, trip_code8_mv, trip_code15_mv | Threshold node above vcm_out at threshold codes 0, 8 and 15 |
+| preamp, lpf, bias, dda, comparator | see each deck | Block benches, each block loaded by its next stage |
+
+The spike counter, `measure/count_spikes.py`, is the post script of detect, function and
+startup. It reads the spike pin and a marker of the known spike starts from the waveform that the
+deck writes. A pulse counts as a detection when it rises within 0.6 ms of a spike's start, and
+every other pulse, or a second pulse in the same window, is false. A missing, garbled or
+truncated waveform is an error, never a count of zero.
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet and every part that is not built yet: the
+preamplifier layout and its extraction, the real-number model of the channel and its agreement
+row, the datasheet and the three planted faults. CI prints that list before it signs off.
+
+## Documents
+
+- `doc/design_review.rst`: the faults found in the plan, their fixes and the benches that cover them.
+- `doc/failures/`: a short note for each design failure met on the way, with its cause and fix.
