@@ -2,10 +2,15 @@ band: spike-band centre of the whole channel, with one common cutoff code chosen
 .include ../cells/spike_channel.spice
 .include fixture.spice
 .include dut.spice
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
+
+* Find the operating point by a 10 ms pseudo-transient from power-up
+* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
+* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
+optran 0 0 0 1u 10m 0
 save v(xdut.pre_out) v(xdut.fast) v(xdut.slow) v(xdut.dda_out) v(xdut.vcm_out)
 
 * sweep the common code and keep the centre nearest 2.73 kHz

@@ -39,16 +39,16 @@ icbiasr cbiasr 0 1u
 ithr vddr ithr {th*20n}
 XCWOR coutr 0 cparasitic c=20f
 
-* Loop broken at the pair-2 gate
-* Hold vcm on an ideal source in this copy. The vcm pin also drives pair 2,
-* so a live vcm would leave a second loop unbroken. The ideal source gives
-* the full feedback factor of 1/4, which is the worse case for the margin.
+* Loop broken between the output stage and the divider
+* Hold vcm on an ideal source in this copy, which gives the full feedback
+* factor of 1/4, the worse case for the margin. The stability bench breaks
+* the same place in the channel, with the real vcm_out.
 vsupplyl vddl 0 {vdd}
 ibiasl ibiasl 0 1u
 XCWBL ibiasl 0 cparasitic c=20f
 vinl inl 0 {vin}
-xcore inl inl ref outl tapl fbl ibiasl vddl 0 dda_core
-vloop fbl tapl dc 0 ac 1
+xcore inl inl ref outl divl ibiasl vddl 0 dda_core
+vloop divl outl dc 0 ac 1
 xcompl outl ithl ref coutl cbiasl vddl 0 comparator
 icbiasl cbiasl 0 1u
 ithl vddl ithl {th*20n}
@@ -77,7 +77,7 @@ meas ac gain_1k find vm(gain_ac) at=1k
 meas ac gain_ref find gain_db at=10
 let level = gain_ref-3
 meas ac bw when gain_db=$&level fall=1
-let loop = -v(tapl)/v(fbl)
+let loop = -v(outl)/v(divl)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac crossover when loop_db=0 fall=1

@@ -3,10 +3,15 @@ detect: whole channel, ten 80 uV spikes with supply ripple and the channel's own
 .include fixture.spice
 .include dut.spice
 .param nspk=10 t0=1m period=2m ripple=50m tsample=10u
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
+
+* Find the operating point by a 10 ms pseudo-transient from power-up
+* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
+* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
+optran 0 0 0 1u 10m 0
 
 * size the injected noise from this corner's input-referred noise, 300 Hz to 5 kHz
 noise v(xdut.dda_out) vtis dec 20 300 5k
@@ -19,7 +24,7 @@ reset
 
 * record with ripple and noise
 save v(spike) v(mark) v(xdut.dda_out) v(xdut.vcm_out) v(tis_noise) v(tis_spike)
-tran 1u 20m 0 1u
+tran 0.5u 20m 0 0.5u
 let injected = v(tis_noise) - v(tis_spike)
 meas tran injected_rms rms injected
 let injected_uvrms = injected_rms*1e6

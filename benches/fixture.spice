@@ -28,7 +28,9 @@ cref iref 0 0.5p
 .func lobe(p) {p < 0 ? 0 : p < 0.25m ? -sin(pi*p/0.25m) : p < 0.85m ? 0.4*sin(pi*(p - 0.25m)/0.6m) : 0}
 .func phase(t) {t - t0 - period*floor((t - t0)/period)}
 .func active(t) {t >= t0 && t < t0 + (nspk - 0.5)*period}
-bspike tis_spike 0 v = amp*(active(time) ? lobe(phase(time)) : 0)
+* The amplitude is a source, so that a search can change it with alter and keep the operating point.
+vamp amp_ctl 0 dc {amp}
+bspike tis_spike 0 v = v(amp_ctl)*(active(time) ? lobe(phase(time)) : 0)
 vnoise tis_noise tis_spike dc 0 trrandom(2 {nsig > 0 ? tsample : 1} 0 {nsig} 0)
 vtis tis tis_noise dc 0 ac {actis}
 

@@ -2,12 +2,17 @@ preamp_ac: preamplifier gain from its input pins, loaded by both sections
 .include ../cells/spike_channel.spice
 .include fixture.spice
 .include dut.spice
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
+
+* Find the operating point by a 10 ms pseudo-transient from power-up
+* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
+* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
+optran 0 0 0 1u 10m 0
 save v(inp) v(inn) v(xdut.pre_out)
-ac dec 50 1 1meg
+ac dec 40 1m 1meg
 let gain_db = db(v(xdut.pre_out)/(v(inp) - v(inn)))
 meas ac gain_min_db min gain_db from=300 to=5k
 meas ac gain_max_db max gain_db from=300 to=5k

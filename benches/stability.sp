@@ -19,15 +19,33 @@ iprobe_fast 0 fast_fb dc 0 ac {ii_fast}
 xdda fast slow vcm_out dda_out dda_div idda vdd 0 dda_core
 vprobe_dda dda_div dda_out dc 0 ac {vi_dda}
 iprobe_dda 0 dda_div dc 0 ac {ii_dda}
-xcmp dda_out ith vcm_out cmp_out icmp vdd 0 comparator
+xcmp dda_out ith vcm_out spike icmp vdd 0 comparator
 
-* power-on pulse held low or high for the preamplifier
-vpor por 0 {por_on*vdd}
-xw_por_bias por_bias 0 cparasitic c=20f
-xw_cmp_out cmp_out 0 cparasitic c=20f
+* wire loads of the top level, and the spike pin's digital load
+xw_pre pre_out 0 cparasitic c=30f
+xw_slow slow 0 cparasitic c=15f
+xw_fast fast 0 cparasitic c=15f
+xw_dda dda_out 0 cparasitic c=20f
+xw_ith ith 0 cparasitic c=10f
+xw_vcmp vcm_pre 0 cparasitic c=30f
+xw_vcmo vcm_out 0 cparasitic c=30f
+xw_por por 0 cparasitic c=20f
+xw_spike spike 0 cparasitic c=10f
+xload_n spike_b spike 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_p spike_b spike vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_w spike 0 cparasitic c=20f
+xload_wb spike_b 0 cparasitic c=5f
+
+* power-on pulse from the bias block, or lifted to vdd to hold the switches closed
+vpor por por_bias dc {por_on*vdd}
 
 .control
 set num_threads=1
+
+* Find the operating point by a 10 ms pseudo-transient from power-up
+* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
+* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
+optran 0 0 0 1u 10m 0
 setplot const
 let pm_pre_deg = 0
 let pm_pre_por_deg = 0

@@ -3,12 +3,12 @@ startup: vdd and iref rise from 0 V in 100 us, one 80 uV spike 8 ms later
 .include fixture.spice
 .include dut.spice
 .param ramp=1 nspk=1 t0=8m period=2m
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save v(spike) v(mark) v(vdd) v(xdut.por) v(xdut.dda_out) v(xdut.vcm_out)
-tran 1u 10m 0 1u
+tran 0.5u 10m 0 0.5u
 
 * end of the power-on pulse
 let por_half = v(xdut.por) - v(vdd)/2

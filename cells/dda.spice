@@ -1,6 +1,6 @@
 * Differential difference amplifier
 
-.subckt dda_core inp1 inn1 vcm out tap fb ibias vdd vss
+.subckt dda_core inp1 inn1 vcm out div ibias vdd vss
 
 * Bias diode and tail mirror
 * Place the units in one row, eight diode units on each side of the
@@ -27,89 +27,20 @@ XMT2B tail2 ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68
 XMT1B tail1 ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units per tail, 125 nA, sets gain 4 gm1/gm2
 
 * Input pairs
-* Each device is 20 units of 10u x 10u (2000 um2) to hold the pair offset
+* Each side is two units of 100u x 10u (2000 um2) to hold the pair offset
 * near 0.14 mV. Place each pair ABBA. Deep weak inversion, bulk on source.
-* inp1 and vcm drive the x side, so fb on the diode side closes the loop.
-XMP1X1 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X2 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X3 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X4 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X5 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X6 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X7 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X8 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X9 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X10 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X11 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X12 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X13 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X14 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X15 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X16 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X17 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X18 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X19 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1X20 x inp1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A1 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A2 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A3 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A4 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A5 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A6 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A7 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A8 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A9 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A10 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A11 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A12 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A13 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A14 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A15 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A16 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A17 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A18 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A19 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP1A20 a inn1 tail1 tail1 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X1 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X2 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X3 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X4 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X5 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X6 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X7 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X8 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X9 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X10 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X11 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X12 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X13 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X14 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X15 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X16 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X17 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X18 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X19 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2X20 x vcm tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A1 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A2 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A3 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A4 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A5 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A6 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A7 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A8 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A9 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A10 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A11 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A12 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A13 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A14 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A15 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A16 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A17 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A18 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A19 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
-XMP2A20 a fb tail2 tail2 sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset, weak inversion
+* Keep to two units a side. Every instance brings its own internal model
+* nodes onto the 125 nA tails, and with 20 units a side gmin stepping starved
+* the tails and folded, so the whole channel's operating point failed.
+* inp1 and vcm drive the x side, so the tap on the diode side closes the loop.
+XMP1X1 x inp1 tail1 tail1 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
+XMP1X2 x inp1 tail1 tail1 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
+XMP1A1 a inn1 tail1 tail1 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
+XMP1A2 a inn1 tail1 tail1 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
+XMP2X1 x vcm tail2 tail2 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
+XMP2X2 x vcm tail2 tail2 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
+XMP2A1 a tap tail2 tail2 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
+XMP2A2 a tap tail2 tail2 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
 
 * Summing mirror
 * Each side is 15 stacked units (W/L 0.02, 450 um2), so gm/ID near 5 at
@@ -167,7 +98,7 @@ XCC zero out cap_cmim w=41u l=41u $ 2.5 pF, closed-loop bandwidth near 10 kHz
 
 * Feedback divider
 * Place the four units interdigitated as R2A R2B R1 R2C.
-XR2A out divider1 vss rppd w=1u l=384u $ 100 kohm unit
+XR2A div divider1 vss rppd w=1u l=384u $ 100 kohm unit
 XR2B divider1 divider2 vss rppd w=1u l=384u $ 100 kohm unit
 XR2C divider2 tap vss rppd w=1u l=384u $ 100 kohm unit
 XR1 tap vcm vss rppd w=1u l=384u $ 100 kohm unit
@@ -175,5 +106,5 @@ XR1 tap vcm vss rppd w=1u l=384u $ 100 kohm unit
 .ends dda_core
 
 .subckt dda inp1 inn1 vcm out ibias vdd vss
-xcore inp1 inn1 vcm out tap tap ibias vdd vss dda_core
+xcore inp1 inn1 vcm out out ibias vdd vss dda_core
 .ends dda

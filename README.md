@@ -97,6 +97,12 @@ channel with an hv inverter and 20 fF of wire on the spike pin).
 | trim | trip_code0_mv, trip_code8_mv, trip_code15_mv | Threshold node above vcm_out at threshold codes 0, 8 and 15 |
 | preamp, lpf, bias, dda, comparator | see each deck | Block benches, each block loaded by its next stage |
 
+Every whole-channel deck finds its operating point by a 10 ms pseudo-transient from power-up
+(`optran`), because Newton's method with gmin and source stepping does not converge on the whole
+channel at ss_cold, at ff_hot or in mismatch samples (see `doc/failures/dc-operating-point.md`).
+In that state the preamplifier's pseudo-resistors have not settled, so its output can rest up to
+about 0.1 V off vcm_pre, and the low corner `f_low_hz` is that of the unsettled state.
+
 The spike counter, `measure/count_spikes.py`, is the post script of detect, function and
 startup. It reads the spike pin and a marker of the known spike starts from the waveform that the
 deck writes. A pulse counts as a detection when it rises within 0.6 ms of a spike's start, and
