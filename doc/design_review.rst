@@ -6,7 +6,8 @@ cases through the plan by hand arithmetic and reported only the faults that they
 second reading of the plan later added two cases (10 and 11). Every fault below was fixed in the
 plan or in the first circuits, and each one is covered by a bench of the sign-off configuration
 ``signoff/spike_channel.toml``. The figures that these benches print are listed in the README with
-the run that made them.
+the run that made them. Where a bench gives no figure at a corner, or a figure misses, the row is
+open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +75,8 @@ the run that made them.
      - Blocks detect_false
      - At least 40 dB from vdd to the comparator's differential input at 100 kHz. The DDA's output
        device is an NMOS referred to vss, and the threshold node is built on vcm_out.
-     - ``psrr`` prints ``psr_cmp_100k_db``. ``detect`` runs with the ripple at every corner.
+     - ``psrr`` prints ``psr_cmp_100k_db``, which reads 32 dB at tt, so this case is still open.
+       ``detect`` runs with the ripple at every corner.
    * - 8
      - A 15 kHz closed-loop bandwidth of the preamplifier loses 0.46 dB at 5 kHz, and each fF of
        wiring across Cf costs another 0.09 dB.

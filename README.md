@@ -24,7 +24,32 @@ hand-written SPICE subcircuit in `cells/`.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (SPICE netlists with estimated wire loads, no layout), in
+the sign-off run of this configuration on 2026-12-23 (`signoff run signoff/spike_channel.toml`,
+report in `build/signoff/spike_channel/report.json`). "No figure" means that ngspice stopped,
+mostly because the operating point did not converge. Every miss of that run is listed in
+`signoff/pending`, so the channel is not signed off.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Preamplifier gain, 300 Hz to 5 kHz | 39 to 41 dB | 39.93 to 40.31 dB | no figure | 39.92 to 40.35 dB | open |
+| Input-referred noise, 300 Hz to 5 kHz | at most 8 uVrms (stretch 5) | 2.73 uVrms | no figure | 2.98 uVrms | open |
+| Supply rejection at 1 kHz, input-referred | at least 50 dB (stretch 60) | 94.6 dB | 93.8 dB | no figure | open |
+| Spike-band centre at the chosen code | 2.2 to 3.3 kHz | 2.72 kHz at code 8, run stopped | no figure | 2.78 kHz at code 9, run stopped | open |
+| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | no figure | no figure | no figure | open |
+| Spikes detected, clean supply | 5 of 5, no false pulse | 5 of 5, 0 false | | | met |
+| Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 9.3 uV over 28 samples, 12 without a figure | | | open |
+| Supply current | at most 50 uA | 22.5 uA | | | met |
+| Lowest phase margin | at least 45 deg | 69.3 deg | no figure | 68.4 deg | open |
+| Start-up spike, pulses from 3 to 10 ms | 1 of 1, no false pulse | 1 of 1, 0 false | 1 of 1, 0 false | 1 of 1, 0 false | met |
+| Model band centre against the transistors | within 5% | model not built | | | open |
+
+Other figures of the same run at tt: the spike peaks at 13.1 mV above vcm_out at the DDA output
+(`function`, with the output resting 2.3 mV above vcm_out in the pseudo-transient operating
+point), the power-on pulse ends at 2.04 ms (2.11 ms at ss_cold, 1.91 ms at ff_hot), the
+preamplifier's -3 dB band is 0.21 Hz to 44.3 kHz, the cutoff ratio at code 8 is 2.96 with a
+band-pass peak gain of 0.58, the threshold node sits 6.01 mV above vcm_out at code 8 and
+11.27 mV at code 15, and vdd reaches the comparator's differential input at -32.2 dB at 100 kHz.
 
 ## Getting started
 
