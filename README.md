@@ -38,7 +38,7 @@ mostly because the operating point did not converge. Every miss of that run is l
 | Spike-band centre at the chosen code | 2.2 to 3.3 kHz | 2.72 kHz at code 8, run stopped | no figure | 2.78 kHz at code 9, run stopped | open |
 | Spikes detected with supply ripple and noise | 10 of 10, no false pulse | no figure | no figure | no figure | open |
 | Spikes detected, clean supply | 5 of 5, no false pulse | 5 of 5, 0 false | | | met |
-| Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 9.3 uV over 28 samples, 12 without a figure | | | open |
+| Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 9.45 uV over 25 samples, 15 without a figure | | | open |
 | Supply current | at most 50 uA | 22.5 uA | | | met |
 | Lowest phase margin | at least 45 deg | 69.3 deg | no figure | 68.4 deg | open |
 | Start-up spike, pulses from 3 to 10 ms | 1 of 1, no false pulse | 1 of 1, 0 false | 1 of 1, 0 false | 1 of 1, 0 false | met |
