@@ -124,7 +124,8 @@ channel with an hv inverter and 20 fF of wire on the spike pin).
 
 Every whole-channel deck finds its operating point by a 10 ms pseudo-transient from power-up
 (`optran`), because Newton's method with gmin and source stepping does not converge on the whole
-channel at ss_cold, at ff_hot or in mismatch samples (see `doc/failures/dc-operating-point.md`).
+channel at ss_cold, at ff_hot or in mismatch samples (the failure note on the operating point
+gives the details).
 In that state the preamplifier's pseudo-resistors have not settled, so its output can rest up to
 about 0.1 V off vcm_pre, and the low corner `f_low_hz` is that of the unsettled state.
 

@@ -30,8 +30,10 @@ channel converge, but it is not used, because it moves the pseudo-resistors' ope
 raised the preamplifier's low corner from 0.1 Hz to 88 Hz.
 
 Workaround in the benches: every whole-channel deck finds its operating point by a 10 ms
-pseudo-transient from power-up (`optran 0 0 0 1u 10m 0`), which converged at all three corners
-where Newton's method did not. The power-on pulse closes the fast-settle switches during the
+pseudo-transient from power-up (`optran 0 0 0 1u 10m 0`). It converges in most runs at all three
+corners, but still stops with 'timestep too small' in some: preamp_ac and preamp_noise at ss_cold,
+psrr at ff_hot, some cutoff codes of the band search, 15 of the 40 threshold samples, and the
+noise analysis of the detect bench. The power-on pulse closes the fast-settle switches during the
 first 2 ms of it, as in a real start-up. The preamplifier's pseudo-resistors then settle over
 seconds, so its output can rest up to about 0.1 V away from vcm_pre in that state, and figures
 that depend on the pseudo-resistors' bias (the low corner f_low_hz) come from that state, not
