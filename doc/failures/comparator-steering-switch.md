@@ -1,0 +1,16 @@
+# Comparator operating point failed with both steering switches on the output
+
+In the first comparator, the 40 nA hysteresis sink was steered by two switches driven by
+complementary copies of the output, one to the ith node and one to vcm. The comparator's own
+bench then had no operating point at tt once vcm came through its 356 kohm reference.
+
+Cause: during Newton's iterations both switches could be nearly off at once, which left the sink
+with no path, and its drain and the output stages swung between the rails from one iteration to
+the next.
+
+Fix: the vcm-side switch has its gate on a fixed level (hgate, about 1.36 V, one NMOS gate-source
+voltage above the sink mirror) in place of the output. The sink always has that path, and the
+ith-side switch, driven by the output, takes the current over when the output is high because
+its gate then sits far above hgate. The trips at codes 0, 8 and 15 and the 1.5 mV hysteresis were
+kept. The whole channel still needs the pseudo-transient operating point described in the note
+on the operating point.
