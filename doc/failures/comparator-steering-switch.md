@@ -1,12 +1,12 @@
 # Comparator operating point failed with both steering switches on the output
 
-In the first comparator, the 40 nA hysteresis sink was steered by two switches driven by
-complementary copies of the output, one to the ith node and one to vcm. The comparator's own
-bench then had no operating point at tt once vcm came through its 356 kohm reference.
+In the first comparator, the vcm-side switch of the 40 nA hysteresis sink had its gate on a
+rail-to-rail logic level. The comparator's own bench then had no operating point at tt once vcm
+came through its 356 kohm reference.
 
-Cause: during Newton's iterations both switches could be nearly off at once, which left the sink
-with no path, and its drain and the output stages swung between the rails from one iteration to
-the next.
+Cause, as far as it was traced: with both switches driven by logic, there are states in which
+neither conducts, so the sink has no path. The solver did not recover from such states. The
+mechanism was not examined further.
 
 Fix: the vcm-side switch has its gate on a fixed level (hgate, about 1.36 V, one NMOS gate-source
 voltage above the sink mirror) in place of the output. The sink always has that path, and the
