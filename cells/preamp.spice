@@ -35,11 +35,33 @@ XMcaspr mirror pcasc load_ref vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p 
 XMcaspo out pcasc load_out vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as XMcaspr
 
 * set the DC levels with pseudo-resistors
-* Their wells sit on the outer terminals, not on vdd, to keep supply ripple off vn and vp.
-XMprn1 prn prn vn vn sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small gate, each fF across Cf costs 0.09 dB
-XMprn2 prn prn out out sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as XMprn1
-XMprp1 prp prp vp vp sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches the vn side so leakage offsets cancel at out
-XMprp2 prp prp vcm vcm sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as XMprp1
+* Each is one long NMOS in weak inversion with its gate a replica Vgs above vcm, so its conductance is
+* the replica current scaled by W/L, about 2e-11 S at every corner (low corner near 25 Hz with Cf).
+XMprn vn prgate out vss sg13_hv_nmos w=0.3u l=42u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ W/L 1/3600 of the replica
+XMprp vp prgate vcm vss sg13_hv_nmos w=0.3u l=42u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XMprn so leakage offsets cancel at out
+
+* bias the pseudo-resistor gates
+XMprs1 prs1 ibias vdd vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four in series, 1/64 of the 1 uA diode
+XMprs2 prs2 ibias prs1 vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four in series, 1/64 of the 1 uA diode
+XMprs3 prs3 ibias prs2 vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four in series, 1/64 of the 1 uA diode
+XMprs4 prgate ibias prs3 vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four in series, about 16 nA
+XMprr1 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica, 16 units of W/L 25, weak inversion
+XMprr2 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr3 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr4 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr5 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr6 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr7 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr8 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr9 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr10 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr11 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr12 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr13 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr14 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr15 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr16 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XCprgate prgate vss cap_cmim w=26u l=26u $ 1 pF, holds the gates against coupling from out
 
 * short the pseudo-resistors while por is high
 XMswn vn por out vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Ron well under 30 kohm keeps the follower stable
