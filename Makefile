@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/spike_channel.toml
 CORNER ?= tt
 
-.PHONY: all function test signoff sim cases lock clean
+.PHONY: all function test signoff sim cases nodesets crossings lock clean
 
 all: function
 
@@ -23,6 +23,14 @@ signoff:
 # One bench at one corner, e.g. make sim BENCH=detect CORNER=ff_hot
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Regenerate the benches' nodesets from a settled operating point at tt
+nodesets:
+	$(PYTHON) tools/make_nodesets.py
+
+# Each block's shortest bench and the function bench at the crossings of the corners
+crossings:
+	tools/crossings.sh
 
 # Regenerate the counter's synthetic records
 cases:

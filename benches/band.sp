@@ -7,10 +7,14 @@ band: spike-band centre of the whole channel, with one common cutoff code chosen
 .control
 set num_threads=1
 
-* Find the operating point by a 10 ms pseudo-transient from power-up
-* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
-* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
-optran 0 0 0 1u 10m 0
+* find the operating point and check that it is settled
+op
+let electrode_uv = abs(v(inp) - v(el_rec))*1e6
+print electrode_uv
+if electrode_uv > 1
+  echo "band: error: the electrode is off its DC level, so the operating point is not settled"
+  quit
+end
 save v(xdut.pre_out) v(xdut.fast) v(xdut.slow) v(xdut.dda_out) v(xdut.vcm_out)
 
 * sweep the common code and keep the centre nearest 2.73 kHz
@@ -22,10 +26,15 @@ let best_centre = 0
 let best_ratio = 0
 let best_gain = 0
 let nominal_centre = 0
+let failed = 0
 let code = 0
 while code < 16
   alterparam ccode = $&code
   reset
+  let peak_at = -1
+  let dog_peak = -1
+  let f_fast = -1
+  let f_slow = -1
   ac dec 100 100 50k
   let dog = mag(v(xdut.fast) - v(xdut.slow))/mag(v(xdut.pre_out))
   let fast_db = db(v(xdut.fast)/v(xdut.pre_out))
@@ -35,6 +44,9 @@ while code < 16
   meas ac dog_peak max dog
   meas ac f_fast when fast_db=-3
   meas ac f_slow when slow_db=-3
+  if peak_at <= 0 or dog_peak <= 0 or f_fast <= 0 or f_slow <= 0
+    let const.failed = const.failed + 1
+  end
   let const.error = abs(peak_at - 2.73k)
   if code = 8
     let const.nominal_centre = peak_at
@@ -50,6 +62,11 @@ while code < 16
   let code = code + 1
 end
 
+* a code whose analysis or measures failed leaves the search without a figure
+if failed > 0
+  echo "band: error: the analysis or a measure failed at some cutoff codes"
+  quit
+end
 let centre_khz = best_centre/1k
 let code_chosen = best_code
 let centre_nominal_khz = nominal_centre/1k

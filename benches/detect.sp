@@ -2,24 +2,31 @@ detect: whole channel, ten 80 uV spikes with supply ripple and the channel's own
 .include ../cells/spike_channel.spice
 .include fixture.spice
 .include dut.spice
-.param nspk=10 t0=1m period=2m ripple=50m tsample=10u
+.param nspk=10 t0=1m period=2m ripple=0 tsample=10u
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* Find the operating point by a 10 ms pseudo-transient from power-up
-* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
-* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
-optran 0 0 0 1u 10m 0
+* find the operating point and check that it is settled
+op
+let electrode_uv = abs(v(inp) - v(el_rec))*1e6
+print electrode_uv
+if electrode_uv > 1
+  echo "detect: error: the electrode is off its DC level, so the operating point is not settled"
+  quit
+end
+let dda_op_mv = (v(xdut.dda_out) - v(xdut.vcm_out))*1e3
+let trip_mv = (v(xdut.ith) - v(xdut.vcm_out))*1e3
 
-* size the injected noise from this corner's input-referred noise, 300 Hz to 5 kHz
+* size the injected noise from this corner's input-referred noise, 300 Hz to 5 kHz, ripple off
 noise v(xdut.dda_out) vtis dec 20 300 5k
 setplot noise2
 let noise_in_uvrms = inoise_total*1e6
-print noise_in_uvrms
 let sigma_v = sqrt(inoise_total^2/(5k - 300)/(2*10u))
+print noise_in_uvrms
 alterparam nsig = $&sigma_v
+alterparam ripple = 50m
 reset
 
 * record with ripple and noise
@@ -28,9 +35,24 @@ tran 0.5u 20m 0 0.5u
 let injected = v(tis_noise) - v(tis_spike)
 meas tran injected_rms rms injected
 let injected_uvrms = injected_rms*1e6
-print injected_uvrms
+let injected_ratio = injected_rms/noise2.sigma_v
+print injected_uvrms injected_ratio
+if abs(injected_ratio - 1) > 0.2
+  echo "detect: error: the injected noise is more than 20% off the sized value"
+  quit
+end
+
+* noise, rest and highest excursion outside the detection windows at the DDA output
 let dda_mv = (v(xdut.dda_out) - v(xdut.vcm_out))*1e3
 meas tran dda_noise_mvrms rms dda_mv from=0.2m to=0.95m
+meas tran dda_rest_mv avg dda_mv from=0.2m to=0.95m
+let outside_mv = dda_mv - 1e3*v(mark)
+meas tran outside_max_mv max outside_mv from=0.2m to=20m
+let dda_op_mv = op1.dda_op_mv
+let dda_rest_shift_mv = abs(dda_rest_mv - dda_op_mv)
+let trip_mv = op1.trip_mv
+let outside_margin_mv = trip_mv - outside_max_mv
+print dda_noise_mvrms dda_op_mv dda_rest_shift_mv trip_mv outside_max_mv outside_margin_mv
 
 * waveform for the spike counter
 set wr_singlescale

@@ -8,17 +8,27 @@ function: whole channel, five 80 uV spikes, clean supply
 .control
 set num_threads=1
 
-* Find the operating point by a 10 ms pseudo-transient from power-up
-* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
-* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
-optran 0 0 0 1u 10m 0
+* find the operating point and check that it is settled
+op
+let electrode_uv = abs(v(inp) - v(el_rec))*1e6
+print electrode_uv
+if electrode_uv > 1
+  echo "function: error: the electrode is off its DC level, so the operating point is not settled"
+  quit
+end
+let dda_op_mv = (v(xdut.dda_out) - v(xdut.vcm_out))*1e3
+
+* record
 save v(spike) v(mark) v(xdut.dda_out) v(xdut.vcm_out)
 tran 0.5u 10m 0 0.5u
 
-* spike peak at the DDA output, above vcm_out
+* spike peak and rest at the DDA output, above vcm_out
 let dda_mv = (v(xdut.dda_out) - v(xdut.vcm_out))*1e3
 meas tran dda_peak_mv max dda_mv from=1m to=2m
 meas tran dda_rest_mv avg dda_mv from=0.2m to=0.9m
+let dda_op_mv = op1.dda_op_mv
+let dda_rest_shift_mv = abs(dda_rest_mv - dda_op_mv)
+print dda_op_mv dda_rest_shift_mv
 
 * waveform for the spike counter
 set wr_singlescale

@@ -7,10 +7,14 @@ preamp_ac: preamplifier gain from its input pins, loaded by both sections
 .control
 set num_threads=1
 
-* Find the operating point by a 10 ms pseudo-transient from power-up
-* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
-* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
-optran 0 0 0 1u 10m 0
+* find the operating point and check that it is settled
+op
+let electrode_uv = abs(v(inp) - v(el_rec))*1e6
+print electrode_uv
+if electrode_uv > 1
+  echo "preamp_ac: error: the electrode is off its DC level, so the operating point is not settled"
+  quit
+end
 save v(inp) v(inn) v(xdut.pre_out)
 ac dec 40 1m 1meg
 let gain_db = db(v(xdut.pre_out)/(v(inp) - v(inn)))

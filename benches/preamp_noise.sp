@@ -7,10 +7,14 @@ preamp_noise: input-referred noise of the amplifier, 300 Hz to 5 kHz, electrode 
 .control
 set num_threads=1
 
-* Find the operating point by a 10 ms pseudo-transient from power-up
-* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
-* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
-optran 0 0 0 1u 10m 0
+* find the operating point and check that it is settled
+op
+let electrode_uv = abs(v(inp) - v(el_rec))*1e6
+print electrode_uv
+if electrode_uv > 1
+  echo "preamp_noise: error: the electrode is off its DC level, so the operating point is not settled"
+  quit
+end
 noise v(xdut.pre_out) vtis dec 50 300 5k
 setplot noise2
 let noise_uvrms = inoise_total*1e6

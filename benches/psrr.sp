@@ -8,10 +8,14 @@ psrr: input-referred supply rejection at 1 kHz, and vdd to the comparator input 
 .control
 set num_threads=1
 
-* Find the operating point by a 10 ms pseudo-transient from power-up
-* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
-* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
-optran 0 0 0 1u 10m 0
+* find the operating point and check that it is settled
+op
+let electrode_uv = abs(v(inp) - v(el_rec))*1e6
+print electrode_uv
+if electrode_uv > 1
+  echo "psrr: error: the electrode is off its DC level, so the operating point is not settled"
+  quit
+end
 save v(xdut.pre_out) v(xdut.dda_out) v(xdut.ith)
 setplot const
 let signal_pre_1k = 0
@@ -47,7 +51,12 @@ let const.supply_cmp_1k = supply_cmp
 let const.supply_cmp_100 = supply_cmp_100k
 
 * rejection, each output referred to the tissue by its own gain
+* A gain of zero means that an analysis or a measure failed, so no figure is printed.
 setplot const
+if signal_pre_1k <= 0 or signal_cmp_1k <= 0 or supply_pre_1k <= 0 or supply_cmp_1k <= 0 or supply_cmp_100 <= 0
+  echo "psrr: error: a gain is zero, so an analysis or a measure failed"
+  quit
+end
 let psrr_pre_db = 20*log10(signal_pre_1k/supply_pre_1k)
 let psrr_channel_db = 20*log10(signal_cmp_1k/supply_cmp_1k)
 let psrr_db = psrr_pre_db

@@ -1,6 +1,7 @@
 stability: loop gain of every feedback loop, broken by a probe that keeps the DC point
 .include ../cells/spike_channel.spice
 .include fixture.spice
+.include nodesets_stability.spice
 .param actis=0 por_on=0
 .param vi_pre=0 ii_pre=0 vi_slow=0 ii_slow=0 vi_fast=0 ii_fast=0 vi_dda=0 ii_dda=0
 .options method=gear reltol=1e-4
@@ -42,10 +43,14 @@ vpor por por_bias dc {por_on*vdd}
 .control
 set num_threads=1
 
-* Find the operating point by a 10 ms pseudo-transient from power-up
-* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
-* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
-optran 0 0 0 1u 10m 0
+* find the operating point and check that it is settled
+op
+let electrode_uv = abs(v(inp) - v(el_rec))*1e6
+print electrode_uv
+if electrode_uv > 1
+  echo "stability: error: the electrode is off its DC level, so the operating point is not settled"
+  quit
+end
 setplot const
 let pm_pre_deg = 0
 let pm_pre_por_deg = 0

@@ -8,30 +8,63 @@ threshold: smallest detected spike of one mismatch sample at threshold code 15
 .control
 set num_threads=1
 
-* Find the operating point by a 10 ms pseudo-transient from power-up
-* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
-* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
-optran 0 0 0 1u 10m 0
-save v(spike) v(vdd) v(xdut.dda_out) v(xdut.vcm_out) v(xdut.fast) v(xdut.slow)
+* find the operating point and check that it is settled
+op
+let electrode_uv = abs(v(inp) - v(el_rec))*1e6
+print electrode_uv
+if electrode_uv > 1
+  echo "threshold: error: the electrode is off its DC level, so the operating point is not settled"
+  quit
+end
+save v(spike) v(vdd) v(xdut.dda_out) v(xdut.vcm_out) v(xdut.fast) v(xdut.slow) v(xdut.ith)
 
 * DDA gain of this sample near the band centre
 ac lin 1 2.7k 2.7k
 let dda_gain = mag(v(xdut.dda_out) - v(xdut.vcm_out))/mag(v(xdut.fast) - v(xdut.slow))
 print dda_gain
 
-* bisect the spike amplitude between 50 uV and 178 uV
-* The amplitude source is altered without a reset, so each run starts from the last state.
+* lowest threshold code at which this sample rests low, by bisection over the codes
+* Each code is an operating point from the resting nodesets, which exists only while the rest lies below the trip.
 setplot const
+let lowest_low_code = -1
+let below = -1
+let above = 16
+let code = 15
+while above - below > 1
+  alterparam tcode = $&code
+  reset
+  op
+  if abs(v(inp) - v(el_rec)) < 1u and v(spike) < v(vdd)/2
+    let const.above = const.code
+  else
+    let const.below = const.code
+  end
+  setplot const
+  if above = 16
+    let below = 15
+  end
+  let code = floor((below + above)/2)
+end
+if above < 16
+  let lowest_low_code = above
+end
+print lowest_low_code
+alterparam tcode = 15
+reset
+
+* bisect the spike amplitude between 50 uV and 178 uV
+* Every step starts from the same operating point, which Newton's method finds again from the nodesets.
 let low = 50u
 let high = 178u
 let hits = 0
 let misses = 0
 let resting = 0
+let hysteresis_mv = 0
 let step = 0
 while step < 7
   let middle = (low + high)/2
   alter vamp dc = $&middle
-  tran 0.5u 1.3m 0 0.5u
+  tran 1u 1.3m 0 1u
   let half = vecmax(v(vdd))/2
   meas tran rest_max max v(spike) from=0 to=0.6m
   meas tran hit_max max v(spike) from=0.6m to=1.2m
@@ -39,6 +72,11 @@ while step < 7
     let const.resting = const.resting + 1
   end
   if hit_max > half
+    let trip = v(xdut.ith) - v(xdut.vcm_out)
+    meas tran ith_rest avg trip from=0.1m to=0.5m
+    let trip_pulse = trip*(v(spike) gt half) + 10*(v(spike) le half)
+    meas tran ith_low min trip_pulse from=0.6m to=1.2m
+    let const.hysteresis_mv = (ith_rest - ith_low)*1e3
     let const.high = const.middle
     let const.hits = const.hits + 1
   else
@@ -50,7 +88,7 @@ while step < 7
 end
 
 * a sample that rests high, or whose threshold is outside the search, gives no figure
-print resting
+print resting hysteresis_mv
 if resting > 0
   echo "threshold: the spike output was high before the spike, so this sample has no threshold"
 else

@@ -2,22 +2,24 @@ trim: threshold node above vcm_out at threshold codes 0, 8 and 15
 .include ../cells/spike_channel.spice
 .include fixture.spice
 .include dut.spice
+.param ramp=1 nspk=0 tcode=0
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* Find the operating point by a 10 ms pseudo-transient from power-up
-* Newton and gmin stepping fail on this netlist at ss_cold, ff_hot and in mismatch samples. The preamplifier's
-* pseudo-resistors settle over seconds, so its output can sit up to about 0.1 V off vcm_pre in this state.
-optran 0 0 0 1u 10m 0
-alterparam tcode = 0
-reset
-op
-let trip_code0_mv = (v(xdut.ith) - v(xdut.vcm_out))*1e3
-let spike_code0_v = v(spike)
-print trip_code0_mv
-print spike_code0_v
+* power up at code 0 and read the resting state
+* Inside the hysteresis window an operating point has two solutions, so code 0 is judged by a power-up.
+save v(spike) v(vdd) v(xdut.ith) v(xdut.vcm_out)
+tran 2u 8m 0 5u
+meas tran trip_code0 avg v(xdut.ith) from=7m to=8m
+meas tran vcm_code0 avg v(xdut.vcm_out) from=7m to=8m
+meas tran spike_code0_v max v(spike) from=6m to=8m
+let trip_code0_mv = (trip_code0 - vcm_code0)*1e3
+print trip_code0_mv spike_code0_v
+
+* find the operating point at codes 8 and 15, well above the rest
+alterparam ramp = 0
 alterparam tcode = 8
 reset
 op
@@ -28,7 +30,6 @@ reset
 op
 let trip_code15_mv = (v(xdut.ith) - v(xdut.vcm_out))*1e3
 let spike_code15_v = v(spike)
-print trip_code15_mv
-print spike_code15_v
+print trip_code15_mv spike_code15_v
 .endc
 .end

@@ -118,6 +118,7 @@ def main(argv=None):
     parser.add_argument("--start", type=seconds, default=None, help="start of the counting window")
     parser.add_argument("--stop", type=seconds, default=None, help="end of the counting window")
     parser.add_argument("--active", choices=("high", "low"), default="high", help="level of the spike pin during a pulse")
+    parser.add_argument("--name", default="", help="prefix of the printed figures, for a second window of one record")
     args = parser.parse_args(argv)
 
     try:
@@ -131,9 +132,10 @@ def main(argv=None):
     except WaveError as error:
         print(f"count_spikes: error: {error}", file=sys.stderr)
         return 2
-    print(f"spikes = {spikes}")
-    print(f"detected = {detected}")
-    print(f"false_pulses = {false_pulses}")
+    prefix = f"{args.name}_" if args.name else ""
+    print(f"{prefix}spikes = {spikes}")
+    print(f"{prefix}detected = {detected}")
+    print(f"{prefix}false_pulses = {false_pulses}")
     return 0
 
 

@@ -87,3 +87,15 @@ def test_empty_record_fails(tmp_path):
     path.write_text("")
     with pytest.raises(count_spikes.WaveError):
         count_spikes.read_wave(path, 10e-3)
+
+
+def test_named_window_counts_only_its_spikes():
+    done = run("train_five_high.txt", "--start", "6m", "--stop", "10m", "--name", "late")
+    assert done.returncode != 0
+    assert "not 5" in done.stderr
+    command = [sys.executable, str(ROOT / "measure" / "count_spikes.py"), str(CASES / "train_five_high.txt"),
+               "--vdd", str(VDD), "--spikes", "2", "--end", "10m", "--start", "6m", "--stop", "10m", "--name", "late"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert values == {"late_spikes": "2", "late_detected": "2", "late_false_pulses": "0"}

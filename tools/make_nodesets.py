@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Nodeset generator for the channel's benches."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "benches" / "nodesets.spice"
+STABILITY = ROOT / "benches" / "nodesets_stability.spice"
+
+# nets of the stability bench that stand for one net of the channel
+ALIASES = {"xpre.vn": ["pre_vn", "pre_vg"], "slow": ["slow", "slow_fb"], "fast": ["fast", "fast_fb"],
+           "dda_out": ["dda_out", "dda_div"], "por": ["por", "por_bias"]}
+LOW_VDD, HIGH_VDD = 3.0, 3.6
+NODE = re.compile(r"^\.ic v\(([^)]+)\) = (\S+)$")
+
+DECK = """nodesets: operating point of the channel at the typical corner
+.include {root}/cells/spike_channel.spice
+.include {root}/benches/fixture.spice
+.include {root}/benches/dut.spice
+{nodesets}
+.param vdd={vdd}
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+{start}
+op
+wrnodev state.ic
+.endc
+.end
+"""
+
+
+def run(folder, nodesets, start, vdd=3.3):
+    """Run one operating point and return its node voltages."""
+    deck = DECK.format(root=ROOT, nodesets=nodesets, start=start, vdd=vdd)
+    (folder / "deck.sp").write_text(deck)
+    (folder / "state.ic").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    if result.returncode != 0 or not (folder / "state.ic").exists():
+        raise RuntimeError(f"ngspice failed, see {folder / 'deck.log'}")
+    fell_back = "Transient op" in log or "stepping failed" in log
+    state = {}
+    for line in (folder / "state.ic").read_text().splitlines():
+        match = NODE.match(line.strip())
+        if match:
+            state[match.group(1)] = float(match.group(2))
+    return state, fell_back, log
+
+
+def channel_nodes(state):
+    """Keep the nodes inside the channel and on its pins, which every bench shares."""
+    pins = {"inp", "inn", "spike", "iref"}
+    return {name: value for name, value in state.items() if name.startswith("xdut.") or name in pins}
+
+
+def stability_nodes(nodes):
+    """Rename the channel's nodes for the stability bench, which wires the blocks' cores at its top level."""
+    renamed = {}
+    for name, value in nodes.items():
+        short = name.removeprefix("xdut.").replace(".xcore.", ".")
+        for alias in ALIASES.get(short, [short]):
+            renamed[alias] = value
+    return renamed
+
+
+def write(path, nodes, slopes):
+    """Write one nodeset file, each node a straight line in the supply."""
+    lines = ["* Channel nodesets at tt, written by tools/make_nodesets.py; do not edit"]
+    for name in sorted(nodes):
+        value, slope = nodes[name], slopes[name]
+        lines.append(f".nodeset v({name})={{{value:.6g} + {slope:.6g}*(vdd - 3.3)}}")
+    path.write_text("\n".join(lines) + "\n")
+    print(f"nodesets: wrote {len(nodes)} nodes to {path.relative_to(ROOT)}", file=sys.stderr)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write benches/nodesets.spice from a settled operating point at tt.")
+    parser.add_argument("--keep", action="store_true", help="keep the scratch folder")
+    args = parser.parse_args()
+
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    folder = Path(tempfile.mkdtemp(prefix="nodesets."))
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    os.environ["PDK_ROOT"] = pdk_root
+    os.environ["PDK"] = "ihp-sg13g2"
+
+    # start from empty files, which the fixture and the stability bench include
+    kept = {path: path.read_text() for path in (OUTPUT, STABILITY) if path.exists()}
+    for path in (OUTPUT, STABILITY):
+        path.write_text("* Channel nodesets, being written by tools/make_nodesets.py\n")
+
+    try:
+        # try Newton's method from scratch, else settle a ramped pseudo-transient's state by Newton
+        # The electrode takes about 17 ms to settle, so its pins start from their DC levels.
+        print("nodesets: Newton's method from scratch", file=sys.stderr)
+        state, fell_back, _ = run(folder, "", "")
+        if fell_back:
+            print("nodesets: pseudo-transient from a 1 ms supply ramp", file=sys.stderr)
+            state, _, _ = run(folder, "", "optran 0 0 0 10u 30m 1m")
+            nodes = channel_nodes(state)
+            nodes["inp"], nodes["inn"] = state["el_rec"], 0.0
+            guess = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in nodes.items())
+            print("nodesets: Newton's method from that state", file=sys.stderr)
+            state, fell_back, _ = run(folder, guess, "")
+        if fell_back:
+            raise RuntimeError("Newton's method did not converge")
+        electrode = abs(state["inp"] - state["el_rec"])
+        if electrode > 1e-6:
+            raise RuntimeError(f"the electrode is {electrode * 1e3:.3f} mV off its DC level, so the state is not settled")
+
+        # follow each node from 3.0 V to 3.6 V, so that the nodesets track the supply of any corner
+        nodes = channel_nodes(state)
+        guess = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in nodes.items())
+        ends = []
+        for vdd in LOW_VDD, HIGH_VDD:
+            print(f"nodesets: Newton's method at {vdd} V", file=sys.stderr)
+            end, fell_back, _ = run(folder, guess, "", vdd)
+            if fell_back:
+                raise RuntimeError(f"Newton's method did not converge at {vdd} V")
+            ends.append(channel_nodes(end))
+        slopes = {name: (ends[1][name] - ends[0][name]) / (HIGH_VDD - LOW_VDD) for name in nodes}
+    except RuntimeError as error:
+        for path, text in kept.items():
+            path.write_text(text)
+        print(f"make_nodesets: error: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if not args.keep:
+            shutil.rmtree(folder, ignore_errors=True)
+
+    write(OUTPUT, nodes, slopes)
+    write(STABILITY, stability_nodes(nodes), stability_nodes(slopes))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
