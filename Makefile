@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/spike_channel.toml
 CORNER ?= tt
 
-.PHONY: all function test signoff sim cases lock clean
+.PHONY: all function test signoff sim cases lock clean layout layout-png
 
 all: function
 
@@ -27,6 +27,16 @@ sim:
 # Regenerate the counter's synthetic records
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# Preamplifier layout and its picture
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	$(PYTHON_EXE) layout/preamp.py build/layout/preamp.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/preamp.gds doc/preamp_layout.png
 
 lock:
 	signoff lock

@@ -277,11 +277,6 @@ XCinp98 inn vp cap_cmim w=8.2u l=8.2u
 XCinp99 inn vp cap_cmim w=8.2u l=8.2u
 XCinp100 inn vp cap_cmim w=8.2u l=8.2u
 
-* add estimated wire loads
-XCWvn vn vss cparasitic c=5f $ V- net, short and shielded
-XCWvp vp vss cparasitic c=5f $ V+ net
-XCWout out vss cparasitic c=5f $ output net inside the block
-
 .ends preamp_core
 
 * close the loop at vn
