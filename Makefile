@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/spike_channel.toml
 CORNER ?= tt
 
-.PHONY: all function test signoff sim cases lock clean layout layout-png
+.PHONY: all function test signoff sim cases lock clean
 
 all: function
 
@@ -29,11 +29,11 @@ cases:
 	$(PYTHON) tests/cases/make_cases.py
 
 # Preamplifier layout and its picture
-KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
+.PHONY: layout layout-png
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
-	$(PYTHON_EXE) layout/preamp.py build/layout/preamp.gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/preamp.py build/layout/preamp.gds
 
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/preamp.gds doc/preamp_layout.png
