@@ -57,6 +57,25 @@ meas ac gain_1k_db find gain_db at=1k
 let gain_3db = gain_1k_db - 3
 meas ac f_low_hz when gain_db=$&gain_3db rise=1
 meas ac f_high_hz when gain_db=$&gain_3db fall=1
+set gain_1k = "$&gain_1k_db"
+
+* refer the supply gain at 1 kHz to the input
+echo "preamp_layout: supply rejection"
+alter vtissue acmag=0
+alter vsupply acmag=1
+ac lin 1 1k 1k
+let psrr_db = $gain_1k - db(v(out))
+echo "psrr_db = $&psrr_db"
+
+* integrate the noise referred to the tissue source
+* A save list stops .noise from storing anything, so it is cleared first.
+echo "preamp_layout: noise"
+alter vsupply acmag=0
+alter vtissue acmag=1
+delete all
+noise v(out) vtissue dec 20 300 5k
+let noise_uvrms = inoise_total * 1e6
+echo "noise_uvrms = $&noise_uvrms"
 .endc
 
 .end

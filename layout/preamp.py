@@ -95,8 +95,8 @@ def shapes(cell, name):
 # terminal drops on Metal2 to its net's Metal3 track in the channel, and every track runs right
 # to its net's Metal4 spine, so no two nets ever cross on one layer.
 class Row:
-    def __init__(self, name, kind, well, y):
-        self.name, self.kind, self.well, self.y = name, kind, well, y
+    def __init__(self, name, kind, y):
+        self.name, self.kind, self.y = name, kind, y
         self.x = 2.0
         self.pins = []          # (x, y_top, net)
         self.height = 0.0
@@ -168,7 +168,6 @@ class Row:
         cut("via1", left + 0.3, top_edge - 0.25, 0.19)
         box("metal2", left + 0.15, top_edge - 0.4, left + 0.45, top_edge - 0.1)
         self.pins.append((left + 0.3, top_edge - 0.1, net))
-        self.tap_bottom = top_edge - 0.5
         if self.kind == "p":
             box("nwell", left - 1.0, top_edge - 1.5, right + 1.0, self.y + self.height + 1.0)
 
@@ -177,10 +176,10 @@ class Row:
 # NMOS rows sit on the substrate (vss). PMOS rows each have an NWell tied to vdd, and the input
 # pair its own well on tail, so its bulk follows its sources. The pair sits next to the capacitor
 # array because vn and vp are the most sensitive nets.
-def pair_units():
-    """ABBA x 6 with a dummy at each end, each unit 20/1.2 in two fingers."""
+def pair_units(pattern):
+    """One row of the pair: 12 units a side of 10/1.2 in two fingers, a dummy at each end."""
     nets = {"A": ("fold_out", "vn"), "B": ("fold_ref", "vp"), "D": ("tail", "tail")}
-    return [("mos", 20, 1.2, 2) + nets[unit] + ("tail",) for unit in "D" + "ABBA" * 6 + "D"]
+    return [("mos", 10, 1.2, 2) + nets[unit] + ("tail",) for unit in "D" + pattern * 6 + "D"]
 
 
 ROWS = {
@@ -192,7 +191,9 @@ ROWS = {
         ("mos", 0.5, 15, 1, "pcasc", "nbias", "vss"),
         ("mos", 1, 4, 1, "nstack", "nstack", "vss"),
         ("mos", 2, 4, 1, "ncasc", "ncasc", "nstack"),
-        # folding sinks and their cascodes, split in halves and interdigitated ABBA
+        # folding sinks and their cascodes, split in halves and interdigitated ABBA between
+        # shorted dummies
+        ("mos", 5, 15, 1, "vss", "vss", "vss"),
         ("mos", 5, 15, 1, "fold_ref", "nbias", "vss"),
         ("mos", 5, 15, 1, "fold_out", "nbias", "vss"),
         ("mos", 5, 15, 1, "fold_out", "nbias", "vss"),
@@ -201,6 +202,7 @@ ROWS = {
         ("mos", 2, 2, 1, "out", "ncasc", "fold_out"),
         ("mos", 2, 2, 1, "out", "ncasc", "fold_out"),
         ("mos", 2, 2, 1, "mirror", "ncasc", "fold_ref"),
+        ("mos", 2, 2, 1, "vss", "vss", "vss"),
         # pseudo-resistors and fast-settle switches, vp side first and out at the far end
         ("mos", 1, 0.5, 1, "vp", "por", "vcm"),
         ("mos", 0.3, 42, 1, "vp", "prgate", "vcm"),
@@ -220,7 +222,9 @@ ROWS = {
         ("mos", 0.5, 8, 1, "ncasc", "ibias", "vdd"),
         ("mos", 1, 4, 1, "pstack", "pstack", "vdd"),
         ("mos", 4, 2, 1, "pcasc", "pcasc", "pstack"),
-        # mirror loads and their cascodes, split in halves and interdigitated ABBA
+        # mirror loads and their cascodes, split in halves and interdigitated ABBA between
+        # shorted dummies
+        ("mos", 1.5, 12, 1, "vdd", "vdd", "vdd"),
         ("mos", 1.5, 12, 1, "load_ref", "mirror", "vdd"),
         ("mos", 1.5, 12, 1, "load_out", "mirror", "vdd"),
         ("mos", 1.5, 12, 1, "load_out", "mirror", "vdd"),
@@ -229,8 +233,11 @@ ROWS = {
         ("mos", 2, 2, 1, "out", "pcasc", "load_out"),
         ("mos", 2, 2, 1, "out", "pcasc", "load_out"),
         ("mos", 2, 2, 1, "mirror", "pcasc", "load_ref"),
+        ("mos", 2, 2, 1, "vdd", "vdd", "vdd"),
     ]),
-    "pair": ("p", "tail", pair_units()),
+    # the pair in two rows, ABBA over BAAB, for a common centroid in both directions
+    "pair_lower": ("p", "tail", pair_units("BAAB")),
+    "pair_upper": ("p", "tail", pair_units("ABBA")),
 }
 
 # Spine order keeps vss between vn and out, and vp next to vn for symmetry
@@ -239,7 +246,7 @@ NETS = ["vp", "vn", "vss", "out", "vdd", "vcm", "por", "ibias", "prgate", "tail"
         "load_out", "prs1", "prs2", "prs3"]
 
 
-def row_nets(kind, tap_net, specs):
+def row_nets(tap_net, specs):
     nets = {tap_net}
     for spec in specs:
         nets.update(n for n in spec if isinstance(n, str) and n not in ("mos", "cap"))
@@ -255,12 +262,12 @@ TRACK = 1.0
 channels = []                   # (row, {net: track_y})
 cursor = 0.0
 for name, (kind, tap_net, specs) in ROWS.items():
-    nets = row_nets(kind, tap_net, specs)
+    nets = row_nets(tap_net, specs)
     top_track = cursor + 1.0 + (len(nets) - 1) * TRACK
-    row = Row(name, kind, tap_net, top_track + 3.0)
+    row = Row(name, kind, top_track + 3.0)
     for spec in specs:
         if spec[0] == "mos":
-            row.device(*spec[1:], gap=0.9 if name == "pair" else 1.2)
+            row.device(*spec[1:], gap=0.9 if name.startswith("pair") else 1.2)
         else:
             row.cap(*spec[1:])
     row.taps(tap_net)
@@ -386,8 +393,6 @@ array_right = unit_origin(COLUMNS - 1, 0)[0] + UNIT + 0.6
 
 # Channel under the array, for out and the ring's vss
 array_channel = {"out": ota_top + 2.0, "vss": ota_top + 1.0}
-for x, y_pin, net in array_pins:
-    pass
 
 # Spines
 # Every net has one vertical Metal4 spine right of the OTA and the array.
@@ -422,13 +427,38 @@ box("metal4", array_x + PITCH_X + 3.0, band_vn - 1.0, spine_x["vn"] + 0.5, band_
 spine_span["vp"] = (spine_span["vp"][0], band_vp)
 spine_span["vn"] = (spine_span["vn"][0], band_vn)
 
+# Guard ring of substrate taps around the OTA, joined to the vss spine beside the replica row
+ring_left, ring_bottom = -1.5, -1.0
+ring_right, ring_top = ota_right + 2.5, ota_top - 0.5
+for x1, y1, x2, y2 in ((ring_left, ring_bottom, ring_right, ring_bottom + 0.5),
+                       (ring_left, ring_top - 0.5, ring_right, ring_top),
+                       (ring_left, ring_bottom, ring_left + 0.5, ring_top),
+                       (ring_right - 0.5, ring_bottom, ring_right, ring_top)):
+    box("activ", x1, y1, x2, y2)
+    box("psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    box("metal1", x1, y1, x2, y2)
+    horizontal = x2 - x1 > y2 - y1
+    length = (x2 - x1) if horizontal else (y2 - y1)
+    # the sides leave the corners to the top and bottom, so no two contacts meet
+    margin = 0.2 if horizontal else 0.8
+    for step in range(int((length - 2 * margin) / 0.4)):
+        offset = margin + step * 0.4 + 0.08
+        if horizontal:
+            cut("cont", x1 + offset, (y1 + y2) / 2, 0.16)
+        else:
+            cut("cont", (x1 + x2) / 2, y1 + offset, 0.16)
+ring_join = channels[0][0].y + 1.0
+box("metal1", ring_right - 0.5, ring_join - 0.2, spine_x["vss"] + 0.2, ring_join + 0.2)
+stack("metal1", "metal4", spine_x["vss"], ring_join)
+spine_span["vss"] = (min(spine_span["vss"][0], ring_join), spine_span["vss"][1])
+
 for net, (low, high) in spine_span.items():
     box("metal4", spine_x[net] - 0.3, low - 0.3, spine_x[net] + 0.3, high + 0.3)
 for net in ("out", "vcm", "por", "ibias", "vdd", "vss"):
     label("metal4", net, spine_x[net], spine_span[net][0])
 
-# Thick oxide over the whole OTA, so device edges never leave a sliver
-box("thickox", -1.0, 0.0, ota_right + 1.0, ota_top)
+# Thick oxide over the whole OTA and its ring, so device edges never leave a sliver
+box("thickox", ring_left - 1.0, ring_bottom - 1.0, ring_right + 1.0, ring_top + 1.0)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
