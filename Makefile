@@ -31,6 +31,7 @@ cases:
 # Preamplifier layout and its picture
 .PHONY: layout layout-png
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
 
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/preamp.py build/layout/preamp.gds

@@ -271,6 +271,7 @@ for name, (kind, tap_net, specs) in ROWS.items():
         else:
             row.cap(*spec[1:])
     row.taps(tap_net)
+    print(f"preamp: placed row {name}, {len(specs)} devices, {len(nets)} tracks")
     channels.append((row, {net: top_track - index * TRACK for index, net in enumerate(nets)}))
     cursor = row.y + row.height + (3.0 if kind == "p" else 2.0)
 ota_top = cursor
@@ -310,6 +311,8 @@ for column in range(COLUMNS):
     for row in range(12):
         x0, y0 = unit_origin(column, row)
         pcell("cmim", x0, y0, w=f"{UNIT}u", l=f"{UNIT}u")
+
+print(f"preamp: placed the capacitor array, {COLUMNS * 12} units")
 
 # join each column's top plates
 for column in range(1, COLUMNS - 1):
@@ -409,6 +412,7 @@ def drop(x, y_top, net, tracks):
     cut("via2", x, track, 0.19)
 
 
+print(f"preamp: wiring {len(used)} nets")
 for row, tracks in all_channels:
     pins = row.pins if row else array_pins
     for x, y_pin, net in pins:
