@@ -38,7 +38,7 @@ XMfast gate_bias out gate_bias gate_bias sg13_hv_pmos w=40u l=25u ng=1 as=13.6p 
 
 .control
 set num_threads=1
-save v(out) v(inp) v(inn) vsupply#branch
+save v(out) v(inp) v(inn) v(vdd) vsupply#branch
 
 * find the operating point
 echo "preamp_layout: operating point"
@@ -46,6 +46,7 @@ op
 let idd_ua = -i(vsupply) * 1e6
 echo "idd_ua = $&idd_ua"
 echo "out_dc_v = $&v(out)"
+set vdd_level = "$&v(vdd)"
 
 * measure the gain from the input pins
 echo "preamp_layout: gain"
@@ -57,6 +58,11 @@ meas ac gain_1k_db find gain_db at=1k
 let gain_3db = gain_1k_db - 3
 meas ac f_low_hz when gain_db=$&gain_3db rise=1
 meas ac f_high_hz when gain_db=$&gain_3db fall=1
+
+* check the closed loop for peaking above the band, a sign of low phase margin
+meas ac gain_top_db max gain_db from=5k to=10meg
+let peaking_db = gain_top_db - gain_1k_db
+echo "peaking_db = $&peaking_db"
 set gain_1k = "$&gain_1k_db"
 
 * refer the supply gain at 1 kHz to the input
@@ -76,6 +82,16 @@ delete all
 noise v(out) vtissue dec 20 300 5k
 let noise_uvrms = inoise_total * 1e6
 echo "noise_uvrms = $&noise_uvrms"
+
+* repeat the peaking check with por high, where the OTA is a unity follower of vcm
+echo "preamp_layout: follower"
+save v(out) v(vcm)
+alter vtissue acmag=0
+alter vcm acmag=1
+alter vpor dc=$vdd_level
+ac dec 20 1k 100meg
+let follower_db = db(v(out) / v(vcm))
+meas ac follower_peaking_db max follower_db from=1k to=100meg
 .endc
 
 .end
