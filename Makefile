@@ -36,6 +36,17 @@ crossings:
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
+# Preamplifier layout and its picture
+.PHONY: layout layout-png
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+
+layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/preamp.py build/layout/preamp.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/preamp.gds doc/preamp_layout.png
+
 lock:
 	signoff lock
 
