@@ -219,7 +219,6 @@ XCWith ith vss cparasitic c=5f
 XMporsrc1 porstack pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two slow units in series, 3.9 nA
 XMporsrc2 porramp pslow porstack vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two slow units in series, 3.9 nA
 XCpor porramp vss cap_cmim w=59u l=59u $ 5.2 pF, 2 ms to the inverter threshold
-Rporstand porramp vdd 1k
 
 * Buffer the power-on pulse
 XMporn1 porx porramp vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, limits current on the slow ramp

@@ -33,7 +33,7 @@ XMHS sink href vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * on hgate (about 1.2 V) rather than on a rail, so it always gives the sink
 * a path and is cut off once the ith side pulls the sink up to ith. A sink
 * with no path stops the operating point from converging.
-XMSH ith vss sink vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps vdd coupling into ith low
+XMSH ith high sink vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps vdd coupling into ith low
 XMSL vcm hgate sink vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, passes 40 nA
 
 * Threshold resistor
