@@ -1,8 +1,5 @@
 * Channel testbench fixture
 
-* start of Newton's method
-.include nodesets.spice
-
 * kit models at typical, for a run by hand
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

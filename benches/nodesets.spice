@@ -183,225 +183,241 @@
 .nodeset v(xdut.xfast.xcore.xcfilter1.1)={1.47869 + 0.0394333*(vdd - 3.3)}
 .nodeset v(xdut.xfast.xcore.xcfilter2.1)={1.47869 + 0.0394333*(vdd - 3.3)}
 .nodeset v(xdut.xpre.vn)={1.47872 + 0.03945*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.fold_out)={0.752896 + 0.00310667*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.fold_ref)={0.755494 + 0.006235*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.load_out)={2.48977 + 0.99515*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.load_ref)={2.49031 + 0.995617*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.mirror)={2.17463 + 0.99685*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.nbias)={0.989066 + 0.00457333*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.ncasc)={1.60278 + 0.00446667*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.nstack)={0.732348 + 0.00222667*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.pcasc)={1.35677 + 0.992733*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.prgate)={2.17149 + 0.04845*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.prs1)={3.24937 + 0.999467*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.prs2)={3.18832 + 0.998817*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.prs3)={3.10629 + 0.997983*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.pstack)={2.41926 + 0.996033*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.tail)={2.08009 + 0.0405167*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.vp)={1.47871 + 0.03945*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcfn.1)={1.4788 + 0.03945*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcfp.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn1.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn10.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn100.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn11.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn12.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn13.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn14.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn15.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn16.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn17.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn18.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn19.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn2.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn20.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn21.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn22.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn23.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn24.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn25.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn26.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn27.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn28.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn29.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn3.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn30.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn31.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn32.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn33.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn34.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn35.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn36.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn37.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn38.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn39.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn4.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn40.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn41.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn42.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn43.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn44.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn45.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn46.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn47.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn48.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn49.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn5.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn50.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn51.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn52.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn53.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn54.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn55.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn56.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn57.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn58.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn59.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn6.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn60.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn61.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn62.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn63.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn64.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn65.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn66.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn67.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn68.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn69.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn7.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn70.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn71.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn72.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn73.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn74.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn75.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn76.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn77.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn78.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn79.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn8.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn80.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn81.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn82.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn83.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn84.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn85.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn86.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn87.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn88.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn89.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn9.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn90.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn91.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn92.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn93.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn94.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn95.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn96.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn97.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn98.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinn99.1)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp1.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp10.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp100.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp11.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp12.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp13.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp14.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp15.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp16.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp17.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp18.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp19.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp2.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp20.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp21.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp22.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp23.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp24.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp25.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp26.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp27.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp28.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp29.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp3.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp30.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp31.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp32.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp33.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp34.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp35.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp36.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp37.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp38.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp39.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp4.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp40.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp41.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp42.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp43.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp44.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp45.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp46.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp47.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp48.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp49.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp5.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp50.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp51.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp52.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp53.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp54.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp55.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp56.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp57.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp58.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp59.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp6.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp60.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp61.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp62.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp63.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp64.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp65.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp66.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp67.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp68.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp69.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp7.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp70.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp71.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp72.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp73.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp74.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp75.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp76.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp77.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp78.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp79.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp8.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp80.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp81.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp82.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp83.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp84.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp85.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp86.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp87.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp88.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp89.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp9.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp90.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp91.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp92.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp93.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp94.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp95.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp96.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp97.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp98.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcinp99.1)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xpre.xcore.xcprgate.1)={2.17149 + 0.04845*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.fold_out)=0.752896
+.nodeset v(xdut.xpre.xcore_fold_out)={0.752896 + 0.00310667*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.fold_ref)=0.755494
+.nodeset v(xdut.xpre.xcore_fold_ref)={0.755494 + 0.006235*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.load_out)=2.48977
+.nodeset v(xdut.xpre.xcore_load_out)={2.48977 + 0.99515*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.load_ref)=2.49031
+.nodeset v(xdut.xpre.xcore_load_ref)={2.49031 + 0.995617*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.mirror)=2.17463
+.nodeset v(xdut.xpre.xcore_mirror)={2.17463 + 0.99685*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.nbias)=0.989066
+.nodeset v(xdut.xpre.xcore_nbias)={0.989066 + 0.00457333*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.ncasc)=1.60278
+.nodeset v(xdut.xpre.xcore_ncasc)={1.60278 + 0.00446667*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.nstack)=0.732348
+.nodeset v(xdut.xpre.xcore_nstack)={0.732348 + 0.00222667*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.pcasc)=1.35677
+.nodeset v(xdut.xpre.xcore_pcasc)={1.35677 + 0.992733*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.prgate)=2.17149
+.nodeset v(xdut.xpre.xcore_prgate)={2.17149 + 0.04845*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.prs1)=3.24937
+.nodeset v(xdut.xpre.xcore_prs1)={3.24937 + 0.999467*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.prs2)=3.18832
+.nodeset v(xdut.xpre.xcore_prs2)={3.18832 + 0.998817*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.prs3)=3.10629
+.nodeset v(xdut.xpre.xcore_prs3)={3.10629 + 0.997983*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.pstack)=2.41926
+.nodeset v(xdut.xpre.xcore_pstack)={2.41926 + 0.996033*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.tail)=2.08009
+.nodeset v(xdut.xpre.xcore_tail)={2.08009 + 0.0405167*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.vp)=1.47871
+.nodeset v(xdut.xpre.xcore_vp)={1.47871 + 0.03945*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore.xcfn.1)=1.4788
+.nodeset v(xdut.xpre.xcore.xcfp.1)=0
+.nodeset v(xdut.xpre.xcore.xcinn1.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn10.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn100.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn11.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn12.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn13.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn14.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn15.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn16.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn17.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn18.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn19.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn2.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn20.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn21.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn22.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn23.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn24.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn25.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn26.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn27.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn28.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn29.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn3.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn30.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn31.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn32.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn33.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn34.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn35.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn36.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn37.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn38.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn39.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn4.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn40.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn41.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn42.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn43.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn44.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn45.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn46.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn47.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn48.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn49.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn5.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn50.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn51.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn52.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn53.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn54.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn55.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn56.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn57.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn58.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn59.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn6.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn60.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn61.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn62.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn63.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn64.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn65.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn66.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn67.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn68.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn69.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn7.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn70.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn71.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn72.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn73.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn74.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn75.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn76.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn77.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn78.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn79.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn8.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn80.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn81.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn82.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn83.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn84.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn85.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn86.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn87.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn88.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn89.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn9.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn90.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn91.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn92.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn93.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn94.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn95.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn96.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn97.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn98.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinn99.1)=-0.0500002
+.nodeset v(xdut.xpre.xcore.xcinp1.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp10.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp100.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp11.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp12.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp13.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp14.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp15.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp16.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp17.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp18.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp19.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp2.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp20.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp21.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp22.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp23.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp24.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp25.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp26.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp27.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp28.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp29.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp3.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp30.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp31.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp32.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp33.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp34.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp35.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp36.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp37.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp38.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp39.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp4.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp40.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp41.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp42.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp43.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp44.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp45.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp46.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp47.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp48.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp49.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp5.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp50.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp51.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp52.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp53.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp54.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp55.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp56.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp57.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp58.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp59.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp6.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp60.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp61.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp62.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp63.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp64.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp65.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp66.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp67.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp68.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp69.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp7.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp70.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp71.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp72.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp73.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp74.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp75.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp76.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp77.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp78.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp79.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp8.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp80.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp81.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp82.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp83.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp84.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp85.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp86.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp87.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp88.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp89.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp9.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp90.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp91.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp92.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp93.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp94.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp95.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp96.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp97.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp98.1)=0
+.nodeset v(xdut.xpre.xcore.xcinp99.1)=0
+.nodeset v(xdut.xpre.xcore.xcprgate.1)=2.17149
 .nodeset v(xdut.xslow.xcore.mirror)={0.489293 + 0.00177667*(vdd - 3.3)}
 .nodeset v(xdut.xslow.xcore.tail)={1.98821 + 0.0412333*(vdd - 3.3)}
 .nodeset v(xdut.xslow.xcore.xcfilter1.1)={1.4787 + 0.0394333*(vdd - 3.3)}

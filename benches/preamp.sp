@@ -76,9 +76,14 @@ echo "preamp: noise"
 alter vsupply acmag=0
 alter vtissue acmag=1
 delete all
-noise v(out) vtissue dec 20 300 5k
+noise v(out) vtissue dec 20 300 5k 1000
 let noise_uvrms = inoise_total * 1e6
 echo "noise_uvrms = $&noise_uvrms"
+
+* share of the two pseudo-resistors, referred to the input like the total
+let pseudo_out = sqrt(noise2.onoise_n.xdut.xmprn.nsg13_hv_nmos^2 + noise2.onoise_n.xdut.xmprp.nsg13_hv_nmos^2)
+let pseudo_uvrms = noise_uvrms*pseudo_out/onoise_total
+echo "pseudo_resistor_uvrms = $&pseudo_uvrms"
 save v(vn) v(vg)
 
 * take the loop gain T = -v(vn)/v(vg) with por low

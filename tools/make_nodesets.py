@@ -75,9 +75,19 @@ def stability_nodes(nodes):
 def write(path, nodes, slopes):
     """Write one nodeset file, each node a straight line in the supply."""
     lines = ["* Channel nodesets at tt, written by tools/make_nodesets.py; do not edit"]
+    lines.append("* The drawn preamplifier's nets follow the supply under their extracted names, and stand as")
+    lines.append("* plain numbers under their schematic names, because ngspice ignores a plain nodeset on a")
+    lines.append("* missing node. Nodes inside its devices have no extracted name.")
     for name in sorted(nodes):
         value, slope = nodes[name], slopes[name]
-        lines.append(f".nodeset v({name})={{{value:.6g} + {slope:.6g}*(vdd - 3.3)}}")
+        tracking = f"{{{value:.6g} + {slope:.6g}*(vdd - 3.3)}}"
+        inner = name.partition(".xcore.")[2] if name.startswith(("xdut.xpre.", "xpre.")) else ""
+        if inner:
+            lines.append(f".nodeset v({name})={value:.6g}")
+            if "." not in inner:
+                lines.append(f".nodeset v({name.replace('.xcore.', '.xcore_')})={tracking}")
+        else:
+            lines.append(f".nodeset v({name})={tracking}")
     path.write_text("\n".join(lines) + "\n")
     print(f"nodesets: wrote {len(nodes)} nodes to {path.relative_to(ROOT)}", file=sys.stderr)
 
@@ -94,7 +104,7 @@ def main():
     os.environ["PDK_ROOT"] = pdk_root
     os.environ["PDK"] = "ihp-sg13g2"
 
-    # start from empty files, which the fixture and the stability bench include
+    # start from empty files, which the benches include
     kept = {path: path.read_text() for path in (OUTPUT, STABILITY) if path.exists()}
     for path in (OUTPUT, STABILITY):
         path.write_text("* Channel nodesets, being written by tools/make_nodesets.py\n")

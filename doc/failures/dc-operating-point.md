@@ -1,41 +1,55 @@
 # Operating point of the whole channel does not converge
 
-Every block converges on its own bench, but the first whole-channel operating point failed at
-every corner. Dynamic gmin stepping, true gmin stepping and source stepping all failed, and
-ngspice's transient fallback then ended in a false state (vcm_pre near 0.25 V, the power-on pulse
-high, the DDA output near 2 V). The AC results built on that state were meaningless: the
-preamplifier gain read -75 dB.
+## What was seen
 
-Cause, as far as it was traced: gmin stepping puts a shunt on every node, including the internal
-nodes of each PSP transistor. Nets that carry nanoamperes and touch many instances lose their
-current to those shunts during the stepping. The slow section's bias chain (0.98 nA units) and
-the DDA's 125 nA tails starve first, the DDA output saturates high, its divider lifts vcm_out out
-of the input range of its own second pair, and the stepping folds there. With the DDA's vcm on an
-ideal source, or its inputs on ideal sources, the same netlist converges. A transient started
-from the saturated state recovers within 1 ms, so the circuit itself does not latch.
+Every block converges on its own bench, and so does the preamplifier with the bias-controlled
+pseudo-resistors: `signoff sim signoff/spike_channel.toml preamp --corner ss_cold` converges by
+dynamic gmin stepping, output 1.400 V, gain 39.91 to 39.98 dB. Inside the channel, Newton's
+method with ngspice's gmin and source stepping failed at every corner. ngspice then fell back on
+a 10 us transient and reported success, in a false state (vcm_pre near 0.25 V, the power-on
+pulse high, the DDA output near 2.05 V).
 
-Fix so far: the DDA's input devices were drawn as two units of 100u x 10u a side in place of
-twenty units of 10u x 10u. Area, gm, currents and mismatch are unchanged, and the typical corner
-now converges by dynamic gmin stepping. The following did not help and were taken out again:
-nodesets on about 30 nodes, gmin, itl1, abstol, vntol and pivtol changes, KLU, a pseudo-transient
-operating point (optran), ideal resistors in place of every rppd, a 4 Mohm DDA divider, and
-merging the bias block's unit devices.
+## Causes
 
-Still open: Newton's method with gmin and source stepping fails at ss_cold and ff_hot, in
-mismatch samples, and in the stability bench at tt, whose netlist differs from the top level only
-by its loop probes. At ss_cold the
-preamplifier alone fails, because its pseudo-resistors conduct about 1e-17 S when cold. At
-ff_hot the comparator's hysteresis loop is the likely trap. `.options rshunt=1e12` makes the
-channel converge, but it is not used, because it moves the pseudo-resistors' operating point and
-raised the preamplifier's low corner from 0.1 Hz to 88 Hz.
+Three circuit causes interact: the comparator's hysteresis loop through its inverters, the diode
+pseudo-resistors (3.5e-15 S at ss_cold), and the power-on ramp that nothing discharges. Each has
+its own fix in the circuit (see the notes on those blocks). With the comparator's steering tied
+off and the ramp tied to vdd in a copy of the netlist, Newton converged at tt by dynamic gmin
+stepping but still failed at ss_cold. Gmin stepping puts a shunt on every node, and the
+nanoampere chains (the slow section's 0.98 nA units, the DDA's tails) starve under shunts above
+about 1e-10 S, so the stepping path folds before it reaches the solution.
 
-Workaround in the benches: every whole-channel deck finds its operating point by a 10 ms
-pseudo-transient from power-up (`optran 0 0 0 1u 10m 0`). It converges in most runs at all three
-corners, but still stops with 'timestep too small' in some: preamp_ac and preamp_noise at ss_cold,
-psrr at ff_hot, some cutoff codes of the band search, 15 of the 40 threshold samples, and the
-noise analysis of the detect bench. The power-on pulse closes the fast-settle switches during the
-first 2 ms of it, as in a real start-up. The preamplifier's pseudo-resistors then settle over
-seconds, so its output can rest up to about 0.1 V away from vcm_pre in that state, and figures
-that depend on the pseudo-resistors' bias (the low corner f_low_hz) come from that state, not
-from a settled one. The fault remains open until the operating point converges by Newton's
-method at every corner.
+## Attempts
+
+| Attempt | Result |
+|---|---|
+| Nodesets on about 30 nodes, gmin, itl1, abstol, vntol and pivtol changes, KLU, ideal resistors for every rppd, a 4 Mohm DDA divider, merged bias units | No convergence at ss_cold or ff_hot. Taken out again. |
+| `.options rshunt=1e12` | Converges, but moves the pseudo-resistors' DC point (low corner 0.1 Hz to 88 Hz). Not used: it changes the circuit. |
+| Pseudo-transient with no supply ramp (`optran 0 0 0 1u 10m 0`) | Timestep too small at ss_cold, at ff_hot in several benches and in 15 of 40 mismatch samples. Where it finished, the electrode was still settling, so the DDA output rested 2.3 mV high. |
+| Pseudo-transient with a 1 ms supply ramp (`optran 0 0 0 10u 30m 1m`) | Converges at tt, but after 30 ms the electrode is 14 mV off its DC level (inp at -35.8 mV, inn at +13.7 mV). The kick comes from Cin charging to vcm_pre at power-up and decays with 17 ms, so a settled state needs over 100 ms. With a 100 us or 1 ms step the run stopped with NaN on vdd at tt and ss_cold, and with 10 us it stopped at ss_cold. |
+| Source stepping alone, `optran 1 0 1` | Fails at all three corners. |
+| More gmin and source steps (`gminsteps=100 srcsteps=100`) | Ends in NaN. |
+| Nodesets for every node from the converged tt state (stand-ins in place) | ss_cold converges by Newton's method alone, with no stepping, in 0.8 s. With the reference current fed from vdd the same fixed nodesets needed stepping again at ss_cold. |
+| Nodesets that follow the supply | Converge at tt, ss_cold and ff_hot with no stepping, about 2 s a run. Adopted. |
+
+## Fix
+
+`tools/make_nodesets.py` (`make nodesets`) finds the channel's settled operating point at tt by
+Newton's method, or by Newton's method from a ramped pseudo-transient's state where that fails,
+and follows every node to 3.0 V and 3.6 V. It writes `benches/nodesets.spice` (included by
+`benches/dut.spice`) and `benches/nodesets_stability.spice`, each node a straight line in the
+supply. A nodeset only sets where Newton's method starts: ngspice releases it after the first
+iterations and converges to the circuit's own DC solution, so no figure depends on it. Inside the
+hysteresis window of the comparator the DC point has two solutions, and the nodesets select the
+resting one (output low), which is the state that a power-up reaches. The trim bench judges
+threshold code 0, where the rest lies close to the trip, by a power-up transient instead.
+
+Every channel bench checks its start. The recording electrode's two pins must sit within 1 uV of
+their DC levels (the bench prints `electrode_uv`), which a state from ngspice's transient fallback
+or from an unsettled pseudo-transient cannot meet; otherwise the bench stops and prints no
+figure. Function and detect also print how far the DDA output rests from its operating point
+(`dda_rest_shift_mv`).
+
+Regenerate the nodesets after any change of the circuit (`make nodesets`). A stale file still
+starts Newton's method near the solution, and a node that no longer exists makes ngspice stop on
+a syntax error, so a stale file cannot pass unseen.
