@@ -6,13 +6,15 @@ Bias block operating point and power-on pulse
 
 .param vdd=3.3
 
-* Supplies, ramped from 0 V for the transient
-vsupply vdd 0 dc {vdd} pwl(0 0 100u {vdd})
-vload vddl 0 dc {vdd} pwl(0 0 100u {vdd})
-iref vddl iref dc 1u pwl(0 0 100u 1u)
+* Supplies for the transient
+* Power-up in 100 us, a dip to 1.8 V for 100 us at 3 ms, and a second
+* power-up from 0 V at 6.7 ms. iref stays on through the dip.
+vsupply vdd 0 dc {vdd} pwl(0 0 100u {vdd} 3m {vdd} 3.01m 1.8 3.11m 1.8 3.12m {vdd} 6.5m {vdd} 6.6m 0 6.7m 0 6.8m {vdd})
+vload vddl 0 dc {vdd} pwl(0 0 100u {vdd} 3m {vdd} 3.01m 1.8 3.11m 1.8 3.12m {vdd} 6.5m {vdd} 6.6m 0 6.7m 0 6.8m {vdd})
+iref vddl iref dc 1u pwl(0 0 100u 1u 6.5m 1u 6.6m 0 6.7m 0 6.8m 1u)
 
 * Nominal codes through 1 kohm
-vcode_hi hi 0 dc {vdd} pwl(0 0 100u {vdd})
+vcode_hi hi 0 dc {vdd} pwl(0 0 100u {vdd} 3m {vdd} 3.01m 1.8 3.11m 1.8 3.12m {vdd} 6.5m {vdd} 6.6m 0 6.7m 0 6.8m {vdd})
 rcs3 hi cs3 1k
 rcs2 cs2 0 1k
 rcs1 cs1 0 1k
@@ -44,9 +46,9 @@ vmth ith 0 1.4
 
 .control
 set num_threads=1
-save v(vdd) v(por) v(vcm_pre) v(vcm_out) i(vsupply) i(vmpre) i(vmdda) i(vmcmp) i(vmlpfs) i(vmlpff) i(vmth)
+save v(vdd) v(por) v(vcm_pre) v(vcm_out) v(xbias.porramp) v(xbias.vddlow) i(vsupply) i(vmpre) i(vmdda) i(vmcmp) i(vmlpfs) i(vmlpff) i(vmth)
 
-* Operating point with the supply up
+* Find the operating point with the supply up
 op
 let ipre_ua = i(vmpre)*1e6
 let idda_ua = i(vmdda)*1e6
@@ -58,6 +60,8 @@ let vcm_pre_v = v(vcm_pre)
 let vcm_out_v = v(vcm_out)
 let bias_supply_ua = -i(vsupply)*1e6
 let por_dc_v = v(por)
+let porramp_dc_v = v(xbias.porramp)
+let vddlow_dc_v = v(xbias.vddlow)
 echo "ipre_ua = $&ipre_ua"
 echo "idda_ua = $&idda_ua"
 echo "icmp_ua = $&icmp_ua"
@@ -68,15 +72,31 @@ echo "vcm_pre_v = $&vcm_pre_v"
 echo "vcm_out_v = $&vcm_out_v"
 echo "bias_supply_ua = $&bias_supply_ua"
 echo "por_dc_v = $&por_dc_v"
-let half = v(vdd)/2
-set halfv = "$&half"
+echo "porramp_dc_v = $&porramp_dc_v"
+echo "vddlow_dc_v = $&vddlow_dc_v"
 
-* Power-up from 0 V
-tran 2u 4m
-meas tran por_end_s when v(por)=$halfv fall=1
-meas tran por_high_v find v(por) at=0.5m
-let por_end_ms = por_end_s*1e3
+* Power up, dip and power up again
+* Every edge of por is read at 0.9 V, half of the dip's level.
+tran 2u 10m
+meas tran rise_first when v(por)=0.9 rise=1
+meas tran fall_first when v(por)=0.9 fall=1
+meas tran rise_dip when v(por)=0.9 rise=2
+meas tran fall_dip when v(por)=0.9 fall=2
+meas tran rise_again when v(por)=0.9 rise=last
+meas tran fall_again when v(por)=0.9 fall=last
+let por_end_ms = fall_first*1e3
+let por_width_ms = (fall_first - rise_first)*1e3
+let por_end_dip_ms = fall_dip*1e3
+let por_width_dip_ms = (fall_dip - rise_dip)*1e3
+let por_end_again_ms = fall_again*1e3
+let por_width_again_ms = (fall_again - rise_again)*1e3
 echo "por_end_ms = $&por_end_ms"
+echo "por_width_ms = $&por_width_ms"
+echo "por_end_dip_ms = $&por_end_dip_ms"
+echo "por_width_dip_ms = $&por_width_dip_ms"
+echo "por_end_again_ms = $&por_end_again_ms"
+echo "por_width_again_ms = $&por_width_again_ms"
+meas tran por_high_v find v(por) at=0.5m
 echo "por_high_v = $&por_high_v"
 .endc
 .end

@@ -4,25 +4,36 @@
 + vcm_pre vcm_out por vdd vss
 
 * Mirror iref to the 1 uA outputs
-XMref iref iref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1 uA, 256 um2 for 0.4 mV
-XMpre ipre iref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
-XMdda idda iref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
-XMcmp icmp iref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
+* iref enters through a stacked diode, so the pin sits two Vgs up and biases
+* the cascodes. The cascodes keep the large mirror drains off the DDA,
+* comparator and vcm diodes, whose drain charge let vdd ripple into them.
+XMrefcas iref iref nref vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode bias, density of the cascodes
+XMref nref nref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1 uA, 256 um2 for 0.4 mV
+XMpre ipre nref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
+XMdda ddacas nref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
+XMddacas idda iref ddacas vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small drain on the DDA diode
+XMcmp cmpcas nref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
+XMcmpcas icmp iref cmpcas vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small drain on the comparator diode
 
 * Feed the PMOS diodes
-* The two division legs are trimmed at tt to give 15.7 nA and 48 nA at code 8,
+* The two division legs are trimmed at tt to give 15.7 nA and 52 nA at code 8,
 * because a 1 um device does not scale with W against XMref.
-XMlegvcm pvcm iref vss vss sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 250 nA
-XMlegslow pslow iref vss vss sg13_hv_nmos w=1.15u l=8u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u $ 31 nA, first slow division
-XMlegfast pfast iref vss vss sg13_hv_nmos w=1.68u l=8u ng=1 as=0.5712p ad=0.5712p ps=4.04u pd=4.04u $ 48 nA, first fast division
-XMlegth pth iref vss vss sg13_hv_nmos w=2.71u l=8u ng=1 as=0.9214p ad=0.9214p ps=6.1u pd=6.1u $ 80 nA, four threshold units
+XMlegvcm vcmcas nref vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 500 nA
+XMlegvcmcas pvcm iref vcmcas vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small drain on pvcm
+XMlegslow pslow nref vss vss sg13_hv_nmos w=1.15u l=8u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u $ 31 nA, first slow division
+XMlegfast pfast nref vss vss sg13_hv_nmos w=1.8u l=8u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u $ 52 nA, sets the cutoff ratio
+XMlegth pth nref vss vss sg13_hv_nmos w=2.71u l=8u ng=1 as=0.9214p ad=0.9214p ps=6.1u pd=6.1u $ 80 nA, four threshold units
 
 * Set the common-mode references
-XMvcmdiode pvcm pvcm vdd vdd sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 250 nA
-XMvcmpre vcm_pre pvcm vdd vdd sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 1 uA into 1.43 Mohm
-XMvcmout vcm_out pvcm vdd vdd sg13_hv_pmos w=62u l=8u ng=1 as=21.08p ad=21.08p ps=124.68u pd=124.68u $ 3.9 uA into 356 kohm
+* Keep these devices short. The ripple that vdd puts on vcm_out at 100 kHz
+* comes from the drain charge of XMvcmout and from pvcm lagging vdd, and both
+* grow with the gate area and the mirror ratio.
+XMvcmdiode pvcm pvcm vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 500 nA
+XMvcmpre vcm_pre pvcm vdd vdd sg13_hv_pmos w=4.08u l=2u ng=1 as=1.3872p ad=1.3872p ps=8.84u pd=8.84u $ 1 uA into 1.43 Mohm
+XMvcmout vcm_out pvcm vdd vdd sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 3.9 uA into 357 kohm
 XCvcmpre vcm_pre vss cap_cmim w=83u l=83u $ 10.3 pF
-XCvcmout vcm_out vss cap_cmim w=83u l=83u $ 10.3 pF
+XCvcmout1 vcm_out vss cap_cmim w=83u l=83u $ two of 10.3 pF, pole near 22 kHz
+XCvcmout2 vcm_out vss cap_cmim w=83u l=83u $ two of 10.3 pF, pole near 22 kHz
 XCWvcmpre vcm_pre vss cparasitic c=10f
 XCWvcmout vcm_out vss cparasitic c=10f
 
@@ -212,13 +223,28 @@ XMthsw1 ith thb1 thd1 vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u
 * Switch 1 unit on th0
 XMthb0u0 thd0 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
 XMthsw0 ith thb0 thd0 vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while th is high
+
+* Keep one unit always on
+* It lifts every trip by 0.75 mV, so at code 0 the comparator's offset
+* cannot leave the output resting high.
+XMthonu0 thdon pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthswon ith vss thdon vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ always on, as the switched units
 XCWith ith vss cparasitic c=5f
 
 * Charge the power-on capacitor
-* Nothing discharges porramp, so the pulse relies on the supply rising from 0 V.
 XMporsrc1 porstack pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two slow units in series, 3.9 nA
 XMporsrc2 porramp pslow porstack vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two slow units in series, 3.9 nA
 XCpor porramp vss cap_cmim w=59u l=59u $ 5.2 pF, 2 ms to the inverter threshold
+
+* Discharge the ramp while vdd is low
+* Two PMOS drops and the inverter's threshold put the trip near 2.4 V
+* (2.1 V at ff_hot, 2.7 V at ss_cold), so a dip re-arms the pulse.
+XMdet1 det1 det1 vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first drop
+XMdet2 det2 det2 det1 det1 sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second drop, own well
+XMdetsink det2 nref vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 57 nA
+XMdetinvn vddlow det2 vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, sets the trip
+XMdetinvp vddlow pvcm vdd vdd sg13_hv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 46 nA load
+XMdischarge porramp vddlow vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties 5.2 pF within 1 us
 
 * Buffer the power-on pulse
 XMporn1 porx porramp vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, limits current on the slow ramp
