@@ -238,11 +238,13 @@ XCpor porramp vss cap_cmim w=59u l=59u $ 5.2 pF, 2 ms to the inverter threshold
 
 * Discharge the ramp while vdd is low
 * Two PMOS drops and the inverter's threshold put the trip near 2.4 V
-* (2.1 V at ff_hot, 2.7 V at ss_cold), so a dip re-arms the pulse.
-XMdet1 det1 det1 vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first drop
-XMdet2 det2 det2 det1 det1 sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second drop, own well
+* (2.1 V at ff_hot, 2.7 V at ss_cold), so a dip re-arms the pulse. The second
+* PMOS keeps its body on vdd, because a well of its own on det1 made the
+* whole channel's pseudo-transient operating point fail at ss_cold.
+XMdet1 det1 det1 vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ first drop
+XMdet2 det2 det2 det1 vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second drop, body on vdd
 XMdetsink det2 nref vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 57 nA
-XMdetinvn vddlow det2 vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, sets the trip
+XMdetinvn vddlow det2 vss vss sg13_hv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, sets the trip
 XMdetinvp vddlow pvcm vdd vdd sg13_hv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 46 nA load
 XMdischarge porramp vddlow vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties 5.2 pF within 1 us
 
