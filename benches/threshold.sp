@@ -2,7 +2,7 @@ threshold: smallest detected spike of one mismatch sample at threshold code 15
 .include ../cells/spike_channel.spice
 .include fixture.spice
 .include dut.spice
-.param tcode=15 nspk=1 t0=0.6m period=2m amp=100u
+.param tcode=15 nspk=1 t0=0.2m period=2m amp=100u
 .options method=gear reltol=1e-4
 
 .control
@@ -64,18 +64,18 @@ let step = 0
 while step < 7
   let middle = (low + high)/2
   alter vamp dc = $&middle
-  tran 1u 1.3m 0 1u
+  tran 2u 0.85m 0 2u
   let half = vecmax(v(vdd))/2
-  meas tran rest_max max v(spike) from=0 to=0.6m
-  meas tran hit_max max v(spike) from=0.6m to=1.2m
+  meas tran rest_max max v(spike) from=0 to=0.2m
+  meas tran hit_max max v(spike) from=0.2m to=0.8m
   if rest_max > half
     let const.resting = const.resting + 1
   end
   if hit_max > half
     let trip = v(xdut.ith) - v(xdut.vcm_out)
-    meas tran ith_rest avg trip from=0.1m to=0.5m
+    meas tran ith_rest avg trip from=0.05m to=0.2m
     let trip_pulse = trip*(v(spike) gt half) + 10*(v(spike) le half)
-    meas tran ith_low min trip_pulse from=0.6m to=1.2m
+    meas tran ith_low min trip_pulse from=0.2m to=0.8m
     let const.hysteresis_mv = (ith_rest - ith_low)*1e3
     let const.high = const.middle
     let const.hits = const.hits + 1

@@ -11,7 +11,7 @@ set num_threads=1
 * power up at code 0 and read the resting state
 * Inside the hysteresis window an operating point has two solutions, so code 0 is judged by a power-up.
 save v(spike) v(vdd) v(xdut.ith) v(xdut.vcm_out)
-tran 2u 8m 0 5u
+tran 0.5u 8m 0 0.5u
 meas tran trip_code0 avg v(xdut.ith) from=7m to=8m
 meas tran vcm_code0 avg v(xdut.vcm_out) from=7m to=8m
 meas tran spike_code0_v max v(spike) from=6m to=8m

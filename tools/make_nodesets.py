@@ -18,6 +18,9 @@ STABILITY = ROOT / "benches" / "nodesets_stability.spice"
 ALIASES = {"xpre.vn": ["pre_vn", "pre_vg"], "slow": ["slow", "slow_fb"], "fast": ["fast", "fast_fb"],
            "dda_out": ["dda_out", "dda_div"], "por": ["por", "por_bias"]}
 LOW_VDD, HIGH_VDD = 3.0, 3.6
+NOMINAL_CODE = 8
+WEIGHTS = (1, 2, 4, 8)
+LAST = re.compile(r"^\.nodeset v\(([^)]+)\)=\{?([-0-9.e+]+)", re.MULTILINE)
 NODE = re.compile(r"^\.ic v\(([^)]+)\) = (\S+)$")
 
 DECK = """nodesets: operating point of the channel at the typical corner
@@ -30,16 +33,16 @@ DECK = """nodesets: operating point of the channel at the typical corner
 .control
 set num_threads=1
 {start}
-op
+{analysis}
 wrnodev state.ic
 .endc
 .end
 """
 
 
-def run(folder, nodesets, start, vdd=3.3):
+def run(folder, nodesets, start, vdd=3.3, analysis="op"):
     """Run one operating point and return its node voltages."""
-    deck = DECK.format(root=ROOT, nodesets=nodesets, start=start, vdd=vdd)
+    deck = DECK.format(root=ROOT, nodesets=nodesets, start=start, vdd=vdd, analysis=analysis)
     (folder / "deck.sp").write_text(deck)
     (folder / "state.ic").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
@@ -72,22 +75,31 @@ def stability_nodes(nodes):
     return renamed
 
 
-def write(path, nodes, slopes):
-    """Write one nodeset file, each node a straight line in the supply."""
+def tracking(name, value, slopes, bits):
+    """A node's nodeset as a straight line in the supply and in each bit of both codes."""
+    terms = [f"{value:.6g}", f"{slopes[name]:.6g}*(vdd - 3.3)"]
+    for (code, weight), change in bits.items():
+        if abs(change[name]) > 1e-3:
+            nominal = 1 if NOMINAL_CODE & weight else 0
+            terms.append(f"{change[name]:.6g}*(bit({code}, {weight}) - {nominal})")
+    return "{" + " + ".join(terms) + "}"
+
+
+def write(path, nodes, slopes, bits):
+    """Write one nodeset file."""
     lines = ["* Channel nodesets at tt, written by tools/make_nodesets.py; do not edit"]
-    lines.append("* The drawn preamplifier's nets follow the supply under their extracted names, and stand as")
-    lines.append("* plain numbers under their schematic names, because ngspice ignores a plain nodeset on a")
-    lines.append("* missing node. Nodes inside its devices have no extracted name.")
+    lines.append("* Each node follows the supply and the code pins. The drawn preamplifier's nets do so under their")
+    lines.append("* extracted names, and stand as plain numbers under their schematic names, because ngspice")
+    lines.append("* ignores a plain nodeset on a missing node. Nodes inside its devices have no extracted name.")
     for name in sorted(nodes):
-        value, slope = nodes[name], slopes[name]
-        tracking = f"{{{value:.6g} + {slope:.6g}*(vdd - 3.3)}}"
+        value = nodes[name]
         inner = name.partition(".xcore.")[2] if name.startswith(("xdut.xpre.", "xpre.")) else ""
         if inner:
             lines.append(f".nodeset v({name})={value:.6g}")
             if "." not in inner:
-                lines.append(f".nodeset v({name.replace('.xcore.', '.xcore_')})={tracking}")
+                lines.append(f".nodeset v({name.replace('.xcore.', '.xcore_')})={tracking(name, value, slopes, bits)}")
         else:
-            lines.append(f".nodeset v({name})={tracking}")
+            lines.append(f".nodeset v({name})={tracking(name, value, slopes, bits)}")
     path.write_text("\n".join(lines) + "\n")
     print(f"nodesets: wrote {len(nodes)} nodes to {path.relative_to(ROOT)}", file=sys.stderr)
 
@@ -104,24 +116,32 @@ def main():
     os.environ["PDK_ROOT"] = pdk_root
     os.environ["PDK"] = "ihp-sg13g2"
 
-    # start from empty files, which the benches include
+    # keep the last nodesets as a first guess, as plain numbers that ngspice ignores on a missing node
     kept = {path: path.read_text() for path in (OUTPUT, STABILITY) if path.exists()}
+    last = LAST.findall(kept.get(OUTPUT, ""))
+    previous = "\n".join(f".nodeset v({name})={value}" for name, value in last)
     for path in (OUTPUT, STABILITY):
         path.write_text("* Channel nodesets, being written by tools/make_nodesets.py\n")
 
     try:
-        # try Newton's method from scratch, else settle a ramped pseudo-transient's state by Newton
-        # The electrode takes about 17 ms to settle, so its pins start from their DC levels.
-        print("nodesets: Newton's method from scratch", file=sys.stderr)
-        state, fell_back, _ = run(folder, "", "")
+        if previous:
+            print("nodesets: Newton's method from the last nodesets", file=sys.stderr)
+            state, fell_back, _ = run(folder, previous, "")
+        else:
+            fell_back = True
         if fell_back:
-            print("nodesets: pseudo-transient from a 1 ms supply ramp", file=sys.stderr)
-            state, _, _ = run(folder, "", "optran 0 0 0 10u 30m 1m")
-            nodes = channel_nodes(state)
-            nodes["inp"], nodes["inn"] = state["el_rec"], 0.0
-            guess = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in nodes.items())
-            print("nodesets: Newton's method from that state", file=sys.stderr)
-            state, fell_back, _ = run(folder, guess, "")
+            # try Newton's method from scratch, else settle a ramped pseudo-transient's state by Newton
+            # The electrode takes about 17 ms to settle, so its pins start from their DC levels.
+            print("nodesets: Newton's method from scratch", file=sys.stderr)
+            state, fell_back, _ = run(folder, "", "")
+            if fell_back:
+                print("nodesets: pseudo-transient from a 1 ms supply ramp", file=sys.stderr)
+                state, _, _ = run(folder, "", "optran 0 0 0 10u 30m 1m")
+                nodes = channel_nodes(state)
+                nodes["inp"], nodes["inn"] = state["el_rec"], 0.0
+                guess = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in nodes.items())
+                print("nodesets: Newton's method from that state", file=sys.stderr)
+                state, fell_back, _ = run(folder, guess, "")
         if fell_back:
             raise RuntimeError("Newton's method did not converge")
         electrode = abs(state["inp"] - state["el_rec"])
@@ -139,6 +159,22 @@ def main():
                 raise RuntimeError(f"Newton's method did not converge at {vdd} V")
             ends.append(channel_nodes(end))
         slopes = {name: (ends[1][name] - ends[0][name]) / (HIGH_VDD - LOW_VDD) for name in nodes}
+
+        # flip each bit of both codes, so that the nodesets also follow the code pins
+        bits = {}
+        # A code pin's source is swept from one level to the other, each point starting from the last.
+        for code, pins in ("tcode", "vth"), ("ccode", "vcs"):
+            for index, weight in enumerate(WEIGHTS):
+                flipped = NOMINAL_CODE ^ weight
+                step = 1 if flipped & weight else -1
+                levels = (0, 3.3) if step > 0 else (3.3, 0)
+                sweep = f"op\ndc {pins}{index} {levels[0]} {levels[1]} {0.05 * step}"
+                print(f"nodesets: Newton's method along {pins}{index} to {code} {flipped}", file=sys.stderr)
+                end, fell_back, _ = run(folder, guess, "", analysis=sweep)
+                if fell_back:
+                    raise RuntimeError(f"Newton's method did not converge along {pins}{index}")
+                end = channel_nodes(end)
+                bits[code, weight] = {name: (end[name] - nodes[name]) * step for name in nodes}
     except RuntimeError as error:
         for path, text in kept.items():
             path.write_text(text)
@@ -148,8 +184,9 @@ def main():
         if not args.keep:
             shutil.rmtree(folder, ignore_errors=True)
 
-    write(OUTPUT, nodes, slopes)
-    write(STABILITY, stability_nodes(nodes), stability_nodes(slopes))
+    write(OUTPUT, nodes, slopes, bits)
+    stability_bits = {key: stability_nodes(change) for key, change in bits.items()}
+    write(STABILITY, stability_nodes(nodes), stability_nodes(slopes), stability_bits)
     return 0
 
 
