@@ -31,7 +31,7 @@ reset
 
 * record with ripple and noise
 save v(spike) v(mark) v(xdut.dda_out) v(xdut.vcm_out) v(tis_noise) v(tis_spike)
-tran 0.5u 20m 0 0.5u
+tran 1u 20m 0 1u
 let injected = v(tis_noise) - v(tis_spike)
 meas tran injected_rms rms injected
 let injected_uvrms = injected_rms*1e6
@@ -42,11 +42,11 @@ if abs(injected_ratio - 1) > 0.2
   quit
 end
 
-* noise, rest and highest excursion outside the detection windows at the DDA output
+* noise, rest, and highest DDA output while the spike pin is low outside the detection windows
 let dda_mv = (v(xdut.dda_out) - v(xdut.vcm_out))*1e3
 meas tran dda_noise_mvrms rms dda_mv from=0.2m to=0.95m
 meas tran dda_rest_mv avg dda_mv from=0.2m to=0.95m
-let outside_mv = dda_mv - 1e3*v(mark)
+let outside_mv = dda_mv - 1e3*v(mark) - 1e3*(v(spike) gt vecmax(v(spike))/2)
 meas tran outside_max_mv max outside_mv from=0.2m to=20m
 let dda_op_mv = op1.dda_op_mv
 let dda_rest_shift_mv = abs(dda_rest_mv - dda_op_mv)

@@ -9,20 +9,36 @@
 * comparator and vcm diodes, whose drain charge let vdd ripple into them.
 XMrefcas iref iref nref vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode bias, density of the cascodes
 XMref nref nref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1 uA, 256 um2 for 0.4 mV
-XMpre ipre nref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
-XMdda ddacas nref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
+
+* Filter the mirror gates
+* The reference reaches the pin from vdd through its source's drain capacitance, so the mirrors
+* see it through 510 kohm and 10 pF, a pole near 25 kHz. The gates draw no current, so the
+* resistor drops nothing.
+XRfilt1 nref nfilt1 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRfilt2 nfilt1 nfilt2 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRfilt3 nfilt2 nfilt3 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRfilt4 nfilt3 nfilt4 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRfilt5 nfilt4 nfilt5 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRfilt6 nfilt5 nfilt6 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRfilt7 nfilt6 nfilt7 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRfilt8 nfilt7 nfilt8 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRfilt9 nfilt8 nfilt9 vss rppd w=0.5u l=100u $ 51 kohm unit
+XRfilt10 nfilt9 nrefm vss rppd w=0.5u l=100u $ 51 kohm unit
+XCfilt nrefm vss cap_cmim w=83u l=83u $ 10.3 pF
+XMpre ipre nrefm vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
+XMdda ddacas nrefm vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
 XMddacas idda iref ddacas vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small drain on the DDA diode
-XMcmp cmpcas nref vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
+XMcmp cmpcas nrefm vss vss sg13_hv_nmos w=32u l=8u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 1:1 with XMref
 XMcmpcas icmp iref cmpcas vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small drain on the comparator diode
 
 * Feed the PMOS diodes
 * The two division legs are trimmed at tt to give 15.7 nA and 52 nA at code 8,
 * because a 1 um device does not scale with W against XMref.
-XMlegvcm vcmcas nref vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 500 nA
+XMlegvcm vcmcas nrefm vss vss sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 500 nA
 XMlegvcmcas pvcm iref vcmcas vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small drain on pvcm
-XMlegslow pslow nref vss vss sg13_hv_nmos w=1.15u l=8u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u $ 31 nA, first slow division
-XMlegfast pfast nref vss vss sg13_hv_nmos w=1.8u l=8u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u $ 52 nA, sets the cutoff ratio
-XMlegth pth nref vss vss sg13_hv_nmos w=2.71u l=8u ng=1 as=0.9214p ad=0.9214p ps=6.1u pd=6.1u $ 80 nA, four threshold units
+XMlegslow pslow nrefm vss vss sg13_hv_nmos w=1.15u l=8u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u $ 31 nA, first slow division
+XMlegfast pfast nrefm vss vss sg13_hv_nmos w=1.8u l=8u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u $ 52 nA, sets the cutoff ratio
+XMlegth pth nrefm vss vss sg13_hv_nmos w=2.71u l=8u ng=1 as=0.9214p ad=0.9214p ps=6.1u pd=6.1u $ 80 nA, four threshold units
 
 * Set the common-mode references
 * Keep these devices short. The ripple that vdd puts on vcm_out at 100 kHz
@@ -243,7 +259,7 @@ XCpor porramp vss cap_cmim w=59u l=59u $ 5.2 pF, 2 ms to the inverter threshold
 * whole channel's pseudo-transient operating point fail at ss_cold.
 XMdet1 det1 det1 vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ first drop
 XMdet2 det2 det2 det1 vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second drop, body on vdd
-XMdetsink det2 nref vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 57 nA
+XMdetsink det2 nrefm vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 57 nA
 XMdetinvn vddlow det2 vss vss sg13_hv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, sets the trip
 XMdetinvp vddlow pvcm vdd vdd sg13_hv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 46 nA load
 XMdischarge porramp vddlow vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties 5.2 pF within 1 us

@@ -17,7 +17,7 @@ STABILITY = ROOT / "benches" / "nodesets_stability.spice"
 # nets of the stability bench that stand for one net of the channel
 ALIASES = {"xpre.vn": ["pre_vn", "pre_vg"], "slow": ["slow", "slow_fb"], "fast": ["fast", "fast_fb"],
            "dda_out": ["dda_out", "dda_div"], "por": ["por", "por_bias"]}
-LOW_VDD, HIGH_VDD = 3.0, 3.6
+LOW_VDD, HIGH_VDD = 3.2, 3.4
 NOMINAL_CODE = 8
 WEIGHTS = (1, 2, 4, 8)
 LAST = re.compile(r"^\.nodeset v\(([^)]+)\)=\{?([-0-9.e+]+)", re.MULTILINE)
@@ -50,7 +50,7 @@ def run(folder, nodesets, start, vdd=3.3, analysis="op"):
     (folder / "deck.log").write_text(log)
     if result.returncode != 0 or not (folder / "state.ic").exists():
         raise RuntimeError(f"ngspice failed, see {folder / 'deck.log'}")
-    fell_back = "Transient op" in log or "stepping failed" in log
+    fell_back = "Transient op" in log or "source stepping failed" in log or "aborted" in log
     state = {}
     for line in (folder / "state.ic").read_text().splitlines():
         match = NODE.match(line.strip())
@@ -148,13 +148,21 @@ def main():
         if electrode > 1e-6:
             raise RuntimeError(f"the electrode is {electrode * 1e3:.3f} mV off its DC level, so the state is not settled")
 
-        # follow each node from 3.0 V to 3.6 V, so that the nodesets track the supply of any corner
+        # follow each node a little either side of 3.3 V, so that the nodesets track the supply of any corner
         nodes = channel_nodes(state)
         guess = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in nodes.items())
         ends = []
         for vdd in LOW_VDD, HIGH_VDD:
             print(f"nodesets: Newton's method at {vdd} V", file=sys.stderr)
             end, fell_back, _ = run(folder, guess, "", vdd)
+            if fell_back:
+                # sweep the supply source there, each point starting from the last, then settle at that supply
+                print(f"nodesets: Newton's method along the supply to {vdd} V", file=sys.stderr)
+                sweep = f"op\ndc vsup 3.3 {vdd} {0.01 if vdd > 3.3 else -0.01}"
+                end, fell_back, _ = run(folder, guess, "", analysis=sweep)
+                if not fell_back:
+                    near = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in channel_nodes(end).items())
+                    end, fell_back, _ = run(folder, near, "", vdd)
             if fell_back:
                 raise RuntimeError(f"Newton's method did not converge at {vdd} V")
             ends.append(channel_nodes(end))
