@@ -11,6 +11,7 @@ Comparator testbench: trips, hysteresis, delay and supply ripple
 .param ripple=0
 .param ramp=3.6m
 .param start=0.3m
+.param stepat=1m
 
 * Supplies with optional 50 mV square ripple
 vsupply vdd 0 dc {vdd} pulse({vdd-0.025*ripple} {vdd+0.025*ripple} 0 5n 5n 4.995u 10u)
@@ -18,9 +19,11 @@ vcompsupply cvdd 0 dc {vdd} pulse({vdd-0.025*ripple} {vdd+0.025*ripple} 0 5n 5n 
 
 * DDA driver, ramping in from 4 mV below vcm to 14 mV above and back
 * The ramp is 5 mV/ms at in, so the delay moves a trip by under 0.05 mV.
+* Every current source has a flat pwl, because ngspice 45 holds a source
+* with only a DC value at zero after an optran with a source ramp.
 vinp inp1 0 pwl(0 {vin-1m} {start} {vin-1m} {start+ramp} {vin+3.5m} {start+2*ramp} {vin-1m})
 vinn inn1 0 {vin}
-ibias ibias 0 1u
+ibias ibias 0 dc 1u pwl(0 1u 1 1u)
 XCWB ibias 0 cparasitic c=20f
 xdda inp1 inn1 vcm in ibias vdd 0 dda
 
@@ -28,19 +31,19 @@ xdda inp1 inn1 vcm in ibias vdd 0 dda
 vref ref 0 1.4
 rcm ref vcm 350k
 ccm vcm 0 10p
-ith vdd ith {th*20n}
+ith vdd ith dc {th*20n} pwl(0 {th*20n} 1 {th*20n})
 
 * Comparator with a digital load
-icbias cbias 0 1u
+icbias cbias 0 dc 1u pwl(0 1u 1 1u)
 xcomp in ith vcm out cbias cvdd 0 comparator
 XLN load out 0 0 sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XLP load out vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCWO out 0 cparasitic c=20f
 
 * Second comparator stepped by 8 mV through 1 kohm for the delay
-vstep step 0 pwl(0 1.396 1m 1.396 1.000005m 1.404)
+vstep step 0 pwl(0 1.396 {stepat} 1.396 {stepat+5n} 1.404)
 rstep step instep 1k
-icbiasd cbiasd 0 1u
+icbiasd cbiasd 0 dc 1u pwl(0 1u 1 1u)
 vdelaysupply dvdd 0 {vdd}
 xdelay instep ref ref outd cbiasd dvdd 0 comparator
 XCWD outd 0 cparasitic c=20f
@@ -48,10 +51,12 @@ XCWD outd 0 cparasitic c=20f
 .control
 set num_threads=1
 
-* Fall back on a 20 ms pseudo-transient for the operating point
-* Newton's method can fail on the comparator's hysteresis loop once vcm
-* comes through 350 kohm. The pseudo-transient then settles vcm and the loop.
-optran 0 0 0 20u 20m 0
+* Fall back on a pseudo-transient with a 1 ms source ramp
+* Each operating point is tried by Newton's method with gmin and source
+* stepping first. That fails for some codes and corners of this netlist,
+* where the DDA's output sweeps through the hysteresis window on the
+* stepping path, and ngspice then uses the pseudo-transient.
+optran 0 0 0 1u 10m 1m
 
 * Ramp at each threshold code
 * Read each trip 1 us before the output edge. The edge kicks in by about
@@ -74,13 +79,10 @@ foreach code 0 8 15
   echo "trip_up_code{$code}_mv = $&up_mv"
   echo "trip_down_code{$code}_mv = $&down_mv"
   if $code eq 0
-    meas tran crossing when v(outd)=$&half rise=1
     meas tran supply_low avg i(vcompsupply) from=0.1m to=0.3m
     meas tran supply_high avg i(vcompsupply) from=2.5m to=3.5m
-    let delay = (crossing-1e-3)*1e6
     let idd = -supply_low*1e6
     let idd_high = -supply_high*1e6
-    echo "delay_us = $&delay"
     echo "idd_ua = $&idd"
     echo "idd_high_ua = $&idd_high"
   end
@@ -89,7 +91,19 @@ foreach code 0 8 15
   end
 end
 
+* Step the second comparator by 8 mV
+* Use a short run with a fine step, because the ramp runs take up to 5 us steps.
+alterparam th=0
+alterparam stepat=10u
+reset
+tran 5n 20u 0 10n
+let half = vecmax(v(vdd))/2
+meas tran crossing when v(outd)=$&half rise=1
+let delay = (crossing-10u)*1e6
+echo "delay_us = $&delay"
+
 * Slow crossing at code 8 with ripple on both supplies
+alterparam stepat=1m
 alterparam th=8
 alterparam ripple=1
 alterparam ramp=1.5m

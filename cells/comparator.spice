@@ -22,19 +22,18 @@ XMH2 hp2 ibias hp1 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMH3 hp3 ibias hp2 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
 XMH4 hp4 ibias hp3 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
 XMH5 hp5 ibias hp4 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
-XMH6 hgate ibias hp5 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
-XMHG hgate hgate href vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lifts hgate one Vgs above href
+XMH6 href ibias hp5 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
 XMHD href href vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink mirror diode, 5% current match
-XMHS sink href vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 40 nA sink
+XMHS steer href vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 40 nA sink
 
 * Steer the sink
-* The sink is drawn from ith while out is high and from vcm while out is
-* low, so vcm carries the same current in both states. The vcm side sits
-* on hgate (about 1.2 V) rather than on a rail, so it always gives the sink
-* a path and is cut off once the ith side pulls the sink up to ith. A sink
-* with no path stops the operating point from converging.
-XMSH ith high sink vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, keeps vdd coupling into ith low
-XMSL vcm hgate sink vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, passes 40 nA
+* The pair compares the first stage's two outputs, so the sink moves onto
+* ith as soon as first rises past diode, with no inverter in the loop. While
+* low it draws the sink from vcm, so vcm carries the same current either way.
+* Degenerating the pair lets gmin and source stepping converge more often,
+* but it lowers the loop gain and the hysteresis shrinks to about 1 mV.
+XMSH ith first steer vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ short, low Vgs keeps the sink saturated
+XMSL vcm diode steer vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMSH
 
 * Threshold resistor
 XRTH ith vcm vss rppd w=1u l=145u $ 37.5 kohm, 0.75 mV per 20 nA code step
