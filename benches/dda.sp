@@ -12,7 +12,7 @@ DDA testbench: gain, bandwidth, loop gain and supply rejection
 * Closed loop with a differential input
 vsupply vdd 0 {vdd}
 vcompsupply cvdd 0 {vdd}
-ibias ibias 0 1u
+ibias ibias 0 dc 1u pwl(0 1u 1 1u)
 XCWB ibias 0 cparasitic c=20f
 vinp inp1 0 dc {vin} ac 0.5
 vinn inn1 0 dc {vin} ac -0.5
@@ -21,13 +21,13 @@ rcm ref vcm 350k
 ccm vcm 0 10p
 xdda inp1 inn1 vcm out ibias vdd 0 dda
 xcomp out ith vcm cout cbias cvdd 0 comparator
-icbias cbias 0 1u
-ith cvdd ith {th*20n}
+icbias cbias 0 dc 1u pwl(0 1u 1 1u)
+ith cvdd ith dc {th*20n} pwl(0 {th*20n} 1 {th*20n})
 XCWO cout 0 cparasitic c=20f
 
 * Closed loop with ripple on the supply
 vsupplyr vddr 0 dc {vdd} ac 1
-ibiasr ibiasr 0 1u
+ibiasr ibiasr 0 dc 1u pwl(0 1u 1 1u)
 XCWBR ibiasr 0 cparasitic c=20f
 vinpr inp1r 0 {vin}
 vinnr inn1r 0 {vin}
@@ -35,8 +35,8 @@ rcmr ref vcmr 350k
 ccmr vcmr 0 10p
 xddar inp1r inn1r vcmr outr ibiasr vddr 0 dda
 xcompr outr ithr vcmr coutr cbiasr vddr 0 comparator
-icbiasr cbiasr 0 1u
-ithr vddr ithr {th*20n}
+icbiasr cbiasr 0 dc 1u pwl(0 1u 1 1u)
+ithr vddr ithr dc {th*20n} pwl(0 {th*20n} 1 {th*20n})
 XCWOR coutr 0 cparasitic c=20f
 
 * Loop broken between the output stage and the divider
@@ -44,23 +44,24 @@ XCWOR coutr 0 cparasitic c=20f
 * factor of 1/4, the worse case for the margin. The stability bench breaks
 * the same place in the channel, with the real vcm_out.
 vsupplyl vddl 0 {vdd}
-ibiasl ibiasl 0 1u
+ibiasl ibiasl 0 dc 1u pwl(0 1u 1 1u)
 XCWBL ibiasl 0 cparasitic c=20f
 vinl inl 0 {vin}
 xcore inl inl ref outl divl ibiasl vddl 0 dda_core
 vloop divl outl dc 0 ac 1
 xcompl outl ithl ref coutl cbiasl vddl 0 comparator
-icbiasl cbiasl 0 1u
-ithl vddl ithl {th*20n}
+icbiasl cbiasl 0 dc 1u pwl(0 1u 1 1u)
+ithl vddl ithl dc {th*20n} pwl(0 {th*20n} 1 {th*20n})
 XCWOL coutl 0 cparasitic c=20f
 
 .control
 set num_threads=1
 
-* Fall back on a 20 ms pseudo-transient for the operating point
-* Newton's method can fail on the comparator's hysteresis loop once vcm
-* comes through 350 kohm. The pseudo-transient then settles vcm and the loop.
-optran 0 0 0 20u 20m 0
+* Fall back on a pseudo-transient with a 1 ms source ramp
+* Newton's method can fail on this netlist, where the DDA with vcm through 350 kohm has a false
+* equilibrium and the comparators' hysteresis lies on the stepping path. Every current source has
+* a flat pwl, because ngspice 45 holds a source with only a DC value at zero after a source ramp.
+optran 0 0 0 1u 10m 1m
 
 * Find the operating point
 op

@@ -1,252 +1,261 @@
-* Channel nodesets at tt, written by tools/make_nodesets.py; do not edit
-* Each node follows the supply and the code pins. The drawn preamplifier's nets do so under their
-* extracted names, and stand as plain numbers under their schematic names, because ngspice
+* Channel nodesets, written by tools/make_nodesets.py; do not edit
+* Each node is a parabola in the supply through its levels at ss 3.0 V 0 C, tt 3.3 V 27 C and
+* ff 3.6 V 70 C, plus a step for each bit of the code pins. The drawn preamplifier's nets follow
+* it under their extracted names, and stand as plain numbers under their schematic names, because ngspice
 * ignores a plain nodeset on a missing node. Nodes inside its devices have no extracted name.
-.nodeset v(inn)={0 + 0*(vdd - 3.3)}
-.nodeset v(inp)={-0.0500002 + 0*(vdd - 3.3)}
-.nodeset v(iref)={1.43291 + 0.0014*(vdd - 3.3)}
-.nodeset v(spike)={7.55313e-10 + 1.47109e-09*(vdd - 3.3)}
-.nodeset v(xdut.dda_out)={1.44292 + 0.02065*(vdd - 3.3) + 0.00725*(bit(tcode, 1) - 0) + 0.01451*(bit(tcode, 2) - 0) + 0.02901*(bit(tcode, 4) - 0) + 0.05802*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.fast)={1.46783 + 0.0203*(vdd - 3.3)}
-.nodeset v(xdut.icmp)={2.34608 + 0.9984*(vdd - 3.3)}
-.nodeset v(xdut.idda)={2.44861 + 0.9988*(vdd - 3.3)}
-.nodeset v(xdut.ilpff)={2.54571 + 0.9969*(vdd - 3.3) + -0.00491*(bit(ccode, 1) - 0) + -0.00964*(bit(ccode, 2) - 0) + -0.01862*(bit(ccode, 4) - 0) + -0.04977*(bit(ccode, 8) - 1)}
-.nodeset v(xdut.ilpfs)={2.62594 + 0.9976*(vdd - 3.3) + -0.00345*(bit(ccode, 1) - 0) + -0.00675*(bit(ccode, 2) - 0) + -0.01296*(bit(ccode, 4) - 0) + -0.03633*(bit(ccode, 8) - 1)}
-.nodeset v(xdut.ipre)={2.0942 + 0.99405*(vdd - 3.3)}
-.nodeset v(xdut.ith)={1.44986 + 0.02085*(vdd - 3.3) + 0.00801*(bit(tcode, 1) - 0) + 0.01603*(bit(tcode, 2) - 0) + 0.03206*(bit(tcode, 4) - 0) + 0.06413*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.por)={7.13913e-10 + 1.42955e-09*(vdd - 3.3)}
-.nodeset v(xdut.pre_out)={1.46794 + 0.0203*(vdd - 3.3)}
-.nodeset v(xdut.slow)={1.46784 + 0.0203*(vdd - 3.3)}
-.nodeset v(xdut.vcm_out)={1.44299 + 0.02065*(vdd - 3.3) + 0.00725*(bit(tcode, 1) - 0) + 0.0145*(bit(tcode, 2) - 0) + 0.029*(bit(tcode, 4) - 0) + 0.05802*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.vcm_pre)={1.46794 + 0.0203*(vdd - 3.3)}
-.nodeset v(xdut.xbias.cmpcas)={0.603102 + 0.003645*(vdd - 3.3)}
-.nodeset v(xdut.xbias.ddacas)={0.603414 + 0.00359*(vdd - 3.3)}
-.nodeset v(xdut.xbias.det1)={2.57666 + 0.9983*(vdd - 3.3)}
-.nodeset v(xdut.xbias.det2)={1.54312 + 0.996*(vdd - 3.3)}
-.nodeset v(xdut.xbias.fast0)={1.13793e-07 + 1.97e-08*(vdd - 3.3) + 2.33401*(bit(ccode, 1) - 0)}
-.nodeset v(xdut.xbias.fast1)={5.68967e-08 + 9.848e-09*(vdd - 3.3) + 2.31595*(bit(ccode, 2) - 0)}
-.nodeset v(xdut.xbias.fast2)={2.84484e-08 + 4.924e-09*(vdd - 3.3) + 2.29761*(bit(ccode, 4) - 0)}
-.nodeset v(xdut.xbias.fast3)={2.27909 + 0.8587*(vdd - 3.3) + 2.27909*(bit(ccode, 8) - 1)}
-.nodeset v(xdut.xbias.nfast)={0.472742 + 0.001135*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nfilt1)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nfilt2)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nfilt3)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nfilt4)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nfilt5)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nfilt6)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nfilt7)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nfilt8)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nfilt9)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nref)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nrefm)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.nslow)={0.428791 + 0.00119*(vdd - 3.3)}
-.nodeset v(xdut.xbias.pfast)={2.58255 + 0.99805*(vdd - 3.3)}
-.nodeset v(xdut.xbias.porramp)={3.29998 + 1*(vdd - 3.3)}
-.nodeset v(xdut.xbias.porstack)={3.29998 + 1*(vdd - 3.3)}
-.nodeset v(xdut.xbias.porx)={9.82912e-09 + 2.43184e-08*(vdd - 3.3)}
-.nodeset v(xdut.xbias.pory)={3.29998 + 1*(vdd - 3.3)}
-.nodeset v(xdut.xbias.pslow)={2.65253 + 0.9984*(vdd - 3.3)}
-.nodeset v(xdut.xbias.pth)={2.59875 + 0.9982*(vdd - 3.3)}
-.nodeset v(xdut.xbias.pvcm)={2.48202 + 0.9989*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rout1)={1.23685 + 0.01775*(vdd - 3.3) + 0.00621*(bit(tcode, 1) - 0) + 0.01243*(bit(tcode, 2) - 0) + 0.02486*(bit(tcode, 4) - 0) + 0.04974*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xbias.rout2)={1.0307 + 0.01475*(vdd - 3.3) + 0.00518*(bit(tcode, 1) - 0) + 0.01036*(bit(tcode, 2) - 0) + 0.02072*(bit(tcode, 4) - 0) + 0.041439*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xbias.rout3)={0.824563 + 0.01181*(vdd - 3.3) + 0.004144*(bit(tcode, 1) - 0) + 0.008288*(bit(tcode, 2) - 0) + 0.016575*(bit(tcode, 4) - 0) + 0.033154*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xbias.rout4)={0.618422 + 0.008855*(vdd - 3.3) + 0.003108*(bit(tcode, 1) - 0) + 0.006216*(bit(tcode, 2) - 0) + 0.012432*(bit(tcode, 4) - 0) + 0.024866*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xbias.rout5)={0.412281 + 0.005905*(vdd - 3.3) + 0.002072*(bit(tcode, 1) - 0) + 0.004144*(bit(tcode, 2) - 0) + 0.008288*(bit(tcode, 4) - 0) + 0.016577*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xbias.rout6)={0.206141 + 0.00295*(vdd - 3.3) + 0.001036*(bit(tcode, 1) - 0) + 0.002072*(bit(tcode, 2) - 0) + 0.004143*(bit(tcode, 4) - 0) + 0.008289*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xbias.rpre1)={1.41551 + 0.01955*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre10)={0.943674 + 0.01305*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre11)={0.891248 + 0.012325*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre12)={0.838822 + 0.0116*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre13)={0.786395 + 0.010875*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre14)={0.733969 + 0.01015*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre15)={0.681542 + 0.009425*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre16)={0.629116 + 0.0087*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre17)={0.57669 + 0.007975*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre18)={0.524263 + 0.00725*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre19)={0.471837 + 0.006525*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre2)={1.36309 + 0.01885*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre20)={0.41941 + 0.0058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre21)={0.366984 + 0.005075*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre22)={0.314558 + 0.00435*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre23)={0.262131 + 0.003625*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre24)={0.209705 + 0.002895*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre25)={0.157279 + 0.002175*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre26)={0.104853 + 0.00145*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre27)={0.0524263 + 0.0007245*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre3)={1.31066 + 0.0181*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre4)={1.25823 + 0.01735*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre5)={1.20581 + 0.0167*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre6)={1.15338 + 0.01595*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre7)={1.10095 + 0.01525*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre8)={1.04853 + 0.0145*(vdd - 3.3)}
-.nodeset v(xdut.xbias.rpre9)={0.996101 + 0.013775*(vdd - 3.3)}
-.nodeset v(xdut.xbias.slow0)={3.61212e-07 + 6.0365e-08*(vdd - 3.3) + 2.3656*(bit(ccode, 1) - 0)}
-.nodeset v(xdut.xbias.slow1)={1.80606e-07 + 3.018e-08*(vdd - 3.3) + 2.34772*(bit(ccode, 2) - 0)}
-.nodeset v(xdut.xbias.slow2)={9.03032e-08 + 1.5091e-08*(vdd - 3.3) + 2.32974*(bit(ccode, 4) - 0)}
-.nodeset v(xdut.xbias.slow3)={2.3118 + 0.8585*(vdd - 3.3) + 2.3118*(bit(ccode, 8) - 1)}
-.nodeset v(xdut.xbias.thb0)={3.29998 + 1*(vdd - 3.3) + -3.29998*(bit(tcode, 1) - 0)}
-.nodeset v(xdut.xbias.thb1)={3.29998 + 1*(vdd - 3.3) + -3.29998*(bit(tcode, 2) - 0)}
-.nodeset v(xdut.xbias.thb2)={3.29998 + 1*(vdd - 3.3) + -3.29998*(bit(tcode, 4) - 0)}
-.nodeset v(xdut.xbias.thb3)={7.55248e-10 + 1.47116e-09*(vdd - 3.3) + -3.29998*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xbias.thd0)={3.29998 + 1*(vdd - 3.3) + -1.84012*(bit(tcode, 1) - 0)}
-.nodeset v(xdut.xbias.thd1)={3.29998 + 1*(vdd - 3.3) + -1.8304*(bit(tcode, 2) - 0)}
-.nodeset v(xdut.xbias.thd2)={3.29998 + 1*(vdd - 3.3) + -1.81161*(bit(tcode, 4) - 0)}
-.nodeset v(xdut.xbias.thd3)={1.4659 + 0.05035*(vdd - 3.3) + 0.00703*(bit(tcode, 1) - 0) + 0.01415*(bit(tcode, 2) - 0) + 0.02865*(bit(tcode, 4) - 0) + -1.83408*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xbias.thdon)={1.45199 + 0.02525*(vdd - 3.3) + 0.00787*(bit(tcode, 1) - 0) + 0.01576*(bit(tcode, 2) - 0) + 0.03157*(bit(tcode, 4) - 0) + 0.06178*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xbias.vcmcas)={0.605673 + 0.00374*(vdd - 3.3)}
-.nodeset v(xdut.xbias.vddlow)={0.00450859 + -0.00500265*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xcfilt.1)={0.59989 + 0.00058*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xcpor.1)={3.29998 + 1*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xcvcmout1.1)={1.44299 + 0.02065*(vdd - 3.3) + 0.00725*(bit(tcode, 1) - 0) + 0.0145*(bit(tcode, 2) - 0) + 0.029*(bit(tcode, 4) - 0) + 0.05802*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xbias.xcvcmout2.1)={1.44299 + 0.02065*(vdd - 3.3) + 0.00725*(bit(tcode, 1) - 0) + 0.0145*(bit(tcode, 2) - 0) + 0.029*(bit(tcode, 4) - 0) + 0.05802*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xbias.xcvcmpre.1)={1.46794 + 0.0203*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrfilt1.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrfilt10.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrfilt2.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrfilt3.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrfilt4.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrfilt5.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrfilt6.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrfilt7.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrfilt8.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrfilt9.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrout1.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrout2.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrout3.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrout4.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrout5.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrout6.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrout7.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre1.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre10.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre11.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre12.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre13.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre14.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre15.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre16.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre17.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre18.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre19.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre2.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre20.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre21.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre22.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre23.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre24.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre25.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre26.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre27.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre28.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre3.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre4.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre5.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre6.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre7.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre8.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xbias.xrrpre9.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xcmp.diode)={0.732558 + 0.00136*(vdd - 3.3) + 0.001096*(bit(tcode, 2) - 0) + 0.002183*(bit(tcode, 4) - 0) + 0.004463*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xcmp.first)={0.125494 + -0.00042*(vdd - 3.3) + -0.003622*(bit(tcode, 1) - 0) + -0.006941*(bit(tcode, 2) - 0) + -0.01286*(bit(tcode, 4) - 0) + -0.083488*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xcmp.gain)={3.29998 + 1*(vdd - 3.3)}
-.nodeset v(xdut.xcmp.high)={1.33251e-09 + 3.01945e-09*(vdd - 3.3)}
-.nodeset v(xdut.xcmp.hp1)={3.28111 + 0.9999*(vdd - 3.3)}
-.nodeset v(xdut.xcmp.hp2)={3.2599 + 0.99985*(vdd - 3.3)}
-.nodeset v(xdut.xcmp.hp3)={3.23528 + 0.99975*(vdd - 3.3)}
-.nodeset v(xdut.xcmp.hp4)={3.20505 + 0.99955*(vdd - 3.3)}
-.nodeset v(xdut.xcmp.hp5)={3.16304 + 0.9994*(vdd - 3.3)}
-.nodeset v(xdut.xcmp.href)={0.595569 + 0.000595*(vdd - 3.3)}
-.nodeset v(xdut.xcmp.low)={3.29998 + 1*(vdd - 3.3)}
-.nodeset v(xdut.xcmp.na)={0.0473908 + 0.000216*(vdd - 3.3)}
-.nodeset v(xdut.xcmp.ny)={0.0417155 + 5.55e-05*(vdd - 3.3) + -0.001951*(bit(tcode, 4) - 0) + -0.0042828*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xcmp.steer)={0.182446 + 0.001095*(vdd - 3.3) + 0.001076*(bit(tcode, 2) - 0) + 0.002146*(bit(tcode, 4) - 0) + 0.004366*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xcmp.tail)={2.1614 + 0.0216*(vdd - 3.3) + 0.00762*(bit(tcode, 1) - 0) + 0.01524*(bit(tcode, 2) - 0) + 0.03046*(bit(tcode, 4) - 0) + 0.061*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xcmp.xrth.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.a)={0.952759 + 0.00218*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.divider1)={1.44294 + 0.02065*(vdd - 3.3) + 0.00725*(bit(tcode, 1) - 0) + 0.0145*(bit(tcode, 2) - 0) + 0.029*(bit(tcode, 4) - 0) + 0.05802*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xdda.xcore.divider2)={1.44295 + 0.02065*(vdd - 3.3) + 0.00726*(bit(tcode, 1) - 0) + 0.01451*(bit(tcode, 2) - 0) + 0.02901*(bit(tcode, 4) - 0) + 0.05802*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xdda.xcore.mna1)={0.24135 + 0.00106*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna10)={0.0532381 + 0.0002495*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna11)={0.0414654 + 0.000195*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna12)={0.0303327 + 0.000143*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna13)={0.0197545 + 9.3e-05*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna14)={0.00966216 + 4.57e-05*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna2)={0.19985 + 0.000895*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna3)={0.170599 + 0.000775*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna4)={0.147119 + 0.00067*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna5)={0.127129 + 0.000585*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna6)={0.109524 + 0.000505*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna7)={0.0936714 + 0.000435*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna8)={0.0791734 + 0.000369*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mna9)={0.0657598 + 0.0003075*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx1)={0.24133 + 0.00106*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx10)={0.0532364 + 0.0002495*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx11)={0.0414642 + 0.000195*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx12)={0.0303319 + 0.0001425*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx13)={0.0197539 + 9.3e-05*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx14)={0.0096619 + 4.57e-05*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx2)={0.199838 + 0.0009*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx3)={0.170591 + 0.000775*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx4)={0.147113 + 0.000675*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx5)={0.127124 + 0.000585*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx6)={0.10952 + 0.000505*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx7)={0.0936682 + 0.000435*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx8)={0.0791708 + 0.000369*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mnx9)={0.0657578 + 0.0003075*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.moa1)={0.145204 + 0.00064*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.moa2)={0.0820777 + 0.0003685*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.moa3)={0.0367433 + 0.0001665*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mob1)={0.145204 + 0.00064*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mob2)={0.0820777 + 0.0003685*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.mob3)={0.0367433 + 0.0001665*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.tail1)={2.00381 + 0.02075*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.tail2)={1.97895 + 0.0211*(vdd - 3.3) + 0.00725*(bit(tcode, 1) - 0) + 0.0145*(bit(tcode, 2) - 0) + 0.029*(bit(tcode, 4) - 0) + 0.05801*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xdda.xcore.tap)={1.44297 + 0.0207*(vdd - 3.3) + 0.00725*(bit(tcode, 1) - 0) + 0.0145*(bit(tcode, 2) - 0) + 0.02901*(bit(tcode, 4) - 0) + 0.05802*(bit(tcode, 8) - 1)}
-.nodeset v(xdut.xdda.xcore.x)={0.931674 + 0.002025*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.xcc.1)={0.931674 + 0.002025*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.xr1.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.xr2a.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.xr2b.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.xr2c.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.xrz.dt)={0 + 0*(vdd - 3.3)}
-.nodeset v(xdut.xdda.xcore.zero)={0.931674 + 0.002025*(vdd - 3.3)}
-.nodeset v(xdut.xfast.xcore.mirror)={0.54054 + 0.00186*(vdd - 3.3) + 0.002902*(bit(ccode, 1) - 0) + 0.005671*(bit(ccode, 2) - 0) + 0.010865*(bit(ccode, 4) - 0) + 0.030935*(bit(ccode, 8) - 1)}
-.nodeset v(xdut.xfast.xcore.tail)={2.02532 + 0.0219*(vdd - 3.3) + 0.00249*(bit(ccode, 1) - 0) + 0.00485*(bit(ccode, 2) - 0) + 0.00921*(bit(ccode, 4) - 0) + 0.02809*(bit(ccode, 8) - 1)}
-.nodeset v(xdut.xfast.xcore.xcfilter1.1)={1.46783 + 0.0203*(vdd - 3.3)}
-.nodeset v(xdut.xfast.xcore.xcfilter2.1)={1.46783 + 0.0203*(vdd - 3.3)}
-.nodeset v(xdut.xpre.vn)={1.4679 + 0.0203*(vdd - 3.3)}
+.nodeset v(inn)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(inp)={-0.0500002 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(iref)={1.43291 + -0.582317*(vdd - 3.3) + -0.215611*(vdd - 3.3)^2}
+.nodeset v(spike)={7.55313e-10 + 7.25699e-08*(vdd - 3.3) + 2.33603e-07*(vdd - 3.3)^2 + -3.29997*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.dda_out)={1.44292 + -0.407733*(vdd - 3.3) + 0.0441111*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01451*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02901*(bit(tcode, 4) - 0)*vdd/3.3 + 0.05839*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.fast)={1.46783 + -0.419217*(vdd - 3.3) + 0.0315*(vdd - 3.3)^2}
+.nodeset v(xdut.icmp)={2.34608 + 1.25562*(vdd - 3.3) + 0.0637222*(vdd - 3.3)^2}
+.nodeset v(xdut.idda)={2.44861 + 1.27102*(vdd - 3.3) + 0.0805*(vdd - 3.3)^2}
+.nodeset v(xdut.ilpff)={2.54562 + 1.29285*(vdd - 3.3) + 0.102611*(vdd - 3.3)^2 + -0.00492*(bit(ccode, 1) - 0)*vdd/3.3 + -0.00965*(bit(ccode, 2) - 0)*vdd/3.3 + -0.01864*(bit(ccode, 4) - 0)*vdd/3.3 + -0.04986*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.ilpfs)={2.62586 + 1.3125*(vdd - 3.3) + 0.121111*(vdd - 3.3)^2 + -0.00346*(bit(ccode, 1) - 0)*vdd/3.3 + -0.00676*(bit(ccode, 2) - 0)*vdd/3.3 + -0.01298*(bit(ccode, 4) - 0)*vdd/3.3 + -0.03641*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.ipre)={2.0942 + 1.20752*(vdd - 3.3) + 0.0152778*(vdd - 3.3)^2}
+.nodeset v(xdut.ith)={1.44986 + -0.409567*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + 0.00801*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01603*(bit(tcode, 2) - 0)*vdd/3.3 + 0.03206*(bit(tcode, 4) - 0)*vdd/3.3 + 0.06613*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.por)={7.13913e-10 + 6.76218e-08*(vdd - 3.3) + 2.17537e-07*(vdd - 3.3)^2}
+.nodeset v(xdut.pre_out)={1.46794 + -0.41915*(vdd - 3.3) + 0.0316111*(vdd - 3.3)^2}
+.nodeset v(xdut.slow)={1.46784 + -0.419233*(vdd - 3.3) + 0.0314444*(vdd - 3.3)^2}
+.nodeset v(xdut.vcm_out)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.029*(bit(tcode, 4) - 0)*vdd/3.3 + 0.0584*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.vcm_pre)={1.46794 + -0.419167*(vdd - 3.3) + 0.0315556*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.cfb0)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 1) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.cfb1)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 2) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.cfb2)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 4) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.cfb3)={7.55248e-10 + 7.25589e-08*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.cmpcas)={0.603102 + -0.262548*(vdd - 3.3) + -0.109839*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.csb0)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 1) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.csb1)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 2) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.csb2)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 4) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.csb3)={7.55248e-10 + 7.25589e-08*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.ddacas)={0.603414 + -0.262637*(vdd - 3.3) + -0.109744*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.det1)={2.57666 + 1.30095*(vdd - 3.3) + 0.113167*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.det2)={1.54312 + 1.72657*(vdd - 3.3) + 0.247556*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.fast0)={1.51493e-06 + 0.000133074*(vdd - 3.3) + 0.000426953*(vdd - 3.3)^2 + 2.54065*(bit(ccode, 1) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.fast1)={7.57455e-07 + 6.65011e-05*(vdd - 3.3) + 0.000213358*(vdd - 3.3)^2 + 2.53585*(bit(ccode, 2) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.fast2)={3.78725e-07 + 3.32417e-05*(vdd - 3.3) + 0.000106649*(vdd - 3.3)^2 + 2.52676*(bit(ccode, 4) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.fast3)={2.54518 + 1.29318*(vdd - 3.3) + 0.102056*(vdd - 3.3)^2 + -0.00493*(bit(ccode, 1) - 0)*vdd/3.3 + -0.00967*(bit(ccode, 2) - 0)*vdd/3.3 + -0.01865*(bit(ccode, 4) - 0)*vdd/3.3 + 2.54518*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.nfast)={0.472742 + -0.302522*(vdd - 3.3) + -0.142339*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nfilt1)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nfilt2)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nfilt3)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nfilt4)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nfilt5)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nfilt6)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nfilt7)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nfilt8)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nfilt9)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nref)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nrefm)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.nslow)={0.428791 + -0.318227*(vdd - 3.3) + -0.155711*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.pfast)={2.58255 + 1.30265*(vdd - 3.3) + 0.112944*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.porramp)={3.29998 + 0.999967*(vdd - 3.3) + -0.000111111*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.porstack)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.porx)={9.82912e-09 + 8.13128e-07*(vdd - 3.3) + 2.60227e-06*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.pory)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.pslow)={2.65253 + 1.3212*(vdd - 3.3) + 0.130222*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.pth)={2.59875 + 1.30788*(vdd - 3.3) + 0.118056*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.pvcm)={2.48202 + 1.28187*(vdd - 3.3) + 0.0884444*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rout1)={1.23685 + -0.34955*(vdd - 3.3) + 0.0375*(vdd - 3.3)^2 + 0.00621*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01243*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02486*(bit(tcode, 4) - 0)*vdd/3.3 + 0.05006*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.rout2)={1.0307 + -0.291295*(vdd - 3.3) + 0.03135*(vdd - 3.3)^2 + 0.00518*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01036*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02072*(bit(tcode, 4) - 0)*vdd/3.3 + 0.041707*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.rout3)={0.824563 + -0.233037*(vdd - 3.3) + 0.0250444*(vdd - 3.3)^2 + 0.004144*(bit(tcode, 1) - 0)*vdd/3.3 + 0.008288*(bit(tcode, 2) - 0)*vdd/3.3 + 0.016576*(bit(tcode, 4) - 0)*vdd/3.3 + 0.033369*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.rout4)={0.618422 + -0.174777*(vdd - 3.3) + 0.0187889*(vdd - 3.3)^2 + 0.003108*(bit(tcode, 1) - 0)*vdd/3.3 + 0.006216*(bit(tcode, 2) - 0)*vdd/3.3 + 0.012432*(bit(tcode, 4) - 0)*vdd/3.3 + 0.025026*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.rout5)={0.412281 + -0.116518*(vdd - 3.3) + 0.0125278*(vdd - 3.3)^2 + 0.002072*(bit(tcode, 1) - 0)*vdd/3.3 + 0.004144*(bit(tcode, 2) - 0)*vdd/3.3 + 0.008288*(bit(tcode, 4) - 0)*vdd/3.3 + 0.016684*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.rout6)={0.206141 + -0.05826*(vdd - 3.3) + 0.00625556*(vdd - 3.3)^2 + 0.001036*(bit(tcode, 1) - 0)*vdd/3.3 + 0.002072*(bit(tcode, 2) - 0)*vdd/3.3 + 0.004143*(bit(tcode, 4) - 0)*vdd/3.3 + 0.008343*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.rpre1)={1.41551 + -0.4042*(vdd - 3.3) + 0.0304444*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre10)={0.943674 + -0.269463*(vdd - 3.3) + 0.0203*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre11)={0.891248 + -0.254493*(vdd - 3.3) + 0.0191667*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre12)={0.838822 + -0.239523*(vdd - 3.3) + 0.0180333*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre13)={0.786395 + -0.224553*(vdd - 3.3) + 0.0169111*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre14)={0.733969 + -0.209582*(vdd - 3.3) + 0.0157833*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre15)={0.681542 + -0.194612*(vdd - 3.3) + 0.0146611*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre16)={0.629116 + -0.179643*(vdd - 3.3) + 0.0135333*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre17)={0.57669 + -0.164673*(vdd - 3.3) + 0.0124*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre18)={0.524263 + -0.149703*(vdd - 3.3) + 0.0112778*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre19)={0.471837 + -0.134732*(vdd - 3.3) + 0.01015*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre2)={1.36309 + -0.389217*(vdd - 3.3) + 0.0292778*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre20)={0.419411 + -0.119762*(vdd - 3.3) + 0.00901667*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre21)={0.366984 + -0.104792*(vdd - 3.3) + 0.00789444*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre22)={0.314558 + -0.0898217*(vdd - 3.3) + 0.00676111*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre23)={0.262132 + -0.07485*(vdd - 3.3) + 0.00563333*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre24)={0.209705 + -0.05988*(vdd - 3.3) + 0.00451111*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre25)={0.157279 + -0.04491*(vdd - 3.3) + 0.00337778*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre26)={0.104853 + -0.029941*(vdd - 3.3) + 0.00225222*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre27)={0.0524263 + -0.0149702*(vdd - 3.3) + 0.00112722*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre3)={1.31066 + -0.37425*(vdd - 3.3) + 0.0281667*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre4)={1.25823 + -0.359283*(vdd - 3.3) + 0.0270556*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre5)={1.20581 + -0.344317*(vdd - 3.3) + 0.0259444*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre6)={1.15338 + -0.32935*(vdd - 3.3) + 0.0248333*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre7)={1.10095 + -0.314383*(vdd - 3.3) + 0.0237222*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre8)={1.04853 + -0.299407*(vdd - 3.3) + 0.0225333*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.rpre9)={0.996101 + -0.284435*(vdd - 3.3) + 0.0214278*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.slow0)={4.7344e-06 + 0.000415994*(vdd - 3.3) + 0.00133471*(vdd - 3.3)^2 + 2.62239*(bit(ccode, 1) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.slow1)={2.36711e-06 + 0.000207613*(vdd - 3.3) + 0.000666076*(vdd - 3.3)^2 + 2.61907*(bit(ccode, 2) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.slow2)={1.18353e-06 + 0.000103712*(vdd - 3.3) + 0.000332722*(vdd - 3.3)^2 + 2.61282*(bit(ccode, 4) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.slow3)={2.62573 + 1.31258*(vdd - 3.3) + 0.121056*(vdd - 3.3)^2 + -0.00346*(bit(ccode, 1) - 0)*vdd/3.3 + -0.00676*(bit(ccode, 2) - 0)*vdd/3.3 + -0.01298*(bit(ccode, 4) - 0)*vdd/3.3 + 2.62573*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.thb0)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(tcode, 1) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.thb1)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(tcode, 2) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.thb2)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(tcode, 4) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.thb3)={7.55248e-10 + 7.25589e-08*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2 + -3.29997*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.thd0)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + -1.84012*(bit(tcode, 1) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.thd1)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + -1.83034*(bit(tcode, 2) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.thd2)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + -1.8116*(bit(tcode, 4) - 0)*vdd/3.3}
+.nodeset v(xdut.xbias.thd3)={1.4659 + -0.340583*(vdd - 3.3) + 0.171167*(vdd - 3.3)^2 + 0.00703*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01415*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02865*(bit(tcode, 4) - 0)*vdd/3.3 + -1.83407*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.thdon)={1.45199 + -0.396767*(vdd - 3.3) + 0.0725556*(vdd - 3.3)^2 + 0.00787*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01576*(bit(tcode, 2) - 0)*vdd/3.3 + 0.03157*(bit(tcode, 4) - 0)*vdd/3.3 + 0.06364*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.vcmcas)={0.605673 + -0.263312*(vdd - 3.3) + -0.110139*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.vddlow)={0.00450859 + -0.0152763*(vdd - 3.3) + 0.0347346*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xcfilt.1)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xcpor.1)={3.29998 + 0.999967*(vdd - 3.3) + -0.000111111*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xcvcmout1.1)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.029*(bit(tcode, 4) - 0)*vdd/3.3 + 0.0584*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.xcvcmout2.1)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.029*(bit(tcode, 4) - 0)*vdd/3.3 + 0.0584*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xbias.xcvcmpre.1)={1.46794 + -0.419167*(vdd - 3.3) + 0.0315556*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrfilt1.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrfilt10.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrfilt2.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrfilt3.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrfilt4.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrfilt5.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrfilt6.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrfilt7.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrfilt8.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrfilt9.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrout1.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrout2.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrout3.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrout4.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrout5.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrout6.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrout7.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre1.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre10.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre11.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre12.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre13.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre14.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre15.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre16.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre17.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre18.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre19.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre2.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre20.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre21.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre22.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre23.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre24.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre25.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre26.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre27.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre28.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre3.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre4.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre5.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre6.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre7.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre8.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xbias.xrrpre9.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xcmp.diode)={0.732558 + -0.250177*(vdd - 3.3) + -0.0841778*(vdd - 3.3)^2 + 0.001096*(bit(tcode, 2) - 0)*vdd/3.3 + 0.002183*(bit(tcode, 4) - 0)*vdd/3.3 + 0.005397*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xcmp.first)={0.125495 + 0.0372083*(vdd - 3.3) + 0.0328056*(vdd - 3.3)^2 + -0.003623*(bit(tcode, 1) - 0)*vdd/3.3 + -0.006941*(bit(tcode, 2) - 0)*vdd/3.3 + -0.012863*(bit(tcode, 4) - 0)*vdd/3.3 + -1.8048*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xcmp.gain)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + 3.29315*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xcmp.high)={1.33251e-09 + 1.13524e-07*(vdd - 3.3) + 3.63877e-07*(vdd - 3.3)^2 + -3.29997*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xcmp.hp1)={3.28111 + 0.99635*(vdd - 3.3) + -0.00338889*(vdd - 3.3)^2}
+.nodeset v(xdut.xcmp.hp2)={3.2599 + 0.992167*(vdd - 3.3) + -0.00722222*(vdd - 3.3)^2}
+.nodeset v(xdut.xcmp.hp3)={3.23528 + 0.987217*(vdd - 3.3) + -0.0117222*(vdd - 3.3)^2}
+.nodeset v(xdut.xcmp.hp4)={3.20505 + 0.980933*(vdd - 3.3) + -0.0173333*(vdd - 3.3)^2}
+.nodeset v(xdut.xcmp.hp5)={3.16304 + 0.97165*(vdd - 3.3) + -0.0256111*(vdd - 3.3)^2}
+.nodeset v(xdut.xcmp.href)={0.595569 + -0.271223*(vdd - 3.3) + -0.112144*(vdd - 3.3)^2}
+.nodeset v(xdut.xcmp.low)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + 3.29998*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xcmp.na)={0.0473908 + 0.00631217*(vdd - 3.3) + 0.00775167*(vdd - 3.3)^2}
+.nodeset v(xdut.xcmp.ny)={0.0417156 + 0.008213*(vdd - 3.3) + 0.00790778*(vdd - 3.3)^2 + -0.0019511*(bit(tcode, 4) - 0)*vdd/3.3 + -0.0052301*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xcmp.steer)={0.182446 + 0.051725*(vdd - 3.3) + 0.01645*(vdd - 3.3)^2 + 0.001076*(bit(tcode, 2) - 0)*vdd/3.3 + 0.002146*(bit(tcode, 4) - 0)*vdd/3.3 + -0.982844*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xcmp.tail)={2.1614 + -0.7158*(vdd - 3.3) + -0.0737778*(vdd - 3.3)^2 + 0.00762*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01524*(bit(tcode, 2) - 0)*vdd/3.3 + 0.03046*(bit(tcode, 4) - 0)*vdd/3.3 + 0.062*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xcmp.xrth.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.a)={0.952759 + -0.215757*(vdd - 3.3) + -0.0402889*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.divider1)={1.44294 + -0.407767*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02901*(bit(tcode, 4) - 0)*vdd/3.3 + 0.0584*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xdda.xcore.divider2)={1.44295 + -0.407767*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + 0.00726*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01451*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02901*(bit(tcode, 4) - 0)*vdd/3.3 + 0.05839*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xdda.xcore.mna1)={0.24135 + 0.0350767*(vdd - 3.3) + 0.0418778*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna10)={0.0532381 + 0.00809233*(vdd - 3.3) + 0.00957667*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna11)={0.0414654 + 0.00634333*(vdd - 3.3) + 0.00748667*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna12)={0.0303327 + 0.00466883*(vdd - 3.3) + 0.00549611*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna13)={0.0197545 + 0.00305883*(vdd - 3.3) + 0.00359056*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna14)={0.00966216 + 0.0015048*(vdd - 3.3) + 0.00176222*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna2)={0.19985 + 0.0288633*(vdd - 3.3) + 0.0347*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna3)={0.170599 + 0.02472*(vdd - 3.3) + 0.0297444*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna4)={0.147119 + 0.0214467*(vdd - 3.3) + 0.0257778*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna5)={0.127129 + 0.0186617*(vdd - 3.3) + 0.0223833*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna6)={0.109524 + 0.016195*(vdd - 3.3) + 0.0193722*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna7)={0.0936714 + 0.0139495*(vdd - 3.3) + 0.016645*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna8)={0.0791734 + 0.0118737*(vdd - 3.3) + 0.01413*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mna9)={0.0657598 + 0.00992983*(vdd - 3.3) + 0.0117839*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx1)={0.24133 + 0.0350817*(vdd - 3.3) + 0.0418833*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx10)={0.0532364 + 0.00809267*(vdd - 3.3) + 0.00957778*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx11)={0.0414642 + 0.00634367*(vdd - 3.3) + 0.00748667*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx12)={0.0303319 + 0.00466917*(vdd - 3.3) + 0.005495*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx13)={0.0197539 + 0.003059*(vdd - 3.3) + 0.00359111*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx14)={0.0096619 + 0.00150475*(vdd - 3.3) + 0.00176194*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx2)={0.199838 + 0.028865*(vdd - 3.3) + 0.0347056*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx3)={0.170591 + 0.0247233*(vdd - 3.3) + 0.0297444*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx4)={0.147113 + 0.0214483*(vdd - 3.3) + 0.0257722*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx5)={0.127124 + 0.0186633*(vdd - 3.3) + 0.0223889*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx6)={0.10952 + 0.016195*(vdd - 3.3) + 0.0193722*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx7)={0.0936682 + 0.0139503*(vdd - 3.3) + 0.0166456*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx8)={0.0791708 + 0.0118745*(vdd - 3.3) + 0.0141306*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mnx9)={0.0657578 + 0.00993017*(vdd - 3.3) + 0.0117839*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.moa1)={0.145204 + 0.0241667*(vdd - 3.3) + 0.0285667*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.moa2)={0.0820777 + 0.013982*(vdd - 3.3) + 0.0164467*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.moa3)={0.0367433 + 0.00639483*(vdd - 3.3) + 0.00747167*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mob1)={0.145204 + 0.0241667*(vdd - 3.3) + 0.0285667*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mob2)={0.0820777 + 0.013982*(vdd - 3.3) + 0.0164467*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.mob3)={0.0367433 + 0.00639483*(vdd - 3.3) + 0.00747167*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.tail1)={2.00381 + -0.784283*(vdd - 3.3) + -0.139278*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.tail2)={1.97895 + -0.772867*(vdd - 3.3) + -0.126778*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.029*(bit(tcode, 4) - 0)*vdd/3.3 + 0.05839*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xdda.xcore.tap)={1.44297 + -0.4078*(vdd - 3.3) + 0.0438889*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02901*(bit(tcode, 4) - 0)*vdd/3.3 + 0.05839*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xdda.xcore.x)={0.931674 + -0.208053*(vdd - 3.3) + -0.0335333*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.xcc.1)={0.931674 + -0.208053*(vdd - 3.3) + -0.0335333*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.xr1.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.xr2a.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.xr2b.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.xr2c.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.xrz.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
+.nodeset v(xdut.xdda.xcore.zero)={0.931674 + -0.208053*(vdd - 3.3) + -0.0335333*(vdd - 3.3)^2}
+.nodeset v(xdut.xfast.xcore.mirror)={0.540594 + -0.279512*(vdd - 3.3) + -0.119339*(vdd - 3.3)^2 + 0.002903*(bit(ccode, 1) - 0)*vdd/3.3 + 0.005674*(bit(ccode, 2) - 0)*vdd/3.3 + 0.010871*(bit(ccode, 4) - 0)*vdd/3.3 + 0.030989*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xfast.xcore.tail)={2.02537 + -0.773367*(vdd - 3.3) + -0.128556*(vdd - 3.3)^2 + 0.00249*(bit(ccode, 1) - 0)*vdd/3.3 + 0.00485*(bit(ccode, 2) - 0)*vdd/3.3 + 0.00921*(bit(ccode, 4) - 0)*vdd/3.3 + 0.02814*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xfast.xcore.xcfilter1.1)={1.46783 + -0.419217*(vdd - 3.3) + 0.0315*(vdd - 3.3)^2}
+.nodeset v(xdut.xfast.xcore.xcfilter2.1)={1.46783 + -0.419217*(vdd - 3.3) + 0.0315*(vdd - 3.3)^2}
+.nodeset v(xdut.xpre.vn)={1.4679 + -0.419433*(vdd - 3.3) + 0.0308889*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.fold_out)=0.751964
-.nodeset v(xdut.xpre.xcore_fold_out)={0.751964 + 0.002975*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_fold_out)={0.751964 + -0.233142*(vdd - 3.3) + -0.0678389*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.fold_ref)=0.754611
-.nodeset v(xdut.xpre.xcore_fold_ref)={0.754611 + 0.006165*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_fold_ref)={0.754611 + -0.227717*(vdd - 3.3) + -0.0700667*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.load_out)=2.49067
-.nodeset v(xdut.xpre.xcore_load_out)={2.49067 + 0.9952*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_load_out)={2.49067 + 1.23852*(vdd - 3.3) + 0.0519444*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.load_ref)=2.49121
-.nodeset v(xdut.xpre.xcore_load_ref)={2.49121 + 0.9957*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_load_ref)={2.49121 + 1.23953*(vdd - 3.3) + 0.0516667*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.mirror)=2.17647
-.nodeset v(xdut.xpre.xcore_mirror)={2.17647 + 0.99685*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_mirror)={2.17647 + 1.3315*(vdd - 3.3) + 0.137889*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.nbias)=0.987425
-.nodeset v(xdut.xpre.xcore_nbias)={0.987425 + 0.00451*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_nbias)={0.987425 + -0.22114*(vdd - 3.3) + -0.0436333*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.ncasc)=1.6012
-.nodeset v(xdut.xpre.xcore_ncasc)={1.6012 + 0.0044*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_ncasc)={1.6012 + -0.568733*(vdd - 3.3) + -0.193778*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.nstack)=0.731562
-.nodeset v(xdut.xpre.xcore_nstack)={0.731562 + 0.002195*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_nstack)={0.731562 + -0.249273*(vdd - 3.3) + -0.0892111*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.pcasc)=1.35873
-.nodeset v(xdut.xpre.xcore_pcasc)={1.35873 + 0.99285*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_pcasc)={1.35873 + 1.67303*(vdd - 3.3) + 0.18725*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.prgate)=2.15809
-.nodeset v(xdut.xpre.xcore_prgate)={2.15809 + 0.0253*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_prgate)={2.15809 + -0.874*(vdd - 3.3) + -0.124889*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.prs1)=3.24957
-.nodeset v(xdut.xpre.xcore_prs1)={3.24957 + 0.99945*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_prs1)={3.24957 + 0.991183*(vdd - 3.3) + -0.00794444*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.prs2)=3.18875
-.nodeset v(xdut.xpre.xcore_prs2)={3.18875 + 0.99885*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_prs2)={3.18875 + 0.9804*(vdd - 3.3) + -0.0176667*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.prs3)=3.10702
-.nodeset v(xdut.xpre.xcore_prs3)={3.10702 + 0.998*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_prs3)={3.10702 + 0.96545*(vdd - 3.3) + -0.0309444*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.pstack)=2.42033
-.nodeset v(xdut.xpre.xcore_pstack)={2.42033 + 0.99605*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_pstack)={2.42033 + 1.25843*(vdd - 3.3) + 0.0706667*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.tail)=2.06892
-.nodeset v(xdut.xpre.xcore_tail)={2.06892 + 0.02135*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_tail)={2.06892 + -0.752833*(vdd - 3.3) + -0.109*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.vp)=1.4679
-.nodeset v(xdut.xpre.xcore_vp)={1.4679 + 0.0203*(vdd - 3.3)}
+.nodeset v(xdut.xpre.xcore_vp)={1.4679 + -0.419433*(vdd - 3.3) + 0.0308889*(vdd - 3.3)^2}
 .nodeset v(xdut.xpre.xcore.xcfn.1)=1.46794
 .nodeset v(xdut.xpre.xcore.xcfp.1)=0
 .nodeset v(xdut.xpre.xcore.xcinn1.1)=-0.0500002
@@ -450,7 +459,7 @@
 .nodeset v(xdut.xpre.xcore.xcinp98.1)=0
 .nodeset v(xdut.xpre.xcore.xcinp99.1)=0
 .nodeset v(xdut.xpre.xcore.xcprgate.1)=2.15809
-.nodeset v(xdut.xslow.xcore.mirror)={0.488962 + 0.00172*(vdd - 3.3) + 0.002414*(bit(ccode, 1) - 0) + 0.004704*(bit(ccode, 2) - 0) + 0.008963*(bit(ccode, 4) - 0) + 0.026661*(bit(ccode, 8) - 1)}
-.nodeset v(xdut.xslow.xcore.tail)={1.97702 + 0.022*(vdd - 3.3) + 0.00242*(bit(ccode, 1) - 0) + 0.0047*(bit(ccode, 2) - 0) + 0.00891*(bit(ccode, 4) - 0) + 0.02754*(bit(ccode, 8) - 1)}
-.nodeset v(xdut.xslow.xcore.xcfilter1.1)={1.46784 + 0.0203*(vdd - 3.3)}
-.nodeset v(xdut.xslow.xcore.xcfilter2.1)={1.46784 + 0.0203*(vdd - 3.3)}
+.nodeset v(xdut.xslow.xcore.mirror)={0.48902 + -0.29373*(vdd - 3.3) + -0.132611*(vdd - 3.3)^2 + 0.002416*(bit(ccode, 1) - 0)*vdd/3.3 + 0.004708*(bit(ccode, 2) - 0)*vdd/3.3 + 0.008972*(bit(ccode, 4) - 0)*vdd/3.3 + 0.026719*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xslow.xcore.tail)={1.97708 + -0.791*(vdd - 3.3) + -0.143222*(vdd - 3.3)^2 + 0.00242*(bit(ccode, 1) - 0)*vdd/3.3 + 0.00471*(bit(ccode, 2) - 0)*vdd/3.3 + 0.00892*(bit(ccode, 4) - 0)*vdd/3.3 + 0.0276*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xdut.xslow.xcore.xcfilter1.1)={1.46784 + -0.419233*(vdd - 3.3) + 0.0314444*(vdd - 3.3)^2}
+.nodeset v(xdut.xslow.xcore.xcfilter2.1)={1.46784 + -0.419233*(vdd - 3.3) + 0.0314444*(vdd - 3.3)^2}

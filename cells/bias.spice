@@ -127,23 +127,23 @@ XMslowb3u4 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps
 XMslowb3u5 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMslowb3u6 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMslowb3u7 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowsw3 ilpfs cs3 slow3 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+XMslowsw3 slow3 csb3 ilpfs vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpfs near vdd
 
 * Switch 4 units on cs2
 XMslowb2u0 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMslowb2u1 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMslowb2u2 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMslowb2u3 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowsw2 ilpfs cs2 slow2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+XMslowsw2 slow2 csb2 ilpfs vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpfs near vdd
 
 * Switch 2 units on cs1
 XMslowb1u0 slow1 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMslowb1u1 slow1 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowsw1 ilpfs cs1 slow1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+XMslowsw1 slow1 csb1 ilpfs vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpfs near vdd
 
 * Switch 1 unit on cs0
 XMslowb0u0 slow0 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowsw0 ilpfs cs0 slow0 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+XMslowsw0 slow0 csb0 ilpfs vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpfs near vdd
 XCWilpfs ilpfs vss cparasitic c=5f
 
 * Divide 48 nA to the fast unit
@@ -178,24 +178,44 @@ XMfastb3u4 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps
 XMfastb3u5 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMfastb3u6 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMfastb3u7 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastsw3 ilpff cf3 fast3 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+XMfastsw3 fast3 cfb3 ilpff vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpff near vdd
 
 * Switch 4 units on cf2
 XMfastb2u0 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMfastb2u1 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMfastb2u2 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMfastb2u3 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastsw2 ilpff cf2 fast2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+XMfastsw2 fast2 cfb2 ilpff vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpff near vdd
 
 * Switch 2 units on cf1
 XMfastb1u0 fast1 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
 XMfastb1u1 fast1 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastsw1 ilpff cf1 fast1 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+XMfastsw1 fast1 cfb1 ilpff vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpff near vdd
 
 * Switch 1 unit on cf0
 XMfastb0u0 fast0 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastsw0 ilpff cf0 fast0 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, nA only
+XMfastsw0 fast0 cfb0 ilpff vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpff near vdd
 XCWilpff ilpff vss cparasitic c=5f
+
+* Invert the cutoff codes
+* The unit drains sit about one Vsg below vdd, where an NMOS switch on a 3.0 V code is barely on
+* at ss_cold and leaves its node held by nanoamperes, so the switches are PMOS on inverted bits.
+XMcsinvn3 csb3 cs3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMcsinvp3 csb3 cs3 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
+XMcsinvn2 csb2 cs2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMcsinvp2 csb2 cs2 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
+XMcsinvn1 csb1 cs1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMcsinvp1 csb1 cs1 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
+XMcsinvn0 csb0 cs0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMcsinvp0 csb0 cs0 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
+XMcfinvn3 cfb3 cf3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMcfinvp3 cfb3 cf3 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
+XMcfinvn2 cfb2 cf2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMcfinvp2 cfb2 cf2 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
+XMcfinvn1 cfb1 cf1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMcfinvp1 cfb1 cf1 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
+XMcfinvn0 cfb0 cf0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic
+XMcfinvp0 cfb0 cf0 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
 
 * Invert the threshold code
 XMthinvn3 thb3 th3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static logic

@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed before any circuit was drawn. The reviewers worked concrete
 cases through the plan by hand arithmetic and reported only the faults that they could show. A
-second reading of the plan later added two cases (10 and 11). Every fault below was fixed in the
+second reading of the plan later added two cases (10 and 11), and a review of the first circuits
+added cases 12 to 21, in the second table. Every fault below was fixed in the
 plan or in the first circuits, and each one is covered by a bench of the sign-off configuration
 ``signoff/spike_channel.toml``. The figures that these benches print are listed in the README with
 the run that made them. Where a bench gives no figure at a corner, or a figure misses, the row is
@@ -75,7 +76,7 @@ open in ``signoff/pending``.
      - Blocks detect_false
      - At least 40 dB from vdd to the comparator's differential input at 100 kHz. The DDA's output
        device is an NMOS referred to vss, and the threshold node is built on vcm_out.
-     - ``psrr`` prints ``psr_cmp_100k_db``, which reads 32 dB at tt, so this case is still open.
+     - ``psrr`` prints ``psr_cmp_100k_db``, held by the row ``comparator_ripple`` (case 17).
        ``detect`` runs with the ripple at every corner.
    * - 8
      - A 15 kHz closed-loop bandwidth of the preamplifier loses 0.46 dB at 5 kHz, and each fF of
@@ -109,5 +110,105 @@ open in ``signoff/pending``.
        a trim range of only -2.9 to +2.5 mV, which cannot bring a 3-sigma part back into range.
      - Blocks trimming of in-spec parts
      - The threshold scaler gives code units of 20 nA into a 37.5 kohm resistor, 0.75 mV each,
-       with no fixed part. The upper trip is th x 0.75 mV and the lower trip 1.5 mV below it.
+       and one more unit is always on (case 18). The upper trip is (th + 1) x 0.75 mV and the lower
+       trip about 1.5 mV below it.
      - ``comparator`` prints the trips at codes 0, 8 and 15 (``trip_up_code0_mv`` and the rest).
+
+Second round
+------------
+
+The first circuits were read as netlists and benches, and the whole channel's operating point was
+run at each corner, with ideal stand-ins in copies of the netlist only to locate causes. The
+stand-ins are not fixes, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The comparator's hysteresis sink was steered by its output inverters. That loop folds
+       Newton's stepping path: tied off, ff_hot converged; kept, ss_cold never did, and the state
+       found lay 5.6 to 6.6 mV outside the hysteresis window.
+     - Blocks every row at ff_hot
+     - The sink is steered by a small NMOS pair whose gates are the first stage's two outputs, with
+       no inverter in the loop. About 1.55 mV of hysteresis at tt, 0.86 mV offset sigma.
+     - ``threshold`` prints each sample's ``hysteresis_mv``, held by the row
+       ``threshold_hysteresis`` (at least 0.5 mV in all 40 samples). ``comparator`` prints the trips
+       at codes 0, 8 and 15 at each corner.
+   * - 13
+     - The diode pseudo-resistors conducted 3.5e-15 S at ss_cold and 4e-12 S at ff_hot, so at
+       ss_cold the input nodes were held below the solver's current tolerance.
+     - Blocks every row at ss_cold
+     - One weak-inversion NMOS a side, its gate a replica Vgs above vcm_pre, about 2e-11 S at every
+       corner.
+     - ``preamp_ac`` prints ``f_low_hz`` at each corner; ``preamp`` prints the pseudo-resistors'
+       share of the noise (``pseudo_resistor_uvrms``).
+   * - 14
+     - The power-on ramp had no discharge, so gmin shunts held it low in mid-stepping and a supply
+       dip never re-armed the pulse.
+     - Blocks start-up after a dip
+     - A supply detector (two PMOS drops into a sink, a weak inverter) discharges the ramp while
+       vdd is low.
+     - ``restart``: a second power-up 1 ms after the first and a dip to 1.8 V for 100 us, one
+       spike detected after each (rows ``restart_cycle_count``, ``restart_dip_count`` and their
+       false-pulse rows). ``bias`` prints each re-armed pulse.
+   * - 15
+     - The detect bench's noise analysis failed, the noise parameter got no value, and the record
+       ran with 2.4e-11 uVrms of injected noise.
+     - Makes detect invalid
+     - The noise analysis runs on the settled operating point with the ripple off. A failed
+       analysis voids the run, and an injected rms more than 20% off the sized value prints no
+       figure.
+     - ``detect`` prints ``noise_in_uvrms``, ``injected_uvrms`` and ``injected_ratio`` at each
+       corner.
+   * - 16
+     - The 10 ms pseudo-transient left the electrode unsettled, so the DDA output rested 2.3 mV up
+       and drifted. A false pulse appeared on a spike's second bump.
+     - Puts detect_false at risk
+     - Every bench starts from a true operating point by Newton's method from generated nodesets,
+       and stops without figures unless the electrode sits within 1 uV of its DC level.
+     - Every channel bench prints ``electrode_uv``. ``function`` and ``detect`` print
+       ``dda_rest_shift_mv`` (row ``function_rest``, at most 0.3 mV), and ``detect`` prints the
+       highest DDA output outside the windows against the trip (``outside_margin_mv``).
+   * - 17
+     - vcm_out carried vdd ripple to the threshold node faster than the DDA output followed it:
+       32.2 dB at 100 kHz against 1.62 mV of hysteresis.
+     - Puts detect_false at risk
+     - Cascoded mirror outputs, short vcm mirror devices, 20.6 pF on vcm_out, and an RC filter on
+       the mirror gates against ripple that the reference brings from vdd.
+     - ``psrr`` prints ``psr_cmp_100k_db`` with the reference fed from vdd through its source's
+       impedance; row ``comparator_ripple``, at least 40 dB at every corner.
+   * - 18
+     - At threshold code 0 the output rested high (trip -1.64 mV at tt). Requiring every sample to
+       rest low at code 0 would need a 2.5 mV offset and lose the downward trim.
+     - Trim range
+     - One always-on 20 nA unit, so the trip is (code + 1) x 0.75 mV.
+     - ``trim`` judges code 0 by a power-up transient (rows ``trim_code0`` and ``trim_code15``);
+       ``threshold`` prints each sample's ``lowest_low_code``.
+   * - 19
+     - The planted fault first proposed for the model (a slow-section capacitor unit missing) is
+       caught neither by band, whose code search absorbs it, nor by the model's agreement row.
+     - Fault would pass unseen
+     - Aim the model fault at a short row that it breaks (function), and print the moved figure.
+     - The model and its fault are not built yet; listed in ``signoff/pending``.
+   * - 20
+     - Copying the fast section's devices three times to fix the cutoff ratio loads its output and
+       mirror node. Cf in the middle of the capacitor array puts 3 to 6 fF across it.
+     - Costs margin on detection and gain
+     - The ratio is set by the fast division leg's current. Cf sits on the array's edge next to the
+       OTA with a grounded shield.
+     - ``band`` prints ``cutoff_ratio`` and ``dog_peak_gain``; ``preamp_layout`` prints the
+       extracted capacitance across Cf (``cf_wire_ff``).
+   * - 21
+     - With the three causes above fixed, Newton's method from scratch still failed at ss_cold:
+       gmin stepping starves the nanoampere chains and the DDA output rails.
+     - Blocks corner figures
+     - Nodesets that follow the supply and the code pins, generated from a settled operating
+       point by ``tools/make_nodesets.py``. Newton's method then converges with no stepping.
+     - Every channel bench at every corner, code and sample, printing ``electrode_uv``.
+

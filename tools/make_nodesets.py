@@ -23,12 +23,17 @@ WEIGHTS = (1, 2, 4, 8)
 LAST = re.compile(r"^\.nodeset v\(([^)]+)\)=\{?([-0-9.e+]+)", re.MULTILINE)
 NODE = re.compile(r"^\.ic v\(([^)]+)\) = (\S+)$")
 
-DECK = """nodesets: operating point of the channel at the typical corner
+# the locked corners: supply, temperature and the kit's model sections
+CORNERS = {3.0: (0, "mos_ss", "res_wcs", "cap_wcs"), 3.3: (27, "mos_tt", "res_typ", "cap_typ"),
+           3.6: (70, "mos_ff", "res_bcs", "cap_bcs")}
+
+DECK = """nodesets: operating point of the channel
 .include {root}/cells/spike_channel.spice
-.include {root}/benches/fixture.spice
+.include fixture.spice
 .include {root}/benches/dut.spice
 {nodesets}
-.param vdd={vdd}
+.param vdd={vdd} tcode={tcode} ccode={ccode}
+.temp {temp}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -40,9 +45,14 @@ wrnodev state.ic
 """
 
 
-def run(folder, nodesets, start, vdd=3.3, analysis="op"):
+def run(folder, nodesets, start, vdd=3.3, analysis="op", corner=3.3, tcode=8, ccode=8):
     """Run one operating point and return its node voltages."""
-    deck = DECK.format(root=ROOT, nodesets=nodesets, start=start, vdd=vdd, analysis=analysis)
+    temp, mos, res, cap = CORNERS[corner]
+    fixture = (ROOT / "benches" / "fixture.spice").read_text()
+    fixture = fixture.replace("mos_tt", mos).replace("res_typ", res).replace("cap_typ", cap)
+    (folder / "fixture.spice").write_text(fixture)
+    deck = DECK.format(root=ROOT, nodesets=nodesets, start=start, vdd=vdd, analysis=analysis, temp=temp,
+                       tcode=tcode, ccode=ccode)
     (folder / "deck.sp").write_text(deck)
     (folder / "state.ic").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
@@ -75,21 +85,25 @@ def stability_nodes(nodes):
     return renamed
 
 
-def tracking(name, value, slopes, bits):
-    """A node's nodeset as a straight line in the supply and in each bit of both codes."""
-    terms = [f"{value:.6g}", f"{slopes[name]:.6g}*(vdd - 3.3)"]
+def tracking(name, value, slopes, bends, bits):
+    """A node's nodeset as a straight line in the supply and in each bit of both codes.
+
+    A bit's step scales with the supply, because the nodes that it moves most are logic levels
+    and the currents' mirror gates, which sit near a rail."""
+    terms = [f"{value:.6g}", f"{slopes[name]:.6g}*(vdd - 3.3)", f"{bends[name]:.6g}*(vdd - 3.3)^2"]
     for (code, weight), change in bits.items():
         if abs(change[name]) > 1e-3:
             nominal = 1 if NOMINAL_CODE & weight else 0
-            terms.append(f"{change[name]:.6g}*(bit({code}, {weight}) - {nominal})")
+            terms.append(f"{change[name]:.6g}*(bit({code}, {weight}) - {nominal})*vdd/3.3")
     return "{" + " + ".join(terms) + "}"
 
 
-def write(path, nodes, slopes, bits):
+def write(path, nodes, slopes, bends, bits):
     """Write one nodeset file."""
-    lines = ["* Channel nodesets at tt, written by tools/make_nodesets.py; do not edit"]
-    lines.append("* Each node follows the supply and the code pins. The drawn preamplifier's nets do so under their")
-    lines.append("* extracted names, and stand as plain numbers under their schematic names, because ngspice")
+    lines = ["* Channel nodesets, written by tools/make_nodesets.py; do not edit"]
+    lines.append("* Each node is a parabola in the supply through its levels at ss 3.0 V 0 C, tt 3.3 V 27 C and")
+    lines.append("* ff 3.6 V 70 C, plus a step for each bit of the code pins. The drawn preamplifier's nets follow")
+    lines.append("* it under their extracted names, and stand as plain numbers under their schematic names, because ngspice")
     lines.append("* ignores a plain nodeset on a missing node. Nodes inside its devices have no extracted name.")
     for name in sorted(nodes):
         value = nodes[name]
@@ -97,9 +111,9 @@ def write(path, nodes, slopes, bits):
         if inner:
             lines.append(f".nodeset v({name})={value:.6g}")
             if "." not in inner:
-                lines.append(f".nodeset v({name.replace('.xcore.', '.xcore_')})={tracking(name, value, slopes, bits)}")
+                lines.append(f".nodeset v({name.replace('.xcore.', '.xcore_')})={tracking(name, value, slopes, bends, bits)}")
         else:
-            lines.append(f".nodeset v({name})={tracking(name, value, slopes, bits)}")
+            lines.append(f".nodeset v({name})={tracking(name, value, slopes, bends, bits)}")
     path.write_text("\n".join(lines) + "\n")
     print(f"nodesets: wrote {len(nodes)} nodes to {path.relative_to(ROOT)}", file=sys.stderr)
 
@@ -170,19 +184,35 @@ def main():
 
         # flip each bit of both codes, so that the nodesets also follow the code pins
         bits = {}
-        # A code pin's source is swept from one level to the other, each point starting from the last.
+        # Where Newton's method does not reach the flipped code directly, the pin's source is swept
+        # from one level to the other, each point starting from the last.
         for code, pins in ("tcode", "vth"), ("ccode", "vcs"):
             for index, weight in enumerate(WEIGHTS):
                 flipped = NOMINAL_CODE ^ weight
                 step = 1 if flipped & weight else -1
                 levels = (0, 3.3) if step > 0 else (3.3, 0)
-                sweep = f"op\ndc {pins}{index} {levels[0]} {levels[1]} {0.05 * step}"
-                print(f"nodesets: Newton's method along {pins}{index} to {code} {flipped}", file=sys.stderr)
-                end, fell_back, _ = run(folder, guess, "", analysis=sweep)
+                sweep = f"op\ndc {pins}{index} {levels[0]} {levels[1]} {0.01 * step}"
+                print(f"nodesets: Newton's method at {code} {flipped}", file=sys.stderr)
+                end, fell_back, _ = run(folder, guess, "", **{code: flipped})
+                if fell_back:
+                    print(f"nodesets: Newton's method along {pins}{index} to {code} {flipped}", file=sys.stderr)
+                    end, fell_back, _ = run(folder, guess, "", analysis=sweep)
                 if fell_back:
                     raise RuntimeError(f"Newton's method did not converge along {pins}{index}")
                 end = channel_nodes(end)
                 bits[code, weight] = {name: (end[name] - nodes[name]) * step for name in nodes}
+        # settle the slow and fast corners from there, and put a parabola in the supply through all three
+        for vdd in min(CORNERS), max(CORNERS):
+            near = {name: value + slopes[name] * (vdd - 3.3) for name, value in nodes.items()}
+            guess_corner = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in near.items())
+            print(f"nodesets: Newton's method at the {CORNERS[vdd][1]} corner, {vdd} V", file=sys.stderr)
+            end, fell_back, _ = run(folder, guess_corner, "", vdd, corner=vdd)
+            if fell_back:
+                raise RuntimeError(f"Newton's method did not converge at the {CORNERS[vdd][1]} corner")
+            ends[0 if vdd < 3.3 else 1] = channel_nodes(end)
+        low, high = ends
+        slopes = {name: (high[name] - low[name]) / 0.6 for name in nodes}
+        bends = {name: (high[name] + low[name] - 2 * nodes[name]) / 0.18 for name in nodes}
     except RuntimeError as error:
         for path, text in kept.items():
             path.write_text(text)
@@ -192,9 +222,9 @@ def main():
         if not args.keep:
             shutil.rmtree(folder, ignore_errors=True)
 
-    write(OUTPUT, nodes, slopes, bits)
+    write(OUTPUT, nodes, slopes, bends, bits)
     stability_bits = {key: stability_nodes(change) for key, change in bits.items()}
-    write(STABILITY, stability_nodes(nodes), stability_nodes(slopes), stability_bits)
+    write(STABILITY, stability_nodes(nodes), stability_nodes(slopes), stability_nodes(bends), stability_bits)
     return 0
 
 
