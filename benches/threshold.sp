@@ -64,7 +64,7 @@ let step = 0
 while step < 7
   let middle = (low + high)/2
   alter vamp dc = $&middle
-  tran 2u 0.85m 0 2u
+  tran 1u 0.85m 0 1u
   let half = vecmax(v(vdd))/2
   meas tran rest_max max v(spike) from=0 to=0.2m
   meas tran hit_max max v(spike) from=0.2m to=0.8m

@@ -16,7 +16,8 @@ meas tran trip_code0 avg v(xdut.ith) from=7m to=8m
 meas tran vcm_code0 avg v(xdut.vcm_out) from=7m to=8m
 meas tran spike_code0_v max v(spike) from=6m to=8m
 let trip_code0_mv = (trip_code0 - vcm_code0)*1e3
-print trip_code0_mv spike_code0_v
+let code0_high = spike_code0_v gt vecmax(v(vdd))/2
+print trip_code0_mv spike_code0_v code0_high
 
 * find the operating point at codes 8 and 15, well above the rest
 alterparam ramp = 0
