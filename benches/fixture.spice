@@ -10,14 +10,14 @@
 .param ccode=8 tcode=8
 .param amp=80u t0=1m period=2m nspk=5 nsig=0 tsample=10u
 
-* supply: 1 ohm source, optional 100 kHz square ripple with 5 ns edges, optional 100 us ramp from 0 V
+* supply: 1 ohm source with 100 pF of decoupling, optional 100 kHz square ripple with 5 ns edges, optional 100 us ramp from 0 V
 * A clean supply gets no edges at all, to spare the simulator 4000 breakpoints.
 * The restart bench also cuts the supply at 0.9 ms and powers up again at 1 ms (cycle), and dips it to 1.8 V for 100 us from 10.02 ms, with 20 us and 50 us edges (dip).
 vsup vdd_src 0 dc {vdd} ac {acvdd} pulse({vdd - ripple/2} {vdd + ripple/2} 0 5n 5n 4.995u {ripple > 0 ? 10u : 1})
 vramp vdd_ramp vdd_src pwl(0 {-ramp*vdd} 100u 0 0.9m 0 0.91m {-cycle*vdd} 1m {-cycle*vdd} 1.1m 0
 + 10m 0 10.02m {-dip*(vdd - 1.8)} 10.12m {-dip*(vdd - 1.8)} 10.17m 0)
 rsup vdd_ramp vdd 1
-csup vdd 0 10p
+csup vdd 0 100p
 
 * reference current from vdd, with a real source's output resistance and capacitance
 iref vdd iref dc 1u pwl(0 {(1 - ramp)*1u} 100u 1u 0.9m 1u 0.91m {(1 - cycle)*1u} 1m {(1 - cycle)*1u} 1.1m 1u)

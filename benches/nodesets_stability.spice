@@ -41,7 +41,7 @@
 .nodeset v(xbias.fast0)={1.51493e-06 + 0.000133074*(vdd - 3.3) + 0.000426953*(vdd - 3.3)^2 + 2.54065*(bit(ccode, 1) - 0)*vdd/3.3}
 .nodeset v(xbias.fast1)={7.57455e-07 + 6.65011e-05*(vdd - 3.3) + 0.000213358*(vdd - 3.3)^2 + 2.53585*(bit(ccode, 2) - 0)*vdd/3.3}
 .nodeset v(xbias.fast2)={3.78725e-07 + 3.32417e-05*(vdd - 3.3) + 0.000106649*(vdd - 3.3)^2 + 2.52676*(bit(ccode, 4) - 0)*vdd/3.3}
-.nodeset v(xbias.fast3)={2.54518 + 1.29318*(vdd - 3.3) + 0.102056*(vdd - 3.3)^2 + -0.00493*(bit(ccode, 1) - 0)*vdd/3.3 + -0.00967*(bit(ccode, 2) - 0)*vdd/3.3 + -0.01865*(bit(ccode, 4) - 0)*vdd/3.3 + 2.54518*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xbias.fast3)={2.54517 + 1.29318*(vdd - 3.3) + 0.102167*(vdd - 3.3)^2 + -0.00492*(bit(ccode, 1) - 0)*vdd/3.3 + -0.00966*(bit(ccode, 2) - 0)*vdd/3.3 + -0.01864*(bit(ccode, 4) - 0)*vdd/3.3 + 2.54517*(bit(ccode, 8) - 1)*vdd/3.3}
 .nodeset v(xbias.nfast)={0.472742 + -0.302522*(vdd - 3.3) + -0.142339*(vdd - 3.3)^2}
 .nodeset v(xbias.nfilt1)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
 .nodeset v(xbias.nfilt2)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
@@ -81,10 +81,10 @@
 .nodeset v(xbias.rpre18)={0.524263 + -0.149703*(vdd - 3.3) + 0.0112778*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre19)={0.471837 + -0.134732*(vdd - 3.3) + 0.01015*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre2)={1.36309 + -0.389217*(vdd - 3.3) + 0.0292778*(vdd - 3.3)^2}
-.nodeset v(xbias.rpre20)={0.419411 + -0.119762*(vdd - 3.3) + 0.00901667*(vdd - 3.3)^2}
+.nodeset v(xbias.rpre20)={0.41941 + -0.119762*(vdd - 3.3) + 0.00902778*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre21)={0.366984 + -0.104792*(vdd - 3.3) + 0.00789444*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre22)={0.314558 + -0.0898217*(vdd - 3.3) + 0.00676111*(vdd - 3.3)^2}
-.nodeset v(xbias.rpre23)={0.262132 + -0.07485*(vdd - 3.3) + 0.00563333*(vdd - 3.3)^2}
+.nodeset v(xbias.rpre23)={0.262131 + -0.07485*(vdd - 3.3) + 0.00564444*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre24)={0.209705 + -0.05988*(vdd - 3.3) + 0.00451111*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre25)={0.157279 + -0.04491*(vdd - 3.3) + 0.00337778*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre26)={0.104853 + -0.029941*(vdd - 3.3) + 0.00225222*(vdd - 3.3)^2}
@@ -162,7 +162,7 @@
 .nodeset v(xbias.xrrpre8.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xbias.xrrpre9.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xcmp.diode)={0.732558 + -0.250177*(vdd - 3.3) + -0.0841778*(vdd - 3.3)^2 + 0.001096*(bit(tcode, 2) - 0)*vdd/3.3 + 0.002183*(bit(tcode, 4) - 0)*vdd/3.3 + 0.005397*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xcmp.first)={0.125495 + 0.0372083*(vdd - 3.3) + 0.0328056*(vdd - 3.3)^2 + -0.003623*(bit(tcode, 1) - 0)*vdd/3.3 + -0.006941*(bit(tcode, 2) - 0)*vdd/3.3 + -0.012863*(bit(tcode, 4) - 0)*vdd/3.3 + -1.8048*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xcmp.first)={0.125494 + 0.0372083*(vdd - 3.3) + 0.0328167*(vdd - 3.3)^2 + -0.003622*(bit(tcode, 1) - 0)*vdd/3.3 + -0.00694*(bit(tcode, 2) - 0)*vdd/3.3 + -0.012862*(bit(tcode, 4) - 0)*vdd/3.3 + -1.8048*(bit(tcode, 8) - 1)*vdd/3.3}
 .nodeset v(xcmp.gain)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + 3.29315*(bit(tcode, 8) - 1)*vdd/3.3}
 .nodeset v(xcmp.high)={1.33251e-09 + 1.13524e-07*(vdd - 3.3) + 3.63877e-07*(vdd - 3.3)^2 + -3.29997*(bit(tcode, 8) - 1)*vdd/3.3}
 .nodeset v(xcmp.hp1)={3.28111 + 0.99635*(vdd - 3.3) + -0.00338889*(vdd - 3.3)^2}

@@ -23,34 +23,10 @@ ac lin 1 2.7k 2.7k
 let dda_gain = mag(v(xdut.dda_out) - v(xdut.vcm_out))/mag(v(xdut.fast) - v(xdut.slow))
 print dda_gain
 
-* lowest threshold code at which this sample rests low, by bisection over the codes
-* Each code is an operating point from the resting nodesets, which exists only while the rest lies below the trip.
+* trip at code 15, from the operating point
 setplot const
-let lowest_low_code = -1
-let below = -1
-let above = 16
-let code = 15
-while above - below > 1
-  alterparam tcode = $&code
-  reset
-  op
-  if abs(v(inp) - v(el_rec)) < 1u and v(spike) < v(vdd)/2
-    let const.above = const.code
-  else
-    let const.below = const.code
-  end
-  setplot const
-  if above = 16
-    let below = 15
-  end
-  let code = floor((below + above)/2)
-end
-if above < 16
-  let lowest_low_code = above
-end
-print lowest_low_code
-alterparam tcode = 15
-reset
+let trip15_mv = (op1.v(xdut.ith) - op1.v(xdut.vcm_out))*1e3
+let trip_effective_mv = 0
 
 * bisect the spike amplitude between 50 uV and 178 uV
 * Every step starts from the same operating point, which Newton's method finds again from the nodesets.
@@ -77,6 +53,10 @@ while step < 7
     let trip_pulse = trip*(v(spike) gt half) + 10*(v(spike) le half)
     meas tran ith_low min trip_pulse from=0.2m to=0.8m
     let const.hysteresis_mv = (ith_rest - ith_low)*1e3
+    let dda_mv = (v(xdut.dda_out) - v(xdut.vcm_out))*1e3
+    meas tran dda_rest avg dda_mv from=0.05m to=0.2m
+    meas tran dda_hit max dda_mv from=0.2m to=0.8m
+    let const.trip_effective_mv = dda_hit - dda_rest
     let const.high = const.middle
     let const.hits = const.hits + 1
   else
@@ -86,6 +66,16 @@ while step < 7
   setplot const
   let step = step + 1
 end
+
+* lowest threshold code at which this sample rests low
+* The spike that just trips the sample at code 15 measures its trip above the rest, offsets included.
+* Each code lowers the trip by one sixteenth of the code-15 trip, and the sample rests low while
+* the trip stays above the rest.
+let lowest_low_code = 15 - floor(trip_effective_mv/(trip15_mv/16))
+if lowest_low_code < 0
+  let lowest_low_code = 0
+end
+print trip15_mv trip_effective_mv lowest_low_code
 
 * a sample that rests high, or whose threshold is outside the search, gives no figure
 print resting hysteresis_mv
