@@ -54,13 +54,16 @@ band-pass peak gain of 0.58, the threshold node sits 6.01 mV above vcm_out at co
 ## Getting started
 
 The project needs `signoff`, the sign-off command of this design environment (`signoff help`),
-ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with pytest. Only a
-run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every
-failure listed in `signoff/pending`, which means that the channel is not yet signed off.
+ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with pytest, and a
+Python with the `klayout` module for the layout (`$PYTHON_EXE`; `.ci/run` installs the `klayout`
+package from PyPI where that is missing). Only a run whose last line is `SIGNOFF PASS` is signed
+off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`, which means
+that the channel is not yet signed off.
 
 Run the main job, the channel detecting five spikes at the typical corner:
 
 ```
+make layout
 make function
 ```
 
@@ -70,10 +73,14 @@ Run the tests of the project's own measurement code:
 make test
 ```
 
-The whole sign-off over every corner and mismatch sample is `make signoff` (about 30 minutes on
-8 cores). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`. CI runs `.ci/run`,
-which installs pytest, runs `make test` and then `signoff run` on every configuration in
-`signoff/`.
+The whole sign-off over every corner and mismatch sample is `make signoff` after `make layout`
+(about 35 minutes on 8 cores). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`.
+`signoff run signoff/preamp.toml` signs off the drawn preamplifier on its own. CI runs `.ci/run`,
+which installs pytest, runs `make test`, draws the preamplifier and then runs `signoff run` on
+every configuration in `signoff/`.
+
+After any change of a circuit, regenerate the benches' starting points with `make nodesets` and
+commit `benches/nodesets.spice` and `benches/nodesets_stability.spice` with the change.
 
 ## Ports
 
@@ -82,21 +89,29 @@ which installs pytest, runs `make test` and then `signoff run` on every configur
 | vdd, vss | supply | 3.0 to 3.6 V. vss is the substrate. |
 | inp | analog in | Recording electrode. A negative-going spike gives a positive pulse at the DDA output. |
 | inn | analog in | Reference electrode. |
-| iref | analog in | 1 uA reference current into the pin, from a source at vdd. |
-| cs3..cs0, cf3..cf0 | static digital | Cutoff codes of the slow and fast sections. Each section's tail is (8 + code)/16 of its nominal current. Nominal code 8. Both take the same code. |
-| th3..th0 | static digital | Threshold code. The upper trip is th x 0.75 mV above vcm_out at the DDA output, and the lower trip is 1.5 mV below the upper one. Nominal code 8. |
+| iref | analog in | 1 uA reference current into the pin, from a source at vdd. The pin rests about two NMOS Vgs above vss. |
+| cs3..cs0, cf3..cf0 | static digital | Cutoff codes of the slow and fast sections. Each section's tail is (8 + code)/16 of its nominal current (15.7 nA slow, 52 nA fast at code 8). Nominal code 8. Both take the same code. |
+| th3..th0 | static digital | Threshold code. The upper trip is (th + 1) x 0.75 mV above vcm_out at the DDA output (one 20 nA unit is always on), and the lower trip is about 1.55 mV below the upper one. Nominal code 8. |
 | spike | digital out | High while the DDA output is above the trip. |
 
 ## Blocks
 
 | Block | File | Circuit | Current at tt |
 |---|---|---|---|
-| Preamplifier | `cells/preamp.spice` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, back-to-back PMOS pseudo-resistors, and fast-settle switches closed by the power-on pulse | 12 uA |
-| Low-pass section | `cells/lpf.spice` | Single-stage OTA with a weak-inversion PMOS pair, in unity feedback into 18.7 pF of cap_cmim. Two instances, 15.7 nA and 48 nA tails at code 8 | 0.05 uA and 0.1 uA |
+| Preamplifier | `cells/preamp.spice`, drawn by `layout/preamp.py` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, one weak-inversion NMOS pseudo-resistor a side (0.3/42 um) whose gate a 16 nA replica holds at about 2e-11 S, and fast-settle switches closed by the power-on pulse | 12 uA |
+| Low-pass section | `cells/lpf.spice` | Single-stage OTA with a weak-inversion PMOS pair, in unity feedback into 18.7 pF of cap_cmim. Two instances, 15.7 nA and 52 nA tails at code 8 | 0.05 uA and 0.1 uA |
 | Difference stage | `cells/dda.spice` | Two-stage Miller DDA, both tails from one common-centroid mirror, NMOS output device referred to vss, rppd divider R2 = 3 R1 of four 100 kohm units | 3.1 uA |
-| Comparator | `cells/comparator.spice` | PMOS input stage and NMOS gain stage, three inverters, threshold resistor of 37.5 kohm on vcm_out, 40 nA of hysteresis current steered by the output | 1.5 uA idle |
-| Bias | `cells/bias.spice` | NMOS diode for iref, 1 uA mirrors, two-step division to 0.98 nA and 3.0 nA units with (8 + code) scalers, 20 nA threshold units, vcm_pre and vcm_out references, power-on pulse | 5.4 uA |
+| Comparator | `cells/comparator.spice` | PMOS input stage and NMOS gain stage, three inverters, threshold resistor of 37.5 kohm on vcm_out, and 40 nA of hysteresis current steered onto the threshold node by an NMOS pair on the first stage's two outputs | 1.5 uA idle |
+| Bias | `cells/bias.spice` | Stacked NMOS diode for iref with cascoded 1 uA mirrors behind an RC filter on their gates, two-step division to 0.98 nA and 3.2 nA units with (8 + code) scalers switched by PMOS, 20 nA threshold units (one always on), vcm_pre and vcm_out (20.6 pF) references, power-on pulse with a supply detector that re-arms it | 5.8 uA |
 | Top level | `cells/spike_channel.spice` | Wires the blocks, with estimated wire loads | |
+
+The preamplifier's layout is 297 x 253 um. Its capacitor array holds 264 cap_cmim units in a
+common-centroid pattern inside a ring of dummies, Cf sits on the array's edge with a grounded
+shield, the input pair is split into ABBA/BAAB rows with dummies, and the OTA's matched pairs are
+interdigitated. `signoff/preamp.toml` checks DRC, LVS and the extracted capacitance, and every
+channel bench simulates the extracted preamplifier. `make layout-png` draws `doc/preamp_layout.png`.
+
+![Preamplifier layout](doc/preamp_layout.png)
 
 ## Benches
 
@@ -111,37 +126,56 @@ channel with an hv inverter and 20 fF of wire on the spike pin).
 |---|---|---|
 | preamp_ac | gain_min_db, gain_max_db, f_low_hz, f_high_hz | AC from the preamplifier's input pins, loaded by both sections, 300 Hz to 5 kHz |
 | preamp_noise | noise_uvrms | `.noise` referred to the tissue source, electrode resistors noiseless, 300 Hz to 5 kHz |
-| psrr | psrr_db, psr_cmp_100k_db | AC on vdd and on the tissue at 1 kHz, preamplifier output and comparator input, each referred to the tissue by its own gain; vdd to the comparator input at 100 kHz |
-| band | centre_khz, code_chosen, cutoff_ratio, dog_peak_gain | AC of the whole channel at every common cutoff code, keeping the centre nearest 2.73 kHz |
-| detect | detected, false_pulses, noise_in_uvrms, dda_noise_mvrms | 20 ms, ten spikes 2 ms apart, 50 mV 100 kHz square ripple with 5 ns edges on vdd, and seeded noise of the channel's own input-referred density from a `.noise` run in the same deck |
-| function | detected, false_pulses, dda_peak_mv | 10 ms, five spikes, clean supply, no added noise |
-| threshold | input_uv, dda_gain, resting | One mismatch sample per run at threshold code 15; bisection of the spike amplitude with the same sample |
+| psrr | psrr_db, psr_cmp_100k_db | AC on vdd and on the tissue at 1 kHz, preamplifier output and comparator input, each referred to the tissue by its own gain; vdd to the comparator input at 100 kHz. The reference current comes from vdd through 100 Mohm and 20 fF, as from an SoC's reference |
+| band | centre_khz, code_chosen, cutoff_ratio, dog_peak_gain | AC of the whole channel at every common cutoff code, keeping the centre nearest 2.73 kHz; a code whose analysis fails voids the search |
+| detect | detected, false_pulses, noise_in_uvrms, injected_uvrms, dda_noise_mvrms, outside_margin_mv | 20 ms, ten spikes 2 ms apart, 50 mV 100 kHz square ripple with 5 ns edges on vdd, and seeded noise of the channel's own input-referred density from a `.noise` run with the ripple off; no figure if the injected noise is 20% off |
+| function | detected, false_pulses, dda_peak_mv, dda_rest_shift_mv | 10 ms, five spikes, clean supply, no added noise |
+| threshold | input_uv, hysteresis_mv, dda_gain, lowest_low_code | One mismatch sample per run at threshold code 15; bisection of the spike amplitude with the same sample |
 | supply | current_ua | Mean vdd current over 1 ms of an idle transient, iref not counted |
 | stability | pm_min_deg, pm_pre_por_deg | Loop gain of the preamplifier (power-on pulse low and high), both sections and the DDA, each loop broken at an amplifier gate by a probe source that keeps the DC point |
 | startup | detected, false_pulses, por_end_ms | vdd and iref rise from 0 V in 100 us, one spike at 8 ms, pulses counted from 3 ms to 10 ms |
-| trim | trip_code0_mv, trip_code8_mv, trip_code15_mv | Threshold node above vcm_out at threshold codes 0, 8 and 15 |
+| restart | cycle_detected, dip_detected, their false pulses, por_dip_ms | Power-up, supply cut at 0.9 ms and a second power-up at 1 ms, a spike at 8 ms, a dip to 1.8 V for 100 us at 10 ms, a spike at 18 ms |
+| trim | trip_code0_mv, code0_high, trip_code8_mv, trip_code15_mv | Threshold node above vcm_out at codes 15 and 8 from operating points, and at code 0 after a power-up |
+| preamp_layout (in `signoff/preamp.toml`) | gain_min_db, cf_wire_ff | The extracted preamplifier alone, closed loop, with the capacitance across Cf |
 | preamp, lpf, bias, dda, comparator | see each deck | Block benches, each block loaded by its next stage |
 
-Every whole-channel deck finds its operating point by a 10 ms pseudo-transient from power-up
-(`optran`), because Newton's method with gmin and source stepping does not converge on the whole
-channel at ss_cold, at ff_hot or in mismatch samples (the failure note on the operating point
-gives the details).
-In that state the preamplifier's pseudo-resistors have not settled, so its output can rest up to
-about 0.1 V off vcm_pre, and the low corner `f_low_hz` is that of the unsettled state.
+Every whole-channel bench finds its operating point by Newton's method from nodesets that
+`tools/make_nodesets.py` generates from a settled operating point (`make nodesets`). Each node's
+nodeset follows the supply through its levels at the three corners and the code pins bit by bit.
+A nodeset only sets where Newton's method starts, so every figure rests on the circuit's own DC
+solution, with the electrode at its DC level. Each bench prints `electrode_uv`, how far the
+recording electrode sits from its DC level, and stops without figures above 1 uV, which a state
+from ngspice's transient fallback cannot meet. The failure note on the operating point records the
+methods that failed before.
 
-The spike counter, `measure/count_spikes.py`, is the post script of detect, function and
-startup. It reads the spike pin and a marker of the known spike starts from the waveform that the
+The stability bench breaks the preamplifier's loop inside its schematic core (`preamp_core`),
+because the extracted cell has no node where the loop could be broken. Its margins for the
+preamplifier are therefore schematic figures, and the extracted cell's closed-loop response is
+checked for peaking by `preamp_layout`.
+
+The spike counter, `measure/count_spikes.py`, is the post script of detect, function, startup
+and restart (twice, with `--name`, for its two windows). It reads the spike pin and a marker of the known spike starts from the waveform that the
 deck writes. A pulse counts as a detection when it rises within 0.6 ms of a spike's start, and
 every other pulse, or a second pulse in the same window, is false. A missing, garbled or
 truncated waveform is an error, never a count of zero.
 
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| The DDA's second pair senses the divider one unit too high, so its gain drops from 4 to 4/3 | `tests/faults/dda_wrong_tap.patch` | function_count in `signoff/spike_channel.toml` |
+| The shield under Cf links one column early and shorts vp to vss | `tests/faults/shield_on_cfp.patch` | LVS in `signoff/preamp.toml` |
+
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is not built yet: the
-preamplifier layout and its extraction, the real-number model of the channel and its agreement
-row, the datasheet and the three planted faults. CI prints that list before it signs off.
+real-number model of the channel, its agreement row and its planted fault, the datasheet, the run
+of the crossings, the rest state at threshold code 0 at ff_hot, and the operating point at
+threshold code 15 at ss_cold. CI prints that list before it signs off.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the benches that cover them.
 - `doc/failures/`: a short note for each design failure met on the way, with its cause and fix.
+- `benches/crossings.toml` and `make crossings`: each block's shortest bench and the function bench
+  at the crossings of the corners, run outside CI.
