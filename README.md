@@ -24,32 +24,42 @@ hand-written SPICE subcircuit in `cells/`.
 
 ## Results
 
-All figures come from the schematic (SPICE netlists with estimated wire loads, no layout), in
-the sign-off run of this configuration on 2026-12-23 (`signoff run signoff/spike_channel.toml`,
-report in `build/signoff/spike_channel/report.json`). "No figure" means that ngspice stopped,
-mostly because the operating point did not converge. Every miss of that run is listed in
-`signoff/pending`, so the channel is not signed off.
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 3385774 on
+2026-12-23 (`signoff run signoff/spike_channel.toml`, report in
+`build/signoff/spike_channel/report.json`). The preamplifier is the extracted layout in every
+channel bench; the other blocks are schematics with estimated wire loads. Every miss of that run
+is listed in `signoff/pending`, so the channel is not signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Preamplifier gain, 300 Hz to 5 kHz | 39 to 41 dB | 39.93 to 40.31 dB | no figure | 39.92 to 40.35 dB | open |
-| Input-referred noise, 300 Hz to 5 kHz | at most 8 uVrms (stretch 5) | 2.73 uVrms | no figure | 2.98 uVrms | open |
-| Supply rejection at 1 kHz, input-referred | at least 50 dB (stretch 60) | 94.6 dB | 93.8 dB | no figure | open |
-| Spike-band centre at the chosen code | 2.2 to 3.3 kHz | 2.72 kHz at code 8, run stopped | no figure | 2.78 kHz at code 9, run stopped | open |
-| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | no figure | no figure | no figure | open |
-| Spikes detected, clean supply | 5 of 5, no false pulse | 5 of 5, 0 false | | | met |
-| Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 9.45 uV over 25 samples, 15 without a figure | | | open |
-| Supply current | at most 50 uA | 22.5 uA | | | met |
-| Lowest phase margin | at least 45 deg | 69.3 deg | no figure | 68.4 deg | open |
+| Preamplifier gain at 1 kHz, band edges (extracted) | 39 to 41 dB from 300 Hz to 5 kHz | 40.02 dB, 28.6 Hz to 43.4 kHz | 40.02 dB, 24.9 Hz to 47.2 kHz | 40.03 dB, 34.0 Hz to 37.8 kHz | met |
+| Input-referred noise, 300 Hz to 5 kHz (extracted) | at most 8 uVrms (stretch 5) | 2.87 uVrms | 2.72 uVrms | 3.13 uVrms | met |
+| Supply rejection at 1 kHz, input-referred (extracted) | at least 50 dB (stretch 60) | 94.5 dB | 94.3 dB | 93.6 dB | met |
+| vdd to the comparator input at 100 kHz | at least 40 dB | 42.7 dB | 42.9 dB | 42.2 dB | met |
+| Spike-band centre at the chosen code | 2.2 to 3.3 kHz | 2.78 kHz at code 8 | 2.78 kHz at code 8 | 2.72 kHz at code 8 | met |
+| Cutoff ratio and band-pass peak gain at that code | | 3.17, 0.608 | 3.20, 0.612 | 3.13, 0.600 | |
+| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | see below | | | see below |
+| Spikes detected, clean supply | 5 of 5, no false pulse | 5 of 5, 0 false, rest 0.03 mV off its operating point | | | met |
+| Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 15.7 uV over the 40 printed thresholds, 14 runs voided by a transient stop; hysteresis 1.51 to 1.66 mV | | | open |
+| Supply current | at most 50 uA | 23.9 uA | | | met |
+| Lowest phase margin (preamplifier loop on its schematic core) | at least 45 deg | 69.1 deg | 67.2 deg | 68.2 deg | met |
 | Start-up spike, pulses from 3 to 10 ms | 1 of 1, no false pulse | 1 of 1, 0 false | 1 of 1, 0 false | 1 of 1, 0 false | met |
+| Restart after a second power-up and after a dip | 1 of 1 each, no false pulse | transient stopped after the dip | transient stopped | 1 of 1 each, 0 false | open |
+| Trip at threshold codes 0, 8, 15 (code 0 after a power-up) | code 0 at most 1.0 mV and resting low, code 15 at least 10 mV | 0.76, 6.87, 12.21 mV, rests low | 0.82, 7.41 mV, rests low; code 15 without a true operating point | -0.77 (rests high), 6.36, 11.31 mV | open |
 | Model band centre against the transistors | within 5% | model not built | | | open |
 
-Other figures of the same run at tt: the spike peaks at 13.1 mV above vcm_out at the DDA output
-(`function`, with the output resting 2.3 mV above vcm_out in the pseudo-transient operating
-point), the power-on pulse ends at 2.04 ms (2.11 ms at ss_cold, 1.91 ms at ff_hot), the
-preamplifier's -3 dB band is 0.21 Hz to 44.3 kHz, the cutoff ratio at code 8 is 2.96 with a
-band-pass peak gain of 0.58, the threshold node sits 6.01 mV above vcm_out at code 8 and
-11.27 mV at code 15, and vdd reaches the comparator's differential input at -32.2 dB at 100 kHz.
+The detect record (20 ms with ripple and injected noise) had not finished when this README was
+written; its noise analysis gave 3.20, 3.10 and 3.42 uVrms at tt, ss_cold and ff_hot. In the run
+before it (commit a117566, 10 pF of supply decoupling) detect gave 10 of 10 with no false pulse at
+ss_cold and ff_hot and stopped on a transient step at tt; at tt by hand on an earlier state of the
+blocks it gave 10 of 10 with no false pulse. Its verdict is in the report of the run named above.
+
+The power-on pulse ends at 2.06 ms at tt (2.14 ms at ss_cold, 1.91 ms at ff_hot). The trip per
+code, from the trim bench, is 0.76 mV at tt, 0.82 mV at ss_cold and 0.71 mV at ff_hot, and the
+comparator's hysteresis at the DDA output is 1.55 mV at tt (1.71 mV at ss_cold, 1.41 mV at ff_hot,
+from the comparator bench). The preamplifier alone, extracted, gives 39.84 to 39.89 dB at its
+lowest from 300 Hz to 5 kHz and 1.43 fF across Cf (`signoff run signoff/preamp.toml`, SIGNOFF
+PASS, DRC clean, LVS matched).
 
 ## Getting started
 
