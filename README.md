@@ -38,7 +38,7 @@ is listed in `signoff/pending`, so the channel is not signed off.
 | vdd to the comparator input at 100 kHz | at least 40 dB | 42.7 dB | 42.9 dB | 42.2 dB | met |
 | Spike-band centre at the chosen code | 2.2 to 3.3 kHz | 2.78 kHz at code 8 | 2.78 kHz at code 8 | 2.72 kHz at code 8 | met |
 | Cutoff ratio and band-pass peak gain at that code | | 3.17, 0.608 | 3.20, 0.612 | 3.13, 0.600 | |
-| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | see below | | | see below |
+| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | 10 of 10, 0 false | transient stopped at 19.2 ms | 10 of 10, 0 false | open |
 | Spikes detected, clean supply | 5 of 5, no false pulse | 5 of 5, 0 false, rest 0.03 mV off its operating point | | | met |
 | Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 15.7 uV over the 40 printed thresholds, 14 runs voided by a transient stop; hysteresis 1.51 to 1.66 mV | | | open |
 | Supply current | at most 50 uA | 23.9 uA | | | met |
@@ -48,11 +48,11 @@ is listed in `signoff/pending`, so the channel is not signed off.
 | Trip at threshold codes 0, 8, 15 (code 0 after a power-up) | code 0 at most 1.0 mV and resting low, code 15 at least 10 mV | 0.76, 6.87, 12.21 mV, rests low | 0.82, 7.41 mV, rests low; code 15 without a true operating point | -0.77 (rests high), 6.36, 11.31 mV | open |
 | Model band centre against the transistors | within 5% | model not built | | | open |
 
-The detect record (20 ms with ripple and injected noise) had not finished when this README was
-written; its noise analysis gave 3.20, 3.10 and 3.42 uVrms at tt, ss_cold and ff_hot. In the run
-before it (commit a117566, 10 pF of supply decoupling) detect gave 10 of 10 with no false pulse at
-ss_cold and ff_hot and stopped on a transient step at tt; at tt by hand on an earlier state of the
-blocks it gave 10 of 10 with no false pulse. Its verdict is in the report of the run named above.
+The detect record (20 ms with ripple and injected noise) gave 10 of 10 with no false pulse at tt and
+ff_hot, and stopped at 19.2 ms at ss_cold on a transient step; its noise analysis gave 3.20, 3.10
+and 3.42 uVrms at tt, ss_cold and ff_hot. The highest DDA output outside the detection windows
+while the spike pin is low still rises 2.6 to 2.8 mV above the upper trip, so a near miss is
+possible.
 
 The power-on pulse ends at 2.06 ms at tt (2.14 ms at ss_cold, 1.91 ms at ff_hot). The trip per
 code, from the trim bench, is 0.76 mV at tt, 0.82 mV at ss_cold and 0.71 mV at ff_hot, and the
