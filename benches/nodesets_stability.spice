@@ -1,47 +1,47 @@
 * Channel nodesets, written by tools/make_nodesets.py; do not edit
 * Each node is a parabola in the supply through its levels at ss 3.0 V 0 C, tt 3.3 V 27 C and
-* ff 3.6 V 70 C, plus a step for each bit of the code pins. The drawn preamplifier's nets follow
+* ff 3.6 V 70 C, plus for each bit of the code pins a step that is a parabola in the supply too. The drawn preamplifier's nets follow
 * it under their extracted names, and stand as plain numbers under their schematic names, because ngspice
 * ignores a plain nodeset on a missing node. Nodes inside its devices have no extracted name.
-.nodeset v(dda_div)={1.44292 + -0.407733*(vdd - 3.3) + 0.0441111*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01451*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02901*(bit(tcode, 4) - 0)*vdd/3.3 + 0.05839*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(dda_out)={1.44292 + -0.407733*(vdd - 3.3) + 0.0441111*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01451*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02901*(bit(tcode, 4) - 0)*vdd/3.3 + 0.05839*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(dda_div)={1.44292 + -0.407733*(vdd - 3.3) + 0.0441111*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05839 + -0.0153333*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(dda_out)={1.44292 + -0.407733*(vdd - 3.3) + 0.0441111*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05839 + -0.0153333*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(fast)={1.46783 + -0.419217*(vdd - 3.3) + 0.0315*(vdd - 3.3)^2}
 .nodeset v(fast_fb)={1.46783 + -0.419217*(vdd - 3.3) + 0.0315*(vdd - 3.3)^2}
 .nodeset v(icmp)={2.34608 + 1.25562*(vdd - 3.3) + 0.0637222*(vdd - 3.3)^2}
 .nodeset v(idda)={2.44861 + 1.27102*(vdd - 3.3) + 0.0805*(vdd - 3.3)^2}
-.nodeset v(ilpff)={2.54562 + 1.29285*(vdd - 3.3) + 0.102611*(vdd - 3.3)^2 + -0.00492*(bit(ccode, 1) - 0)*vdd/3.3 + -0.00965*(bit(ccode, 2) - 0)*vdd/3.3 + -0.01864*(bit(ccode, 4) - 0)*vdd/3.3 + -0.04986*(bit(ccode, 8) - 1)*vdd/3.3}
-.nodeset v(ilpfs)={2.62586 + 1.3125*(vdd - 3.3) + 0.121111*(vdd - 3.3)^2 + -0.00346*(bit(ccode, 1) - 0)*vdd/3.3 + -0.00676*(bit(ccode, 2) - 0)*vdd/3.3 + -0.01298*(bit(ccode, 4) - 0)*vdd/3.3 + -0.03641*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(ilpff)={2.54562 + 1.29285*(vdd - 3.3) + 0.102611*(vdd - 3.3)^2 + (-0.00492 + -0.00121667*(vdd - 3.3) + -0.00127778*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (-0.00965 + -0.00238333*(vdd - 3.3) + -0.0025*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (-0.01864 + -0.00455*(vdd - 3.3) + -0.00461111*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (-0.04986 + -0.0129167*(vdd - 3.3) + -0.0127222*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
+.nodeset v(ilpfs)={2.62586 + 1.3125*(vdd - 3.3) + 0.121111*(vdd - 3.3)^2 + (-0.00346 + -0.00103333*(vdd - 3.3) + -0.000888889*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (-0.00676 + -0.00201667*(vdd - 3.3) + -0.00194444*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (-0.01298 + -0.00385*(vdd - 3.3) + -0.00361111*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (-0.03641 + -0.0114333*(vdd - 3.3) + -0.0106667*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
 .nodeset v(inn)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(inp)={-0.0500002 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(ipre)={2.0942 + 1.20752*(vdd - 3.3) + 0.0152778*(vdd - 3.3)^2}
 .nodeset v(iref)={1.43291 + -0.582317*(vdd - 3.3) + -0.215611*(vdd - 3.3)^2}
-.nodeset v(ith)={1.44986 + -0.409567*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + 0.00801*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01603*(bit(tcode, 2) - 0)*vdd/3.3 + 0.03206*(bit(tcode, 4) - 0)*vdd/3.3 + 0.06613*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(por)={7.13913e-10 + 6.76218e-08*(vdd - 3.3) + 2.17537e-07*(vdd - 3.3)^2}
-.nodeset v(por_bias)={7.13913e-10 + 6.76218e-08*(vdd - 3.3) + 2.17537e-07*(vdd - 3.3)^2}
+.nodeset v(ith)={1.44986 + -0.409567*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + (0.00801 + -0.00201667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01603 + -0.004*(vdd - 3.3) + 0.000444444*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03206 + -0.00801667*(vdd - 3.3) + 0.000833333*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06613 + -0.0198333*(vdd - 3.3) + -0.00788889*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(por)={1.48824e-06 + 0.000143086*(vdd - 3.3) + 0.000460545*(vdd - 3.3)^2}
+.nodeset v(por_bias)={1.48824e-06 + 0.000143086*(vdd - 3.3) + 0.000460545*(vdd - 3.3)^2}
 .nodeset v(pre_out)={1.46794 + -0.41915*(vdd - 3.3) + 0.0316111*(vdd - 3.3)^2}
 .nodeset v(pre_vg)={1.4679 + -0.419433*(vdd - 3.3) + 0.0308889*(vdd - 3.3)^2}
 .nodeset v(pre_vn)={1.4679 + -0.419433*(vdd - 3.3) + 0.0308889*(vdd - 3.3)^2}
 .nodeset v(slow)={1.46784 + -0.419233*(vdd - 3.3) + 0.0314444*(vdd - 3.3)^2}
 .nodeset v(slow_fb)={1.46784 + -0.419233*(vdd - 3.3) + 0.0314444*(vdd - 3.3)^2}
-.nodeset v(spike)={7.55313e-10 + 7.25699e-08*(vdd - 3.3) + 2.33603e-07*(vdd - 3.3)^2 + -3.29997*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(vcm_out)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.029*(bit(tcode, 4) - 0)*vdd/3.3 + 0.0584*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(spike)={7.55313e-10 + 7.25699e-08*(vdd - 3.3) + 2.33603e-07*(vdd - 3.3)^2 + (-3.29997 + 4.99997*(vdd - 3.3) + 19.9998*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(vcm_out)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.0584 + -0.0153333*(vdd - 3.3) + 0.000111111*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(vcm_pre)={1.46794 + -0.419167*(vdd - 3.3) + 0.0315556*(vdd - 3.3)^2}
-.nodeset v(xbias.cfb0)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 1) - 0)*vdd/3.3}
-.nodeset v(xbias.cfb1)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 2) - 0)*vdd/3.3}
-.nodeset v(xbias.cfb2)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 4) - 0)*vdd/3.3}
-.nodeset v(xbias.cfb3)={7.55248e-10 + 7.25589e-08*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xbias.cfb0)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.28152e-07*(vdd - 3.3)^2)*(bit(ccode, 1) - 0)}
+.nodeset v(xbias.cfb1)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.28152e-07*(vdd - 3.3)^2)*(bit(ccode, 2) - 0)}
+.nodeset v(xbias.cfb2)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.28152e-07*(vdd - 3.3)^2)*(bit(ccode, 4) - 0)}
+.nodeset v(xbias.cfb3)={7.55248e-10 + 7.25589e-08*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
 .nodeset v(xbias.cmpcas)={0.603102 + -0.262548*(vdd - 3.3) + -0.109839*(vdd - 3.3)^2}
-.nodeset v(xbias.csb0)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 1) - 0)*vdd/3.3}
-.nodeset v(xbias.csb1)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 2) - 0)*vdd/3.3}
-.nodeset v(xbias.csb2)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 4) - 0)*vdd/3.3}
-.nodeset v(xbias.csb3)={7.55248e-10 + 7.25589e-08*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2 + -3.29998*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xbias.csb0)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.28152e-07*(vdd - 3.3)^2)*(bit(ccode, 1) - 0)}
+.nodeset v(xbias.csb1)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.28152e-07*(vdd - 3.3)^2)*(bit(ccode, 2) - 0)}
+.nodeset v(xbias.csb2)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.28152e-07*(vdd - 3.3)^2)*(bit(ccode, 4) - 0)}
+.nodeset v(xbias.csb3)={7.55248e-10 + 7.25589e-08*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
 .nodeset v(xbias.ddacas)={0.603414 + -0.262637*(vdd - 3.3) + -0.109744*(vdd - 3.3)^2}
 .nodeset v(xbias.det1)={2.57666 + 1.30095*(vdd - 3.3) + 0.113167*(vdd - 3.3)^2}
 .nodeset v(xbias.det2)={1.54312 + 1.72657*(vdd - 3.3) + 0.247556*(vdd - 3.3)^2}
-.nodeset v(xbias.fast0)={1.51493e-06 + 0.000133074*(vdd - 3.3) + 0.000426953*(vdd - 3.3)^2 + 2.54065*(bit(ccode, 1) - 0)*vdd/3.3}
-.nodeset v(xbias.fast1)={7.57455e-07 + 6.65011e-05*(vdd - 3.3) + 0.000213358*(vdd - 3.3)^2 + 2.53585*(bit(ccode, 2) - 0)*vdd/3.3}
-.nodeset v(xbias.fast2)={3.78725e-07 + 3.32417e-05*(vdd - 3.3) + 0.000106649*(vdd - 3.3)^2 + 2.52676*(bit(ccode, 4) - 0)*vdd/3.3}
-.nodeset v(xbias.fast3)={2.54517 + 1.29318*(vdd - 3.3) + 0.102167*(vdd - 3.3)^2 + -0.00492*(bit(ccode, 1) - 0)*vdd/3.3 + -0.00966*(bit(ccode, 2) - 0)*vdd/3.3 + -0.01864*(bit(ccode, 4) - 0)*vdd/3.3 + 2.54517*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xbias.fast0)={1.51493e-06 + 0.000133074*(vdd - 3.3) + 0.000426953*(vdd - 3.3)^2 + (2.54065 + 1.29158*(vdd - 3.3) + 0.100962*(vdd - 3.3)^2)*(bit(ccode, 1) - 0)}
+.nodeset v(xbias.fast1)={7.57455e-07 + 6.65011e-05*(vdd - 3.3) + 0.000213358*(vdd - 3.3)^2 + (2.53585 + 1.29052*(vdd - 3.3) + 0.100064*(vdd - 3.3)^2)*(bit(ccode, 2) - 0)}
+.nodeset v(xbias.fast2)={3.78725e-07 + 3.32417e-05*(vdd - 3.3) + 0.000106649*(vdd - 3.3)^2 + (2.52676 + 1.28847*(vdd - 3.3) + 0.0977822*(vdd - 3.3)^2)*(bit(ccode, 4) - 0)}
+.nodeset v(xbias.fast3)={2.54517 + 1.29318*(vdd - 3.3) + 0.102167*(vdd - 3.3)^2 + (-0.00492 + -0.00121667*(vdd - 3.3) + -0.00127778*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (-0.00966 + -0.00238333*(vdd - 3.3) + -0.00238889*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (-0.01864 + -0.00453333*(vdd - 3.3) + -0.00466667*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (2.54517 + 1.29317*(vdd - 3.3) + 0.102113*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
 .nodeset v(xbias.nfast)={0.472742 + -0.302522*(vdd - 3.3) + -0.142339*(vdd - 3.3)^2}
 .nodeset v(xbias.nfilt1)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
 .nodeset v(xbias.nfilt2)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
@@ -57,18 +57,19 @@
 .nodeset v(xbias.nslow)={0.428791 + -0.318227*(vdd - 3.3) + -0.155711*(vdd - 3.3)^2}
 .nodeset v(xbias.pfast)={2.58255 + 1.30265*(vdd - 3.3) + 0.112944*(vdd - 3.3)^2}
 .nodeset v(xbias.porramp)={3.29998 + 0.999967*(vdd - 3.3) + -0.000111111*(vdd - 3.3)^2}
+.nodeset v(xbias.porslow)={1.48752e-06 + 0.000143018*(vdd - 3.3) + 0.000460327*(vdd - 3.3)^2}
 .nodeset v(xbias.porstack)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2}
 .nodeset v(xbias.porx)={9.82912e-09 + 8.13128e-07*(vdd - 3.3) + 2.60227e-06*(vdd - 3.3)^2}
 .nodeset v(xbias.pory)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2}
 .nodeset v(xbias.pslow)={2.65253 + 1.3212*(vdd - 3.3) + 0.130222*(vdd - 3.3)^2}
 .nodeset v(xbias.pth)={2.59875 + 1.30788*(vdd - 3.3) + 0.118056*(vdd - 3.3)^2}
 .nodeset v(xbias.pvcm)={2.48202 + 1.28187*(vdd - 3.3) + 0.0884444*(vdd - 3.3)^2}
-.nodeset v(xbias.rout1)={1.23685 + -0.34955*(vdd - 3.3) + 0.0375*(vdd - 3.3)^2 + 0.00621*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01243*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02486*(bit(tcode, 4) - 0)*vdd/3.3 + 0.05006*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xbias.rout2)={1.0307 + -0.291295*(vdd - 3.3) + 0.03135*(vdd - 3.3)^2 + 0.00518*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01036*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02072*(bit(tcode, 4) - 0)*vdd/3.3 + 0.041707*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xbias.rout3)={0.824563 + -0.233037*(vdd - 3.3) + 0.0250444*(vdd - 3.3)^2 + 0.004144*(bit(tcode, 1) - 0)*vdd/3.3 + 0.008288*(bit(tcode, 2) - 0)*vdd/3.3 + 0.016576*(bit(tcode, 4) - 0)*vdd/3.3 + 0.033369*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xbias.rout4)={0.618422 + -0.174777*(vdd - 3.3) + 0.0187889*(vdd - 3.3)^2 + 0.003108*(bit(tcode, 1) - 0)*vdd/3.3 + 0.006216*(bit(tcode, 2) - 0)*vdd/3.3 + 0.012432*(bit(tcode, 4) - 0)*vdd/3.3 + 0.025026*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xbias.rout5)={0.412281 + -0.116518*(vdd - 3.3) + 0.0125278*(vdd - 3.3)^2 + 0.002072*(bit(tcode, 1) - 0)*vdd/3.3 + 0.004144*(bit(tcode, 2) - 0)*vdd/3.3 + 0.008288*(bit(tcode, 4) - 0)*vdd/3.3 + 0.016684*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xbias.rout6)={0.206141 + -0.05826*(vdd - 3.3) + 0.00625556*(vdd - 3.3)^2 + 0.001036*(bit(tcode, 1) - 0)*vdd/3.3 + 0.002072*(bit(tcode, 2) - 0)*vdd/3.3 + 0.004143*(bit(tcode, 4) - 0)*vdd/3.3 + 0.008343*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xbias.rout1)={1.23685 + -0.34955*(vdd - 3.3) + 0.0375*(vdd - 3.3)^2 + (0.00621 + -0.00156667*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01243 + -0.00311667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02486 + -0.00621667*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05006 + -0.0131333*(vdd - 3.3) + -1.23358e-15*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout2)={1.0307 + -0.291295*(vdd - 3.3) + 0.03135*(vdd - 3.3)^2 + (0.00518 + -0.00129333*(vdd - 3.3) + 0.000133333*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01036 + -0.002585*(vdd - 3.3) + 0.000272222*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02072 + -0.00517167*(vdd - 3.3) + 0.000538889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.041707 + -0.0109383*(vdd - 3.3) + 0.000127778*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout3)={0.824563 + -0.233037*(vdd - 3.3) + 0.0250444*(vdd - 3.3)^2 + (0.004144 + -0.00103667*(vdd - 3.3) + 0.000111111*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.008288 + -0.00207*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.016576 + -0.00413667*(vdd - 3.3) + 0.000433333*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.033369 + -0.00875833*(vdd - 3.3) + 8.33333e-05*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout4)={0.618422 + -0.174777*(vdd - 3.3) + 0.0187889*(vdd - 3.3)^2 + (0.003108 + -0.000776667*(vdd - 3.3) + 7.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.006216 + -0.00155167*(vdd - 3.3) + 0.000161111*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.012432 + -0.00310333*(vdd - 3.3) + 0.000322222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.025026 + -0.00656833*(vdd - 3.3) + 7.22222e-05*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout5)={0.412281 + -0.116518*(vdd - 3.3) + 0.0125278*(vdd - 3.3)^2 + (0.002072 + -0.000516667*(vdd - 3.3) + 5.55556e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.004144 + -0.001035*(vdd - 3.3) + 0.000105556*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.008288 + -0.00206833*(vdd - 3.3) + 0.000216667*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.016684 + -0.00437833*(vdd - 3.3) + 5e-05*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout6)={0.206141 + -0.05826*(vdd - 3.3) + 0.00625556*(vdd - 3.3)^2 + (0.001036 + -0.000258333*(vdd - 3.3) + 2.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.002072 + -0.000516667*(vdd - 3.3) + 5.55556e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.004143 + -0.00103333*(vdd - 3.3) + 0.000122222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.008343 + -0.00219*(vdd - 3.3) + 1.11111e-05*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xbias.rpre1)={1.41551 + -0.4042*(vdd - 3.3) + 0.0304444*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre10)={0.943674 + -0.269463*(vdd - 3.3) + 0.0203*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre11)={0.891248 + -0.254493*(vdd - 3.3) + 0.0191667*(vdd - 3.3)^2}
@@ -76,7 +77,7 @@
 .nodeset v(xbias.rpre13)={0.786395 + -0.224553*(vdd - 3.3) + 0.0169111*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre14)={0.733969 + -0.209582*(vdd - 3.3) + 0.0157833*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre15)={0.681542 + -0.194612*(vdd - 3.3) + 0.0146611*(vdd - 3.3)^2}
-.nodeset v(xbias.rpre16)={0.629116 + -0.179643*(vdd - 3.3) + 0.0135333*(vdd - 3.3)^2}
+.nodeset v(xbias.rpre16)={0.629116 + -0.179642*(vdd - 3.3) + 0.0135278*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre17)={0.57669 + -0.164673*(vdd - 3.3) + 0.0124*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre18)={0.524263 + -0.149703*(vdd - 3.3) + 0.0112778*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre19)={0.471837 + -0.134732*(vdd - 3.3) + 0.01015*(vdd - 3.3)^2}
@@ -96,25 +97,26 @@
 .nodeset v(xbias.rpre7)={1.10095 + -0.314383*(vdd - 3.3) + 0.0237222*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre8)={1.04853 + -0.299407*(vdd - 3.3) + 0.0225333*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre9)={0.996101 + -0.284435*(vdd - 3.3) + 0.0214278*(vdd - 3.3)^2}
-.nodeset v(xbias.slow0)={4.7344e-06 + 0.000415994*(vdd - 3.3) + 0.00133471*(vdd - 3.3)^2 + 2.62239*(bit(ccode, 1) - 0)*vdd/3.3}
-.nodeset v(xbias.slow1)={2.36711e-06 + 0.000207613*(vdd - 3.3) + 0.000666076*(vdd - 3.3)^2 + 2.61907*(bit(ccode, 2) - 0)*vdd/3.3}
-.nodeset v(xbias.slow2)={1.18353e-06 + 0.000103712*(vdd - 3.3) + 0.000332722*(vdd - 3.3)^2 + 2.61282*(bit(ccode, 4) - 0)*vdd/3.3}
-.nodeset v(xbias.slow3)={2.62573 + 1.31258*(vdd - 3.3) + 0.121056*(vdd - 3.3)^2 + -0.00346*(bit(ccode, 1) - 0)*vdd/3.3 + -0.00676*(bit(ccode, 2) - 0)*vdd/3.3 + -0.01298*(bit(ccode, 4) - 0)*vdd/3.3 + 2.62573*(bit(ccode, 8) - 1)*vdd/3.3}
-.nodeset v(xbias.thb0)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(tcode, 1) - 0)*vdd/3.3}
-.nodeset v(xbias.thb1)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(tcode, 2) - 0)*vdd/3.3}
-.nodeset v(xbias.thb2)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + -3.29998*(bit(tcode, 4) - 0)*vdd/3.3}
-.nodeset v(xbias.thb3)={7.55248e-10 + 7.25589e-08*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2 + -3.29997*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xbias.thd0)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + -1.84012*(bit(tcode, 1) - 0)*vdd/3.3}
-.nodeset v(xbias.thd1)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + -1.83034*(bit(tcode, 2) - 0)*vdd/3.3}
-.nodeset v(xbias.thd2)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + -1.8116*(bit(tcode, 4) - 0)*vdd/3.3}
-.nodeset v(xbias.thd3)={1.4659 + -0.340583*(vdd - 3.3) + 0.171167*(vdd - 3.3)^2 + 0.00703*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01415*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02865*(bit(tcode, 4) - 0)*vdd/3.3 + -1.83407*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xbias.thdon)={1.45199 + -0.396767*(vdd - 3.3) + 0.0725556*(vdd - 3.3)^2 + 0.00787*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01576*(bit(tcode, 2) - 0)*vdd/3.3 + 0.03157*(bit(tcode, 4) - 0)*vdd/3.3 + 0.06364*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xbias.slow0)={4.7344e-06 + 0.000415994*(vdd - 3.3) + 0.00133471*(vdd - 3.3)^2 + (2.62239 + 1.31108*(vdd - 3.3) + 0.118888*(vdd - 3.3)^2)*(bit(ccode, 1) - 0)}
+.nodeset v(xbias.slow1)={2.36711e-06 + 0.000207613*(vdd - 3.3) + 0.000666076*(vdd - 3.3)^2 + (2.61907 + 1.31031*(vdd - 3.3) + 0.118612*(vdd - 3.3)^2)*(bit(ccode, 2) - 0)}
+.nodeset v(xbias.slow2)={1.18353e-06 + 0.000103712*(vdd - 3.3) + 0.000332722*(vdd - 3.3)^2 + (2.61282 + 1.30861*(vdd - 3.3) + 0.117167*(vdd - 3.3)^2)*(bit(ccode, 4) - 0)}
+.nodeset v(xbias.slow3)={2.62573 + 1.31258*(vdd - 3.3) + 0.121056*(vdd - 3.3)^2 + (-0.00346 + -0.00103333*(vdd - 3.3) + -0.001*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (-0.00676 + -0.00201667*(vdd - 3.3) + -0.00194444*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (-0.01298 + -0.00383333*(vdd - 3.3) + -0.00366667*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (2.62573 + 1.31253*(vdd - 3.3) + 0.120892*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
+.nodeset v(xbias.thb0)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.33567e-07*(vdd - 3.3)^2)*(bit(tcode, 1) - 0)}
+.nodeset v(xbias.thb1)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2)*(bit(tcode, 2) - 0)}
+.nodeset v(xbias.thb2)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2)*(bit(tcode, 4) - 0)}
+.nodeset v(xbias.thb3)={7.55248e-10 + 7.25589e-08*(vdd - 3.3) + 2.33568e-07*(vdd - 3.3)^2 + (-3.29997 + -1*(vdd - 3.3) + -0.000110878*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.thd0)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + (-1.84012 + -1.40018*(vdd - 3.3) + 0.0692778*(vdd - 3.3)^2)*(bit(tcode, 1) - 0)}
+.nodeset v(xbias.thd1)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + (-1.83034 + -1.39505*(vdd - 3.3) + 0.0829444*(vdd - 3.3)^2)*(bit(tcode, 2) - 0)}
+.nodeset v(xbias.thd2)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + (-1.8116 + -1.39022*(vdd - 3.3) + 0.0971667*(vdd - 3.3)^2)*(bit(tcode, 4) - 0)}
+.nodeset v(xbias.thd3)={1.4659 + -0.340583*(vdd - 3.3) + 0.171167*(vdd - 3.3)^2 + (0.00703 + -0.00798333*(vdd - 3.3) + -0.0115*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01415 + -0.0153833*(vdd - 3.3) + -0.0220556*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02865 + -0.02875*(vdd - 3.3) + -0.0405*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-1.83407 + -1.34058*(vdd - 3.3) + 0.171056*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.thdon)={1.45199 + -0.396767*(vdd - 3.3) + 0.0725556*(vdd - 3.3)^2 + (0.00787 + -0.00361667*(vdd - 3.3) + -0.00394444*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01576 + -0.007*(vdd - 3.3) + -0.00722222*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03157 + -0.0131167*(vdd - 3.3) + -0.0120556*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06364 + -0.0492333*(vdd - 3.3) + -0.0828889*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xbias.vcmcas)={0.605673 + -0.263312*(vdd - 3.3) + -0.110139*(vdd - 3.3)^2}
 .nodeset v(xbias.vddlow)={0.00450859 + -0.0152763*(vdd - 3.3) + 0.0347346*(vdd - 3.3)^2}
 .nodeset v(xbias.xcfilt.1)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
 .nodeset v(xbias.xcpor.1)={3.29998 + 0.999967*(vdd - 3.3) + -0.000111111*(vdd - 3.3)^2}
-.nodeset v(xbias.xcvcmout1.1)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.029*(bit(tcode, 4) - 0)*vdd/3.3 + 0.0584*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xbias.xcvcmout2.1)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.029*(bit(tcode, 4) - 0)*vdd/3.3 + 0.0584*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xbias.xcporslow.1)={1.48824e-06 + 0.000143086*(vdd - 3.3) + 0.000460545*(vdd - 3.3)^2}
+.nodeset v(xbias.xcvcmout1.1)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.0584 + -0.0153333*(vdd - 3.3) + 0.000111111*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.xcvcmout2.1)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.0584 + -0.0153333*(vdd - 3.3) + 0.000111111*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xbias.xcvcmpre.1)={1.46794 + -0.419167*(vdd - 3.3) + 0.0315556*(vdd - 3.3)^2}
 .nodeset v(xbias.xrfilt1.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xbias.xrfilt10.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
@@ -161,25 +163,25 @@
 .nodeset v(xbias.xrrpre7.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xbias.xrrpre8.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xbias.xrrpre9.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
-.nodeset v(xcmp.diode)={0.732558 + -0.250177*(vdd - 3.3) + -0.0841778*(vdd - 3.3)^2 + 0.001096*(bit(tcode, 2) - 0)*vdd/3.3 + 0.002183*(bit(tcode, 4) - 0)*vdd/3.3 + 0.005397*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xcmp.first)={0.125494 + 0.0372083*(vdd - 3.3) + 0.0328167*(vdd - 3.3)^2 + -0.003622*(bit(tcode, 1) - 0)*vdd/3.3 + -0.00694*(bit(tcode, 2) - 0)*vdd/3.3 + -0.012862*(bit(tcode, 4) - 0)*vdd/3.3 + -1.8048*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xcmp.gain)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + 3.29315*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xcmp.high)={1.33251e-09 + 1.13524e-07*(vdd - 3.3) + 3.63877e-07*(vdd - 3.3)^2 + -3.29997*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xcmp.diode)={0.732558 + -0.250177*(vdd - 3.3) + -0.0841778*(vdd - 3.3)^2 + (0.001096 + -0.000361667*(vdd - 3.3) + 1.66667e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.002183 + -0.000716667*(vdd - 3.3) + 4.44444e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.005397 + -0.00325*(vdd - 3.3) + -0.00453333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.first)={0.125494 + 0.0372083*(vdd - 3.3) + 0.0328167*(vdd - 3.3)^2 + (-0.003622 + -0.00046*(vdd - 3.3) + -0.000688889*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.00694 + -0.000863333*(vdd - 3.3) + -0.0013*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012862 + -0.001555*(vdd - 3.3) + -0.00233889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-1.8048 + 3.25676*(vdd - 3.3) + 8.20966*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.gain)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + (3.29315 + -4.99046*(vdd - 3.3) + -19.9554*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.high)={1.33251e-09 + 1.13524e-07*(vdd - 3.3) + 3.63877e-07*(vdd - 3.3)^2 + (-3.29997 + 4.99997*(vdd - 3.3) + 19.9998*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.hp1)={3.28111 + 0.99635*(vdd - 3.3) + -0.00338889*(vdd - 3.3)^2}
 .nodeset v(xcmp.hp2)={3.2599 + 0.992167*(vdd - 3.3) + -0.00722222*(vdd - 3.3)^2}
 .nodeset v(xcmp.hp3)={3.23528 + 0.987217*(vdd - 3.3) + -0.0117222*(vdd - 3.3)^2}
 .nodeset v(xcmp.hp4)={3.20505 + 0.980933*(vdd - 3.3) + -0.0173333*(vdd - 3.3)^2}
 .nodeset v(xcmp.hp5)={3.16304 + 0.97165*(vdd - 3.3) + -0.0256111*(vdd - 3.3)^2}
 .nodeset v(xcmp.href)={0.595569 + -0.271223*(vdd - 3.3) + -0.112144*(vdd - 3.3)^2}
-.nodeset v(xcmp.low)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + 3.29998*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xcmp.low)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (3.29998 + -4.99997*(vdd - 3.3) + -19.9999*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.na)={0.0473908 + 0.00631217*(vdd - 3.3) + 0.00775167*(vdd - 3.3)^2}
-.nodeset v(xcmp.ny)={0.0417156 + 0.008213*(vdd - 3.3) + 0.00790778*(vdd - 3.3)^2 + -0.0019511*(bit(tcode, 4) - 0)*vdd/3.3 + -0.0052301*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xcmp.steer)={0.182446 + 0.051725*(vdd - 3.3) + 0.01645*(vdd - 3.3)^2 + 0.001076*(bit(tcode, 2) - 0)*vdd/3.3 + 0.002146*(bit(tcode, 4) - 0)*vdd/3.3 + -0.982844*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xcmp.tail)={2.1614 + -0.7158*(vdd - 3.3) + -0.0737778*(vdd - 3.3)^2 + 0.00762*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01524*(bit(tcode, 2) - 0)*vdd/3.3 + 0.03046*(bit(tcode, 4) - 0)*vdd/3.3 + 0.062*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xcmp.ny)={0.0417156 + 0.008213*(vdd - 3.3) + 0.00790778*(vdd - 3.3)^2 + (-0.0019511 + 0.000526833*(vdd - 3.3) + -1.38889e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.0052301 + 0.0030595*(vdd - 3.3) + 0.00473167*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.steer)={0.182446 + 0.051725*(vdd - 3.3) + 0.01645*(vdd - 3.3)^2 + (0.001076 + -0.000355*(vdd - 3.3) + -5.55556e-06*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.002146 + -0.000706667*(vdd - 3.3) + -1.11111e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.982844 + 1.87263*(vdd - 3.3) + 4.72191*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.tail)={2.1614 + -0.7158*(vdd - 3.3) + -0.0737778*(vdd - 3.3)^2 + (0.00762 + -0.0019*(vdd - 3.3) + 0.000111111*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01524 + -0.00378333*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03046 + -0.00756667*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.062 + -0.0171667*(vdd - 3.3) + -0.003*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.xrth.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xdda.a)={0.952759 + -0.215757*(vdd - 3.3) + -0.0402889*(vdd - 3.3)^2}
-.nodeset v(xdda.divider1)={1.44294 + -0.407767*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02901*(bit(tcode, 4) - 0)*vdd/3.3 + 0.0584*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xdda.divider2)={1.44295 + -0.407767*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + 0.00726*(bit(tcode, 1) - 0)*vdd/3.3 + 0.01451*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02901*(bit(tcode, 4) - 0)*vdd/3.3 + 0.05839*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdda.divider1)={1.44294 + -0.407767*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + (0.00725 + -0.0018*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00721667*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.0584 + -0.0153333*(vdd - 3.3) + 0.000111111*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xdda.divider2)={1.44295 + -0.407767*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + (0.00726 + -0.00183333*(vdd - 3.3) + 0.000111111*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00363333*(vdd - 3.3) + 0.000333333*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05839 + -0.0153167*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xdda.mna1)={0.24135 + 0.0350767*(vdd - 3.3) + 0.0418778*(vdd - 3.3)^2}
 .nodeset v(xdda.mna10)={0.0532381 + 0.00809233*(vdd - 3.3) + 0.00957667*(vdd - 3.3)^2}
 .nodeset v(xdda.mna11)={0.0414654 + 0.00634333*(vdd - 3.3) + 0.00748667*(vdd - 3.3)^2}
@@ -215,8 +217,8 @@
 .nodeset v(xdda.mob2)={0.0820777 + 0.013982*(vdd - 3.3) + 0.0164467*(vdd - 3.3)^2}
 .nodeset v(xdda.mob3)={0.0367433 + 0.00639483*(vdd - 3.3) + 0.00747167*(vdd - 3.3)^2}
 .nodeset v(xdda.tail1)={2.00381 + -0.784283*(vdd - 3.3) + -0.139278*(vdd - 3.3)^2}
-.nodeset v(xdda.tail2)={1.97895 + -0.772867*(vdd - 3.3) + -0.126778*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.029*(bit(tcode, 4) - 0)*vdd/3.3 + 0.05839*(bit(tcode, 8) - 1)*vdd/3.3}
-.nodeset v(xdda.tap)={1.44297 + -0.4078*(vdd - 3.3) + 0.0438889*(vdd - 3.3)^2 + 0.00725*(bit(tcode, 1) - 0)*vdd/3.3 + 0.0145*(bit(tcode, 2) - 0)*vdd/3.3 + 0.02901*(bit(tcode, 4) - 0)*vdd/3.3 + 0.05839*(bit(tcode, 8) - 1)*vdd/3.3}
+.nodeset v(xdda.tail2)={1.97895 + -0.772867*(vdd - 3.3) + -0.126778*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05839 + -0.0153333*(vdd - 3.3) + 0.000111111*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xdda.tap)={1.44297 + -0.4078*(vdd - 3.3) + 0.0438889*(vdd - 3.3)^2 + (0.00725 + -0.0018*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05839 + -0.0153333*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xdda.x)={0.931674 + -0.208053*(vdd - 3.3) + -0.0335333*(vdd - 3.3)^2}
 .nodeset v(xdda.xcc.1)={0.931674 + -0.208053*(vdd - 3.3) + -0.0335333*(vdd - 3.3)^2}
 .nodeset v(xdda.xr1.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
@@ -225,8 +227,8 @@
 .nodeset v(xdda.xr2c.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xdda.xrz.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xdda.zero)={0.931674 + -0.208053*(vdd - 3.3) + -0.0335333*(vdd - 3.3)^2}
-.nodeset v(xfast.mirror)={0.540594 + -0.279512*(vdd - 3.3) + -0.119339*(vdd - 3.3)^2 + 0.002903*(bit(ccode, 1) - 0)*vdd/3.3 + 0.005674*(bit(ccode, 2) - 0)*vdd/3.3 + 0.010871*(bit(ccode, 4) - 0)*vdd/3.3 + 0.030989*(bit(ccode, 8) - 1)*vdd/3.3}
-.nodeset v(xfast.tail)={2.02537 + -0.773367*(vdd - 3.3) + -0.128556*(vdd - 3.3)^2 + 0.00249*(bit(ccode, 1) - 0)*vdd/3.3 + 0.00485*(bit(ccode, 2) - 0)*vdd/3.3 + 0.00921*(bit(ccode, 4) - 0)*vdd/3.3 + 0.02814*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xfast.mirror)={0.540594 + -0.279512*(vdd - 3.3) + -0.119339*(vdd - 3.3)^2 + (0.002903 + 0.000765*(vdd - 3.3) + 0.000783333*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (0.005674 + 0.001485*(vdd - 3.3) + 0.00151667*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (0.010871 + 0.00281167*(vdd - 3.3) + 0.00289444*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (0.030989 + 0.00888167*(vdd - 3.3) + 0.00875*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
+.nodeset v(xfast.tail)={2.02537 + -0.773367*(vdd - 3.3) + -0.128556*(vdd - 3.3)^2 + (0.00249 + 0.00095*(vdd - 3.3) + 0.000833333*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (0.00485 + 0.00185*(vdd - 3.3) + 0.00161111*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (0.00921 + 0.00348333*(vdd - 3.3) + 0.00305556*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (0.02814 + 0.0109333*(vdd - 3.3) + 0.00944444*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
 .nodeset v(xfast.xcfilter1.1)={1.46783 + -0.419217*(vdd - 3.3) + 0.0315*(vdd - 3.3)^2}
 .nodeset v(xfast.xcfilter2.1)={1.46783 + -0.419217*(vdd - 3.3) + 0.0315*(vdd - 3.3)^2}
 .nodeset v(xpre.fold_out)={0.751964 + -0.233142*(vdd - 3.3) + -0.0678389*(vdd - 3.3)^2}
@@ -448,7 +450,7 @@
 .nodeset v(xpre.xcinp98.1)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xpre.xcinp99.1)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xpre.xcprgate.1)={2.15809 + -0.874*(vdd - 3.3) + -0.124889*(vdd - 3.3)^2}
-.nodeset v(xslow.mirror)={0.48902 + -0.29373*(vdd - 3.3) + -0.132611*(vdd - 3.3)^2 + 0.002416*(bit(ccode, 1) - 0)*vdd/3.3 + 0.004708*(bit(ccode, 2) - 0)*vdd/3.3 + 0.008972*(bit(ccode, 4) - 0)*vdd/3.3 + 0.026719*(bit(ccode, 8) - 1)*vdd/3.3}
-.nodeset v(xslow.tail)={1.97708 + -0.791*(vdd - 3.3) + -0.143222*(vdd - 3.3)^2 + 0.00242*(bit(ccode, 1) - 0)*vdd/3.3 + 0.00471*(bit(ccode, 2) - 0)*vdd/3.3 + 0.00892*(bit(ccode, 4) - 0)*vdd/3.3 + 0.0276*(bit(ccode, 8) - 1)*vdd/3.3}
+.nodeset v(xslow.mirror)={0.48902 + -0.29373*(vdd - 3.3) + -0.132611*(vdd - 3.3)^2 + (0.002416 + 0.000816667*(vdd - 3.3) + 0.000755556*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (0.004708 + 0.001585*(vdd - 3.3) + 0.00147222*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (0.008972 + 0.00299667*(vdd - 3.3) + 0.00278889*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (0.026719 + 0.00949333*(vdd - 3.3) + 0.00861111*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
+.nodeset v(xslow.tail)={1.97708 + -0.791*(vdd - 3.3) + -0.143222*(vdd - 3.3)^2 + (0.00242 + 0.000966667*(vdd - 3.3) + 0.000888889*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (0.00471 + 0.00188333*(vdd - 3.3) + 0.00161111*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (0.00892 + 0.00356667*(vdd - 3.3) + 0.00311111*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (0.0276 + 0.0112*(vdd - 3.3) + 0.00977778*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
 .nodeset v(xslow.xcfilter1.1)={1.46784 + -0.419233*(vdd - 3.3) + 0.0314444*(vdd - 3.3)^2}
 .nodeset v(xslow.xcfilter2.1)={1.46784 + -0.419233*(vdd - 3.3) + 0.0314444*(vdd - 3.3)^2}

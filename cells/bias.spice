@@ -289,7 +289,15 @@ XMporn1 porx porramp vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.
 XMporp1 porx porramp vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, limits current on the slow ramp
 XMporn2 pory porx vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic
 XMporp2 pory porx vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ logic
-XMporn3 por pory vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the preamp switches
+XMporn3 por pory porslow vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the preamp switches
+
+* Let por fall over about 100 us
+* A fast edge left the switches' channel charge on the preamp's feedback
+* capacitor, a 10 mV step at its output (ff_hot) that relaxed over 4 ms and
+* held the DDA output up to 0.7 mV high, enough to set the comparator at
+* threshold code 0. Released slowly, the charge returns through the switch.
+XMporslow porslow nrefm vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 31 nA, only while por falls
+XCporslow por vss cap_cmim w=26u l=26u $ 1 pF, 3.3 V in 100 us
 XMporp3 por pory vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the preamp switches
 XCWpor por vss cparasitic c=10f
 

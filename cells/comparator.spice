@@ -52,6 +52,13 @@ XMNA2 na diode vss vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMNY1 first diode ny vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked pair, gm/ID near 10, offset 0.37 mV
 XMNY2 ny diode vss vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked pair, gm/ID near 10, offset 0.37 mV
 
+* Slow the first stage's output
+* With only its own 20 fF, first swung within nanoseconds once the steered
+* hysteresis closed, and the channel transients, stepping 1 us along the
+* slow input, failed to converge into that edge ('timestep too small' on
+* vdd). 100 fF puts a pole near 16 kHz, still fast against a 0.25 ms lobe.
+XCfirst first vss cap_cmim w=8.2u l=8.2u $ 100 fF
+
 * Second stage
 XMG gain first vss vss sg13_hv_nmos w=2u l=2.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA at the mirror's current density, small gate load
 

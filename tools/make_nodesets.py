@@ -86,15 +86,13 @@ def stability_nodes(nodes):
 
 
 def tracking(name, value, slopes, bends, bits):
-    """A node's nodeset as a straight line in the supply and in each bit of both codes.
-
-    A bit's step scales with the supply, because the nodes that it moves most are logic levels
-    and the currents' mirror gates, which sit near a rail."""
+    """A node's nodeset as a parabola in the supply, plus a parabola in the supply for each bit of both codes."""
     terms = [f"{value:.6g}", f"{slopes[name]:.6g}*(vdd - 3.3)", f"{bends[name]:.6g}*(vdd - 3.3)^2"]
-    for (code, weight), change in bits.items():
-        if abs(change[name]) > 1e-3:
+    for (code, weight), (change, change_slope, change_bend) in bits.items():
+        if max(abs(change[name]), abs(change_slope[name]) * 0.3, abs(change_bend[name]) * 0.09) > 1e-3:
             nominal = 1 if NOMINAL_CODE & weight else 0
-            terms.append(f"{change[name]:.6g}*(bit({code}, {weight}) - {nominal})*vdd/3.3")
+            step = f"{change[name]:.6g} + {change_slope[name]:.6g}*(vdd - 3.3) + {change_bend[name]:.6g}*(vdd - 3.3)^2"
+            terms.append(f"({step})*(bit({code}, {weight}) - {nominal})")
     return "{" + " + ".join(terms) + "}"
 
 
@@ -102,7 +100,7 @@ def write(path, nodes, slopes, bends, bits):
     """Write one nodeset file."""
     lines = ["* Channel nodesets, written by tools/make_nodesets.py; do not edit"]
     lines.append("* Each node is a parabola in the supply through its levels at ss 3.0 V 0 C, tt 3.3 V 27 C and")
-    lines.append("* ff 3.6 V 70 C, plus a step for each bit of the code pins. The drawn preamplifier's nets follow")
+    lines.append("* ff 3.6 V 70 C, plus for each bit of the code pins a step that is a parabola in the supply too. The drawn preamplifier's nets follow")
     lines.append("* it under their extracted names, and stand as plain numbers under their schematic names, because ngspice")
     lines.append("* ignores a plain nodeset on a missing node. Nodes inside its devices have no extracted name.")
     for name in sorted(nodes):
@@ -116,6 +114,35 @@ def write(path, nodes, slopes, bends, bits):
             lines.append(f".nodeset v({name})={tracking(name, value, slopes, bends, bits)}")
     path.write_text("\n".join(lines) + "\n")
     print(f"nodesets: wrote {len(nodes)} nodes to {path.relative_to(ROOT)}", file=sys.stderr)
+
+
+def flip_bits(folder, state, known, vdd):
+    """Each bit's step at one corner: the change of every node when that bit flips from the nominal code.
+
+    Newton's method starts from the state plus the step known from tt. Where it does not converge,
+    the pin's source is swept from one level to the other, each point starting from the last."""
+    corner = min(CORNERS, key=lambda level: abs(level - vdd))
+    bits = {}
+    for code, pins in ("tcode", "vth"), ("ccode", "vcs"):
+        for index, weight in enumerate(WEIGHTS):
+            flipped = NOMINAL_CODE ^ weight
+            step = 1 if flipped & weight else -1
+            change = known.get((code, weight), {})
+            guess = "\n".join(f".nodeset v({name})={value + change.get(name, 0.0) * step:.6g}"
+                              for name, value in state.items())
+            levels = (0, vdd) if step > 0 else (vdd, 0)
+            sweep = f"op\ndc {pins}{index} {levels[0]} {levels[1]} {0.01 * step}"
+            print(f"nodesets: Newton's method at {code} {flipped}, {vdd} V", file=sys.stderr)
+            end, fell_back, _ = run(folder, guess, "", vdd, corner=corner, **{code: flipped})
+            if fell_back:
+                print(f"nodesets: Newton's method along {pins}{index} to {code} {flipped}", file=sys.stderr)
+                start = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in state.items())
+                end, fell_back, _ = run(folder, start, "", vdd, analysis=sweep, corner=corner)
+            if fell_back:
+                raise RuntimeError(f"Newton's method did not converge along {pins}{index} at {vdd} V")
+            end = channel_nodes(end)
+            bits[code, weight] = {name: (end[name] - state[name]) * step for name in state}
+    return bits
 
 
 def main():
@@ -182,26 +209,11 @@ def main():
             ends.append(channel_nodes(end))
         slopes = {name: (ends[1][name] - ends[0][name]) / (HIGH_VDD - LOW_VDD) for name in nodes}
 
-        # flip each bit of both codes, so that the nodesets also follow the code pins
-        bits = {}
-        # Where Newton's method does not reach the flipped code directly, the pin's source is swept
-        # from one level to the other, each point starting from the last.
-        for code, pins in ("tcode", "vth"), ("ccode", "vcs"):
-            for index, weight in enumerate(WEIGHTS):
-                flipped = NOMINAL_CODE ^ weight
-                step = 1 if flipped & weight else -1
-                levels = (0, 3.3) if step > 0 else (3.3, 0)
-                sweep = f"op\ndc {pins}{index} {levels[0]} {levels[1]} {0.01 * step}"
-                print(f"nodesets: Newton's method at {code} {flipped}", file=sys.stderr)
-                end, fell_back, _ = run(folder, guess, "", **{code: flipped})
-                if fell_back:
-                    print(f"nodesets: Newton's method along {pins}{index} to {code} {flipped}", file=sys.stderr)
-                    end, fell_back, _ = run(folder, guess, "", analysis=sweep)
-                if fell_back:
-                    raise RuntimeError(f"Newton's method did not converge along {pins}{index}")
-                end = channel_nodes(end)
-                bits[code, weight] = {name: (end[name] - nodes[name]) * step for name in nodes}
+        # flip each bit of both codes at tt, so that the nodesets also follow the code pins
+        bits_tt = flip_bits(folder, nodes, {}, 3.3)
+
         # settle the slow and fast corners from there, and put a parabola in the supply through all three
+        corner_bits = {}
         for vdd in min(CORNERS), max(CORNERS):
             near = {name: value + slopes[name] * (vdd - 3.3) for name, value in nodes.items()}
             guess_corner = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in near.items())
@@ -210,9 +222,18 @@ def main():
             if fell_back:
                 raise RuntimeError(f"Newton's method did not converge at the {CORNERS[vdd][1]} corner")
             ends[0 if vdd < 3.3 else 1] = channel_nodes(end)
+
+            # A switch node sits near a rail on one side of its bit and near a signal on the other,
+            # so its step does not scale with the supply: flip each bit at this corner as well.
+            corner_bits[vdd] = flip_bits(folder, ends[0 if vdd < 3.3 else 1], bits_tt, vdd)
         low, high = ends
         slopes = {name: (high[name] - low[name]) / 0.6 for name in nodes}
         bends = {name: (high[name] + low[name] - 2 * nodes[name]) / 0.18 for name in nodes}
+        bits = {}
+        for key, middle in bits_tt.items():
+            low, high = corner_bits[min(CORNERS)][key], corner_bits[max(CORNERS)][key]
+            bits[key] = (middle, {name: (high[name] - low[name]) / 0.6 for name in nodes},
+                         {name: (high[name] + low[name] - 2 * middle[name]) / 0.18 for name in nodes})
     except RuntimeError as error:
         for path, text in kept.items():
             path.write_text(text)
@@ -223,7 +244,7 @@ def main():
             shutil.rmtree(folder, ignore_errors=True)
 
     write(OUTPUT, nodes, slopes, bends, bits)
-    stability_bits = {key: stability_nodes(change) for key, change in bits.items()}
+    stability_bits = {key: tuple(stability_nodes(part) for part in parts) for key, parts in bits.items()}
     write(STABILITY, stability_nodes(nodes), stability_nodes(slopes), stability_nodes(bends), stability_bits)
     return 0
 

@@ -31,14 +31,16 @@ about 1e-10 S, so the stepping path folds before it reaches the solution.
 | More gmin and source steps (`gminsteps=100 srcsteps=100`) | Ends in NaN. |
 | Nodesets for every node from the converged tt state (stand-ins in place) | ss_cold converges by Newton's method alone, with no stepping, in 0.8 s. With the reference current fed from vdd the same fixed nodesets needed stepping again at ss_cold. |
 | Nodesets that follow the supply | Converge at tt, ss_cold and ff_hot with no stepping, about 2 s a run. Adopted. |
+| Bit steps measured at tt and scaled with the supply | At ss_cold and threshold code 15 Newton's method failed (singular matrix in the DDA's rppd, then the transient fallback with the threshold current off, 0.003 mV). The code switches' source nodes (thd0 to thd2) started 0.3 V below ith, because the step from vdd to ith does not scale with vdd. |
+| Bit steps measured at each of the three corners, each a parabola in the supply | Code 15 at ss_cold converges by Newton's method alone, trip 13.18 mV (`signoff sim signoff/spike_channel.toml trim --corner ss_cold`). Adopted. |
 
 ## Fix
 
 `tools/make_nodesets.py` (`make nodesets`) finds the channel's settled operating point at tt by
 Newton's method, or by Newton's method from a ramped pseudo-transient's state where that fails,
-and follows every node to 3.0 V and 3.6 V. It writes `benches/nodesets.spice` (included by
-`benches/dut.spice`) and `benches/nodesets_stability.spice`, each node a straight line in the
-supply. A nodeset only sets where Newton's method starts: ngspice releases it after the first
+and follows every node to the slow and fast corners. It writes `benches/nodesets.spice` (included by
+`benches/dut.spice`) and `benches/nodesets_stability.spice`, each node a parabola in the
+supply plus, for each bit of the two code buses, a step that is itself a parabola in the supply. A nodeset only sets where Newton's method starts: ngspice releases it after the first
 iterations and converges to the circuit's own DC solution, so no figure depends on it. Inside the
 hysteresis window of the comparator the DC point has two solutions, and the nodesets select the
 resting one (output low), which is the state that a power-up reaches. The trim bench judges
