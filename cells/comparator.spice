@@ -59,6 +59,12 @@ XMNY2 ny diode vss vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * vdd). 100 fF puts a pole near 16 kHz, still fast against a 0.25 ms lobe.
 XCfirst first vss cap_cmim w=8.2u l=8.2u $ 100 fF
 
+* Clamp the first stage's swing
+* Above the diode node by one NMOS Vt the clamp returns the excess into the
+* mirror, so first stops near 1.7 V instead of slamming into the tail, which
+* keeps the input pair out of triode. At rest and low it has no Vgs.
+XMclamp first first diode vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off within 0.9 V of balance
+
 * Second stage
 XMG gain first vss vss sg13_hv_nmos w=2u l=2.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA at the mirror's current density, small gate load
 

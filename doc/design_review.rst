@@ -187,9 +187,12 @@ stand-ins are not fixes, and no limit was eased.
      - At threshold code 0 the output rested high (trip -1.64 mV at tt). Requiring every sample to
        rest low at code 0 would need a 2.5 mV offset and lose the downward trim.
      - Trim range
-     - One always-on 20 nA unit, so the trip is (code + 1) x 0.75 mV.
-     - ``trim`` judges code 0 by a power-up transient (rows ``trim_code0`` and ``trim_code15``);
-       ``threshold`` prints each sample's ``lowest_low_code``.
+     - One always-on 20 nA unit, so the trip is (code + 1) x 0.75 mV. At ff_hot the output still
+       powered up high at code 0, because the fast fall of the power-on pulse left the reset
+       switches' charge on Cf and the preamplifier output relaxed upward for 4 ms. The pulse now
+       falls through a 31 nA limit into 1 pF, in about 100 us.
+     - ``trim`` judges code 0 by a power-up transient (rows ``trim_code0``, ``trim_code0_rest`` and
+       ``trim_code15``); ``threshold`` prints each sample's ``lowest_low_code``.
    * - 19
      - The planted fault first proposed for the model (a slow-section capacitor unit missing) is
        caught neither by band, whose code search absorbs it, nor by the model's agreement row.
@@ -209,6 +212,20 @@ stand-ins are not fixes, and no limit was eased.
        gmin stepping starves the nanoampere chains and the DDA output rails.
      - Blocks corner figures
      - Nodesets that follow the supply and the code pins, generated from a settled operating
-       point by ``tools/make_nodesets.py``. Newton's method then converges with no stepping.
+       point by ``tools/make_nodesets.py``. Newton's method then converges with no stepping. Each
+       bit's step is measured at all three corners, because a code switch's node moves from a rail
+       to a signal level (code 15 at ss_cold failed with steps scaled from tt).
      - Every channel bench at every corner, code and sample, printing ``electrode_uv``.
 
+   * - 22
+     - Channel transients stopped with 'timestep too small' on vdd whenever the comparator
+       switched in an unlucky step: 13 of 40 threshold samples, detect at ss_cold, restart at tt,
+       and later power-ups in trim and restart. The first stage's output carried about 20 fF and
+       swung into its tail within a few steps.
+     - Voids rows at some corners and samples
+     - 100 fF of cap_cmim on the first stage's output, and an NMOS clamp from that node to the
+       mirror's diode node that holds it about one Vt above the diode (1.73 V at ss_cold, tail at
+       2.6 V). Option changes (chgtol, trtol, vntol, itl4, smaller step limits) only moved the
+       stops.
+     - Every channel transient at every corner and sample. The failure note on the supply node
+       gives the counts of stops for each change.

@@ -1,15 +1,52 @@
 # Transients stop on the supply node
 
-Several channel transients stopped with 'timestep too small, trouble with node vdd': the restart
-bench 50 us after a dip whose edges took 10 us, the trim bench during power-up with a 5 us step
-limit, and one threshold sample with a 2 us step limit. The node named is the supply, a 1 ohm
-source with 10 pF, which every block shares, so the name locates nothing. The cause inside the
-solver was not traced.
+## What was seen
 
-What was done: the dip now falls in 20 us, holds 1.8 V for 100 us and rises in 50 us, and the trim
-and threshold transients use step limits of 0.5 us and 1 us. With a 0.2 us step limit the 10 us
-edges also passed at tt, but that doubles the restart bench's CPU time. The restart bench then
-passed at tt, ss_cold and ff_hot.
+Channel transients stopped with 'timestep too small, trouble with node vdd': 13 of 40 threshold
+samples at tt, the detect record at ss_cold (3.2 ms and, in an earlier run, 19.2 ms), and the
+restart bench at tt 25 us after the dip. Every stop came while the comparator switched. The step
+then fell from 1 us to about 1e-18 s. The node named is the supply, which every block shares, so
+the name locates nothing.
 
-The detect bench runs with a 1 us step limit to keep its CPU time down; its edges of 5 ns on the
-ripple are breakpoints of their own.
+## Diagnosis
+
+Probes on the schematic blocks with the extracted preamplifier (threshold sample 10, 94 uV, and the
+restart bench at tt) showed the last accepted points with the first stage's output (`first`)
+rising by 0.1 V per 1 us step and then swinging about 1 V within a few points, with the steering
+node following it. Started again from that last state (its node voltages as `.ic`, a fresh operating
+point), the same transient ran through the switching with 1 ns or 1 us steps. So it is the step
+history into the edge, and not the state, that Newton's method cannot leave. Why no smaller step
+recovers was not traced inside ngspice.
+
+The stops are chaotic: any small change of the netlist moves them. A set of the 13 failing
+threshold transients, each run alone (14 s each), gave these counts of stops:
+
+| Change | Stops |
+|---|---|
+| None | 13 of 13 |
+| csup 101 pF instead of 100 pF (control) | 2 of 13 |
+| `.options vntol=1e-5` (full bench) | 4 of the first 10 samples |
+| `.options trtol=1` (full bench) | 1 of 16 samples |
+| Step limit 0.5 us (full bench) | 1 of 24 samples |
+| `.options chgtol=1e-16` (full bench) | 13 of 40 samples |
+| 30 fF from `first` to vss, csup 99 pF and 102 pF | 2 of 26 |
+| 100 fF from `first` to vss, csup 99, 100, 101 and 102 pF | 0 of 52 |
+
+`itl4=100` and `method=trap` did not help. The restart bench had already stopped with a 0.5 us
+step limit.
+
+With the 100 fF in place, a full sign-off run still stopped twice, both times during a power-up
+(trim at ss_cold at 0.257 ms, restart at ff_hot 0.11 ms after the second power-up), with the first
+stage's output rising 1 V within a few steps into its tail (2.17 V against 2.31 V). The trim
+power-up at ss_cold, run 30 times with csup from 90 to 119 pF, stopped 3 times. With a clamp that
+holds the first stage's output one NMOS Vt above the mirror's diode node it stopped 0 times of 30,
+and with 50 fF on the steering node (not adopted) also 0 of 30.
+
+## Fix
+
+The comparator's first stage has 100 fF of cap_cmim on its output, so its edge is a few
+microseconds long, which the step control follows. A diode-connected NMOS from that output to the
+mirror's diode node clamps its swing at about 1.73 V (ss_cold, against a tail at 2.6 V), so it
+never runs into the input pair's tail. The pole near 16 kHz adds a few microseconds of
+delay against a 0.25 ms spike lobe. The benches keep their options (`method=gear reltol=1e-4`)
+and step limits (1 us for detect and threshold, 0.5 us for the others).
