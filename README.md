@@ -24,40 +24,41 @@ hand-written SPICE subcircuit in `cells/`.
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 3385774 on
-2026-12-23 (`signoff run signoff/spike_channel.toml`, report in
-`build/signoff/spike_channel/report.json`). The preamplifier is the extracted layout in every
-channel bench; the other blocks are schematics with estimated wire loads. Every miss of that run
+The figures below come from `signoff sim` runs of every bench at its rows' corners on commit
+0f45ded on 2026-12-23 (`signoff sim signoff/spike_channel.toml BENCH`, without `--corner`, so each
+row's own corners and the 40 threshold samples). The preamplifier is the extracted layout in every
+channel bench; the other blocks are schematics with estimated wire loads. Every miss of those runs
 is listed in `signoff/pending`, so the channel is not signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Preamplifier gain at 1 kHz, band edges (extracted) | 39 to 41 dB from 300 Hz to 5 kHz | 40.02 dB, 28.6 Hz to 43.4 kHz | 40.02 dB, 24.9 Hz to 47.2 kHz | 40.03 dB, 34.0 Hz to 37.8 kHz | met |
+| Preamplifier gain at 1 kHz, band edges (extracted) | 39 to 41 dB from 300 Hz to 5 kHz | 40.03 dB, 28.6 Hz to 43.4 kHz | 40.02 dB, 24.9 Hz to 47.2 kHz | 40.03 dB, 34.0 Hz to 37.8 kHz | met |
 | Input-referred noise, 300 Hz to 5 kHz (extracted) | at most 8 uVrms (stretch 5) | 2.87 uVrms | 2.72 uVrms | 3.13 uVrms | met |
 | Supply rejection at 1 kHz, input-referred (extracted) | at least 50 dB (stretch 60) | 94.5 dB | 94.3 dB | 93.6 dB | met |
 | vdd to the comparator input at 100 kHz | at least 40 dB | 42.7 dB | 42.9 dB | 42.2 dB | met |
 | Spike-band centre at the chosen code | 2.2 to 3.3 kHz | 2.78 kHz at code 8 | 2.78 kHz at code 8 | 2.72 kHz at code 8 | met |
 | Cutoff ratio and band-pass peak gain at that code | | 3.17, 0.608 | 3.20, 0.612 | 3.13, 0.600 | |
-| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | 10 of 10, 0 false | transient stopped at 19.2 ms | 10 of 10, 0 false | open |
+| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | not finished in 40 minutes | not finished in 40 minutes | not finished in 40 minutes | open |
 | Spikes detected, clean supply | 5 of 5, no false pulse | 5 of 5, 0 false, rest 0.03 mV off its operating point | | | met |
-| Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 15.7 uV over the 40 printed thresholds, 14 runs voided by a transient stop; hysteresis 1.51 to 1.66 mV | | | open |
+| Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 13.41 uV over the 40 printed thresholds, sample 36 voided by a transient stop; hysteresis 1.49 to 1.77 mV | | | open |
 | Supply current | at most 50 uA | 23.9 uA | | | met |
 | Lowest phase margin (preamplifier loop on its schematic core) | at least 45 deg | 69.1 deg | 67.2 deg | 68.2 deg | met |
-| Start-up spike, pulses from 3 to 10 ms | 1 of 1, no false pulse | 1 of 1, 0 false | 1 of 1, 0 false | 1 of 1, 0 false | met |
-| Restart after a second power-up and after a dip | 1 of 1 each, no false pulse | transient stopped after the dip | transient stopped | 1 of 1 each, 0 false | open |
-| Trip at threshold codes 0, 8, 15 (code 0 after a power-up) | code 0 at most 1.0 mV and resting low, code 15 at least 10 mV | 0.76, 6.87, 12.21 mV, rests low | 0.82, 7.41 mV, rests low; code 15 without a true operating point | -0.77 (rests high), 6.36, 11.31 mV | open |
+| Start-up spike, pulses from 3 to 10 ms | 1 of 1, no false pulse | transient stopped at 2.09 ms | 1 of 1, 0 false | 1 of 1, 0 false | open |
+| Restart after a second power-up and after a dip | 1 of 1 each, no false pulse | 1 of 1 each, 0 false | 1 of 1 each, 0 false | 1 of 1 each, 0 false | met |
+| Trip at threshold codes 0, 8, 15 (code 0 after a power-up) | code 0 at most 1.0 mV and resting low, code 15 at least 10 mV | transient stopped at 2.10 ms | 0.82, 7.41, 13.18 mV, rests low | 0.71, 6.36, 11.31 mV, rests low | open |
 | Model band centre against the transistors | within 5% | model not built | | | open |
 
-The detect record (20 ms with ripple and injected noise) gave 10 of 10 with no false pulse at tt and
-ff_hot, and stopped at 19.2 ms at ss_cold on a transient step; its noise analysis gave 3.20, 3.10
-and 3.42 uVrms at tt, ss_cold and ff_hot. The highest DDA output outside the detection windows
-while the spike pin is low still rises 2.6 to 2.8 mV above the upper trip, so a near miss is
-possible.
+The detect record (20 ms with ripple and injected noise) needs more than the 40 minutes that its
+bench allows on this machine at every corner. In the CI run on commit 3385774 it gave 10 of 10 with
+no false pulse at tt and ff_hot. Its outside margin is now the DDA output averaged over each 10 us
+ripple period; the former figure of about -2.7 mV came from nanosecond glitches at the ripple's
+edges, which the comparator does not follow.
 
-The power-on pulse ends at 2.06 ms at tt (2.14 ms at ss_cold, 1.91 ms at ff_hot). The trip per
-code, from the trim bench, is 0.76 mV at tt, 0.82 mV at ss_cold and 0.71 mV at ff_hot, and the
-comparator's hysteresis at the DDA output is 1.55 mV at tt (1.71 mV at ss_cold, 1.41 mV at ff_hot,
-from the comparator bench). The preamplifier alone, extracted, gives 39.84 to 39.89 dB at its
+The power-on pulse ends at 2.21 ms at ss_cold and 1.97 ms at ff_hot (startup bench), and falls over
+about 100 us. The trip per code is 0.76 mV at tt (trim run before the comparator's clamp), 0.82 mV
+at ss_cold and 0.71 mV at ff_hot. The comparator bench gives 1.93 mV of hysteresis at the DDA output
+at code 8 and 5.2 us of delay at tt (1.72 mV and 4.5 us at ff_hot); its own operating point fails at
+ss_cold (see `signoff/pending`). The preamplifier alone, extracted, gives 39.84 to 39.89 dB at its
 lowest from 300 Hz to 5 kHz and 1.43 fF across Cf (`signoff run signoff/preamp.toml`, SIGNOFF
 PASS, DRC clean, LVS matched).
 
@@ -84,7 +85,7 @@ make test
 ```
 
 The whole sign-off over every corner and mismatch sample is `make signoff` after `make layout`
-(about 35 minutes on 8 cores). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`.
+(over 40 minutes on 8 cores, because each detect record runs into its 40-minute limit). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`.
 `signoff run signoff/preamp.toml` signs off the drawn preamplifier on its own. CI runs `.ci/run`,
 which installs pytest, runs `make test`, draws the preamplifier and then runs `signoff run` on
 every configuration in `signoff/`.
@@ -111,8 +112,8 @@ commit `benches/nodesets.spice` and `benches/nodesets_stability.spice` with the 
 | Preamplifier | `cells/preamp.spice`, drawn by `layout/preamp.py` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, one weak-inversion NMOS pseudo-resistor a side (0.3/42 um) whose gate a 16 nA replica holds at about 2e-11 S, and fast-settle switches closed by the power-on pulse | 12 uA |
 | Low-pass section | `cells/lpf.spice` | Single-stage OTA with a weak-inversion PMOS pair, in unity feedback into 18.7 pF of cap_cmim. Two instances, 15.7 nA and 52 nA tails at code 8 | 0.05 uA and 0.1 uA |
 | Difference stage | `cells/dda.spice` | Two-stage Miller DDA, both tails from one common-centroid mirror, NMOS output device referred to vss, rppd divider R2 = 3 R1 of four 100 kohm units | 3.1 uA |
-| Comparator | `cells/comparator.spice` | PMOS input stage and NMOS gain stage, three inverters, threshold resistor of 37.5 kohm on vcm_out, and 40 nA of hysteresis current steered onto the threshold node by an NMOS pair on the first stage's two outputs | 1.5 uA idle |
-| Bias | `cells/bias.spice` | Stacked NMOS diode for iref with cascoded 1 uA mirrors behind an RC filter on their gates, two-step division to 0.98 nA and 3.2 nA units with (8 + code) scalers switched by PMOS, 20 nA threshold units (one always on), vcm_pre and vcm_out (20.6 pF) references, power-on pulse with a supply detector that re-arms it | 5.8 uA |
+| Comparator | `cells/comparator.spice` | PMOS input stage with 100 fF and an NMOS clamp on its output, NMOS gain stage, three inverters, threshold resistor of 37.5 kohm on vcm_out, and 40 nA of hysteresis current steered onto the threshold node by an NMOS pair on the first stage's two outputs | 1.5 uA idle |
+| Bias | `cells/bias.spice` | Stacked NMOS diode for iref with cascoded 1 uA mirrors behind an RC filter on their gates, two-step division to 0.98 nA and 3.2 nA units with (8 + code) scalers switched by PMOS, 20 nA threshold units (one always on), vcm_pre and vcm_out (20.6 pF) references, power-on pulse with a supply detector that re-arms it and a current-limited fall of about 100 us | 5.8 uA |
 | Top level | `cells/spike_channel.spice` | Wires the blocks, with estimated wire loads | |
 
 The preamplifier's layout is 297 x 253 um. Its capacitor array holds 264 cap_cmim units in a
@@ -179,9 +180,10 @@ truncated waveform is an error, never a count of zero.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part that is not built yet: the
-real-number model of the channel, its agreement row and its planted fault, the datasheet, the run
-of the crossings, the rest state at threshold code 0 at ff_hot, and the operating point at
-threshold code 15 at ss_cold. CI prints that list before it signs off.
+real-number model of the channel, its agreement row and its planted fault, the datasheet, the
+detect record's time-out, the remaining transient stops (one threshold sample, and the power-up
+at tt in startup and trim), the trim range at code 15, the run of the crossings and CI's time.
+CI prints that list before it signs off.
 
 ## Documents
 
