@@ -27,3 +27,8 @@ draws no current once por is low.
 
 Attempts: one always-on 20 nA threshold unit, which lifts code 0 to 0.75 mV (kept, it sets the
 rest low at tt and ss_cold); then the slow por edge, which closes ff_hot.
+
+The startup and trim power-ups at tt later stopped on 'timestep too small' at 2.094 ms and
+2.099 ms, inside this slower fall. The slow release may pass the preamp's follower through a range
+of switch resistance in which its loop is less stable. That is not yet checked, and those rows are
+open in `signoff/pending`.

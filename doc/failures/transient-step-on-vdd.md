@@ -50,3 +50,14 @@ mirror's diode node clamps its swing at about 1.73 V (ss_cold, against a tail at
 never runs into the input pair's tail. The pole near 16 kHz adds a few microseconds of
 delay against a 0.25 ms spike lobe. The benches keep their options (`method=gear reltol=1e-4`)
 and step limits (1 us for detect and threshold, 0.5 us for the others).
+
+## Still open
+
+With the capacitor and the clamp, the runs of every bench on commit 0f45ded still stopped three
+times: threshold sample 36 at 0.396 ms (one of its seven bisection transients), and the power-up
+at tt in the startup bench at 2.094 ms and in the trim bench at 2.099 ms. The restart bench, which
+had stopped before, ran through at every corner. Both tt stops fall inside the power-on pulse's
+fall, which now takes about 100 us (see the note on the output resting high at code 0), so the
+preamp's reset switches open slowly there. Whether the preamp's follower, with a switch resistance
+of tens of kilohms in its loop, rings during that release has not been simulated yet. The rows
+voided by these stops are listed in `signoff/pending`.
