@@ -59,12 +59,13 @@ wrdata spike_wave.txt v(spike) v(mark)
 
 * average the DDA output outside the windows over each 10 us period of the ripple
 * The 5 ns edges leave nanosecond glitches on the DDA output that the comparator never sees.
+set record = $curplot
 linearize outside_mv
 let points = length(outside_mv)
 let running = integ(outside_mv)
 let period_mv = (running[10, points - 1] - running[0, points - 11])/10u
 let outside_max_mv = vecmax(period_mv[200, points - 11])
-let outside_margin_mv = tran1.trip_mv - outside_max_mv
+let outside_margin_mv = {$record}.trip_mv - outside_max_mv
 print outside_max_mv outside_margin_mv
 .endc
 .end

@@ -38,7 +38,7 @@ is listed in `signoff/pending`, so the channel is not signed off.
 | vdd to the comparator input at 100 kHz | at least 40 dB | 42.7 dB | 42.9 dB | 42.2 dB | met |
 | Spike-band centre at the chosen code | 2.2 to 3.3 kHz | 2.78 kHz at code 8 | 2.78 kHz at code 8 | 2.72 kHz at code 8 | met |
 | Cutoff ratio and band-pass peak gain at that code | | 3.17, 0.608 | 3.20, 0.612 | 3.13, 0.600 | |
-| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | not finished in 40 minutes | not finished in 40 minutes | not finished in 40 minutes | open |
+| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | 10 of 10, 0 false | 10 of 10, 0 false | 10 of 10, 0 false | see below |
 | Spikes detected, clean supply | 5 of 5, no false pulse | 5 of 5, 0 false, rest 0.03 mV off its operating point | | | met |
 | Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 13.41 uV over the 40 printed thresholds, sample 36 voided by a transient stop; hysteresis 1.49 to 1.77 mV | | | open |
 | Supply current | at most 50 uA | 23.9 uA | | | met |
@@ -48,11 +48,15 @@ is listed in `signoff/pending`, so the channel is not signed off.
 | Trip at threshold codes 0, 8, 15 (code 0 after a power-up) | code 0 at most 1.0 mV and resting low, code 15 at least 10 mV | transient stopped at 2.10 ms | 0.82, 7.41, 13.18 mV, rests low | 0.71, 6.36, 11.31 mV, rests low | open |
 | Model band centre against the transistors | within 5% | model not built | | | open |
 
-The detect record (20 ms with ripple and injected noise) needs more than the 40 minutes that its
-bench allows on this machine at every corner. In the CI run on commit 3385774 it gave 10 of 10 with
-no false pulse at tt and ff_hot. Its outside margin is now the DDA output averaged over each 10 us
-ripple period; the former figure of about -2.7 mV came from nanosecond glitches at the ripple's
-edges, which the comparator does not follow.
+The detect figures come from the CI run of `.ci/run` on a clean clone of commit 59da0a1 (42 minutes,
+SIGNOFF OPEN). There each 20 ms record finished in about 38 minutes, but the deck then stopped on
+an error in its new outside-margin lines, so signoff voided the rows. The counts above are
+`measure/count_spikes.py` run by hand on the waveforms that those runs wrote. The deck is fixed in
+a later commit and checked on a 2 ms record only (outside margin 2.71 mV at tt), and the bench's
+limit is now 60 minutes; CI has not run on that commit. The injected noise was 1.012 times the sized
+value at every corner. The outside margin is now the DDA output averaged over each 10 us ripple
+period; the former figure of about -2.7 mV came from nanosecond glitches at the ripple's edges,
+which the comparator does not follow.
 
 The power-on pulse ends at 2.21 ms at ss_cold and 1.97 ms at ff_hot (startup bench), and falls over
 about 100 us. The trip per code is 0.76 mV at tt (trim run before the comparator's clamp), 0.82 mV
@@ -85,7 +89,7 @@ make test
 ```
 
 The whole sign-off over every corner and mismatch sample is `make signoff` after `make layout`
-(over 40 minutes on 8 cores, because each detect record runs into its 40-minute limit). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`.
+(42 minutes on 8 cores in the CI run on commit 59da0a1, because each detect record takes about 38 minutes). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`.
 `signoff run signoff/preamp.toml` signs off the drawn preamplifier on its own. CI runs `.ci/run`,
 which installs pytest, runs `make test`, draws the preamplifier and then runs `signoff run` on
 every configuration in `signoff/`.
@@ -181,7 +185,7 @@ truncated waveform is an error, never a count of zero.
 
 `signoff/pending` lists every row that is not met yet and every part that is not built yet: the
 real-number model of the channel, its agreement row and its planted fault, the datasheet, the
-detect record's time-out, the remaining transient stops (one threshold sample, and the power-up
+remaining transient stops (one threshold sample, and the power-up
 at tt in startup and trim), the trim range at code 15, the run of the crossings and CI's time.
 CI prints that list before it signs off.
 
