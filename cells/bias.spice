@@ -261,7 +261,7 @@ XMthb0u0 thd0 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68
 XMthsw0 ith thb0 thd0 vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while th is high
 
 * Keep one unit always on
-* It lifts every trip by 0.75 mV, so at code 0 the comparator's offset
+* It lifts every trip by 0.8 mV, so at code 0 the comparator's offset
 * cannot leave the output resting high.
 XMthonu0 thdon pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
 XMthswon ith vss thdon vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ always on, as the switched units

@@ -16,7 +16,7 @@ XML4 gain ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u 
 
 * Hysteresis current
 * Six units in series give one sixth of a unit, about 42 nA, which an NMOS
-* mirror turns into the 40 nA sink. Across Rth that is the 1.5 mV hysteresis.
+* mirror turns into the 40 nA sink. Across Rth that is the 1.6 mV hysteresis.
 XMH1 hp1 ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
 XMH2 hp2 ibias hp1 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
 XMH3 hp3 ibias hp2 vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series unit, 42 nA reference
@@ -36,7 +36,7 @@ XMSH ith first steer vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68
 XMSL vcm diode steer vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMSH
 
 * Threshold resistor
-XRTH ith vcm vss rppd w=1u l=145u $ 37.5 kohm, 0.75 mV per 20 nA code step
+XRTH ith vcm vss rppd w=1u l=155u $ 40 kohm, 0.8 mV per 20 nA code step, so codes 0 and 15 reach 3 sigma of the trip spread either side of code 8
 
 * Input pair
 * in drives the diode side, so the second stage inverts and three inverters

@@ -106,7 +106,7 @@ commit `benches/nodesets.spice` and `benches/nodesets_stability.spice` with the 
 | inn | analog in | Reference electrode. |
 | iref | analog in | 1 uA reference current into the pin, from a source at vdd. The pin rests about two NMOS Vgs above vss. |
 | cs3..cs0, cf3..cf0 | static digital | Cutoff codes of the slow and fast sections. Each section's tail is (8 + code)/16 of its nominal current (15.7 nA slow, 52 nA fast at code 8). Nominal code 8. Both take the same code. |
-| th3..th0 | static digital | Threshold code. The upper trip is (th + 1) x 0.75 mV above vcm_out at the DDA output (one 20 nA unit is always on), and the lower trip is about 1.55 mV below the upper one. Nominal code 8. |
+| th3..th0 | static digital | Threshold code. The upper trip is (th + 1) x 0.8 mV above vcm_out at the DDA output (one 20 nA unit is always on), and the lower trip is about 1.6 mV below the upper one. Nominal code 8. |
 | spike | digital out | High while the DDA output is above the trip. |
 
 ## Blocks
@@ -116,7 +116,7 @@ commit `benches/nodesets.spice` and `benches/nodesets_stability.spice` with the 
 | Preamplifier | `cells/preamp.spice`, drawn by `layout/preamp.py` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, one weak-inversion NMOS pseudo-resistor a side (0.3/42 um) whose gate a 16 nA replica holds at about 2e-11 S, and fast-settle switches closed by the power-on pulse | 12 uA |
 | Low-pass section | `cells/lpf.spice` | Single-stage OTA with a weak-inversion PMOS pair, in unity feedback into 18.7 pF of cap_cmim. Two instances, 15.7 nA and 52 nA tails at code 8 | 0.05 uA and 0.1 uA |
 | Difference stage | `cells/dda.spice` | Two-stage Miller DDA, both tails from one common-centroid mirror, NMOS output device referred to vss, rppd divider R2 = 3 R1 of four 100 kohm units | 3.1 uA |
-| Comparator | `cells/comparator.spice` | PMOS input stage with 100 fF and an NMOS clamp on its output, NMOS gain stage, three inverters, threshold resistor of 37.5 kohm on vcm_out, and 40 nA of hysteresis current steered onto the threshold node by an NMOS pair on the first stage's two outputs | 1.5 uA idle |
+| Comparator | `cells/comparator.spice` | PMOS input stage with 100 fF and an NMOS clamp on its output, NMOS gain stage, three inverters, threshold resistor of 40 kohm on vcm_out, and 40 nA of hysteresis current steered onto the threshold node by an NMOS pair on the first stage's two outputs | 1.5 uA idle |
 | Bias | `cells/bias.spice` | Stacked NMOS diode for iref with cascoded 1 uA mirrors behind an RC filter on their gates, two-step division to 0.98 nA and 3.2 nA units with (8 + code) scalers switched by PMOS, 20 nA threshold units (one always on), vcm_pre and vcm_out (20.6 pF) references, power-on pulse with a supply detector that re-arms it and a current-limited fall of about 100 us | 5.8 uA |
 | Top level | `cells/spike_channel.spice` | Wires the blocks, with estimated wire loads | |
 
