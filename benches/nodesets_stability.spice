@@ -3,8 +3,8 @@
 * ff 3.6 V 70 C, plus for each bit of the code pins a step that is a parabola in the supply too. The drawn preamplifier's nets follow
 * it under their extracted names, and stand as plain numbers under their schematic names, because ngspice
 * ignores a plain nodeset on a missing node. Nodes inside its devices have no extracted name.
-.nodeset v(dda_div)={1.44292 + -0.407733*(vdd - 3.3) + 0.0441111*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0150667*(vdd - 3.3) + 0.000666667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(dda_out)={1.44292 + -0.407733*(vdd - 3.3) + 0.0441111*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0150667*(vdd - 3.3) + 0.000666667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(dda_div)={1.44292 + -0.407733*(vdd - 3.3) + 0.0441111*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0150833*(vdd - 3.3) + 0.000611111*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(dda_out)={1.44292 + -0.407733*(vdd - 3.3) + 0.0441111*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0150833*(vdd - 3.3) + 0.000611111*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(fast)={1.46783 + -0.419217*(vdd - 3.3) + 0.0315*(vdd - 3.3)^2}
 .nodeset v(fast_fb)={1.46783 + -0.419217*(vdd - 3.3) + 0.0315*(vdd - 3.3)^2}
 .nodeset v(icmp)={2.34608 + 1.25562*(vdd - 3.3) + 0.0637222*(vdd - 3.3)^2}
@@ -24,7 +24,7 @@
 .nodeset v(slow)={1.46784 + -0.419233*(vdd - 3.3) + 0.0314444*(vdd - 3.3)^2}
 .nodeset v(slow_fb)={1.46784 + -0.419233*(vdd - 3.3) + 0.0314444*(vdd - 3.3)^2}
 .nodeset v(spike)={7.55313e-10 + 7.25699e-08*(vdd - 3.3) + 2.33603e-07*(vdd - 3.3)^2 + (-3.29997 + 4.99997*(vdd - 3.3) + 19.9998*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(vcm_out)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0150833*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(vcm_out)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0151*(vdd - 3.3) + 0.000666667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(vcm_pre)={1.46794 + -0.419167*(vdd - 3.3) + 0.0315556*(vdd - 3.3)^2}
 .nodeset v(xbias.cfb0)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.28152e-07*(vdd - 3.3)^2)*(bit(ccode, 1) - 0)}
 .nodeset v(xbias.cfb1)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (-3.29998 + -1*(vdd - 3.3) + 2.28152e-07*(vdd - 3.3)^2)*(bit(ccode, 2) - 0)}
@@ -59,16 +59,16 @@
 .nodeset v(xbias.porramp)={3.29998 + 0.999967*(vdd - 3.3) + -0.000111111*(vdd - 3.3)^2}
 .nodeset v(xbias.porslow)={1.48754e-06 + 0.000143018*(vdd - 3.3) + 0.000460327*(vdd - 3.3)^2}
 .nodeset v(xbias.porstack)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2}
-.nodeset v(xbias.porx)={9.82912e-09 + 8.13126e-07*(vdd - 3.3) + 2.60227e-06*(vdd - 3.3)^2}
+.nodeset v(xbias.porx)={9.82912e-09 + 8.13128e-07*(vdd - 3.3) + 2.60227e-06*(vdd - 3.3)^2}
 .nodeset v(xbias.pory)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2}
 .nodeset v(xbias.pslow)={2.65253 + 1.3212*(vdd - 3.3) + 0.130222*(vdd - 3.3)^2}
 .nodeset v(xbias.pth)={2.59875 + 1.30788*(vdd - 3.3) + 0.118056*(vdd - 3.3)^2}
 .nodeset v(xbias.pvcm)={2.48202 + 1.28187*(vdd - 3.3) + 0.0884444*(vdd - 3.3)^2}
-.nodeset v(xbias.rout1)={1.23685 + -0.34955*(vdd - 3.3) + 0.0375*(vdd - 3.3)^2 + (0.00621 + -0.00156667*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01243 + -0.00311667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02486 + -0.00621667*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.04996 + -0.0129167*(vdd - 3.3) + 0.0005*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.rout2)={1.0307 + -0.291295*(vdd - 3.3) + 0.03135*(vdd - 3.3)^2 + (0.00518 + -0.00129333*(vdd - 3.3) + 0.000133333*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01036 + -0.00258667*(vdd - 3.3) + 0.000266667*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02072 + -0.00517167*(vdd - 3.3) + 0.000538889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.041622 + -0.0107683*(vdd - 3.3) + 0.000527778*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.rout3)={0.824563 + -0.233037*(vdd - 3.3) + 0.0250444*(vdd - 3.3)^2 + (0.004144 + -0.001035*(vdd - 3.3) + 0.000105556*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.008288 + -0.00206833*(vdd - 3.3) + 0.000216667*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.016575 + -0.00413667*(vdd - 3.3) + 0.000444444*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.033301 + -0.00861667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.rout4)={0.618422 + -0.174777*(vdd - 3.3) + 0.0187889*(vdd - 3.3)^2 + (0.003108 + -0.000776667*(vdd - 3.3) + 7.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.006216 + -0.00155333*(vdd - 3.3) + 0.000155556*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.012431 + -0.00310333*(vdd - 3.3) + 0.000333333*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.024976 + -0.00646167*(vdd - 3.3) + 0.000294444*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.rout5)={0.412281 + -0.116518*(vdd - 3.3) + 0.0125278*(vdd - 3.3)^2 + (0.002072 + -0.000518333*(vdd - 3.3) + 5e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.004144 + -0.001035*(vdd - 3.3) + 0.000105556*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.008288 + -0.00206833*(vdd - 3.3) + 0.000216667*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.01665 + -0.00430833*(vdd - 3.3) + 0.000205556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout1)={1.23685 + -0.34955*(vdd - 3.3) + 0.0375*(vdd - 3.3)^2 + (0.00621 + -0.00156667*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01243 + -0.00311667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02486 + -0.00621667*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.04996 + -0.0129333*(vdd - 3.3) + 0.000444444*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout2)={1.0307 + -0.291295*(vdd - 3.3) + 0.03135*(vdd - 3.3)^2 + (0.00518 + -0.00129333*(vdd - 3.3) + 0.000133333*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01036 + -0.00258667*(vdd - 3.3) + 0.000266667*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02072 + -0.00517167*(vdd - 3.3) + 0.000538889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.041622 + -0.0107717*(vdd - 3.3) + 0.000516667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout3)={0.824563 + -0.233037*(vdd - 3.3) + 0.0250444*(vdd - 3.3)^2 + (0.004144 + -0.001035*(vdd - 3.3) + 0.000105556*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.008288 + -0.00206833*(vdd - 3.3) + 0.000216667*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.016575 + -0.00413667*(vdd - 3.3) + 0.000444444*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.033301 + -0.00862*(vdd - 3.3) + 0.000377778*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout4)={0.618422 + -0.174777*(vdd - 3.3) + 0.0187889*(vdd - 3.3)^2 + (0.003108 + -0.000776667*(vdd - 3.3) + 7.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.006216 + -0.00155333*(vdd - 3.3) + 0.000155556*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.012431 + -0.00310333*(vdd - 3.3) + 0.000333333*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.024976 + -0.006465*(vdd - 3.3) + 0.000283333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout5)={0.412281 + -0.116518*(vdd - 3.3) + 0.0125278*(vdd - 3.3)^2 + (0.002072 + -0.000518333*(vdd - 3.3) + 5e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.004144 + -0.001035*(vdd - 3.3) + 0.000105556*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.008288 + -0.00206833*(vdd - 3.3) + 0.000216667*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.01665 + -0.00431*(vdd - 3.3) + 0.0002*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xbias.rout6)={0.206141 + -0.05826*(vdd - 3.3) + 0.00625556*(vdd - 3.3)^2 + (0.001036 + -0.000258333*(vdd - 3.3) + 2.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.002072 + -0.000516667*(vdd - 3.3) + 5.55556e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.004143 + -0.00103333*(vdd - 3.3) + 0.000122222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.008326 + -0.002155*(vdd - 3.3) + 8.33333e-05*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xbias.rpre1)={1.41551 + -0.4042*(vdd - 3.3) + 0.0304444*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre10)={0.943674 + -0.269463*(vdd - 3.3) + 0.0203*(vdd - 3.3)^2}
@@ -82,10 +82,10 @@
 .nodeset v(xbias.rpre18)={0.524263 + -0.149703*(vdd - 3.3) + 0.0112778*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre19)={0.471837 + -0.134732*(vdd - 3.3) + 0.01015*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre2)={1.36309 + -0.389217*(vdd - 3.3) + 0.0292778*(vdd - 3.3)^2}
-.nodeset v(xbias.rpre20)={0.419411 + -0.119762*(vdd - 3.3) + 0.00901667*(vdd - 3.3)^2}
+.nodeset v(xbias.rpre20)={0.41941 + -0.119762*(vdd - 3.3) + 0.00902778*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre21)={0.366984 + -0.104792*(vdd - 3.3) + 0.00789444*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre22)={0.314558 + -0.0898217*(vdd - 3.3) + 0.00676111*(vdd - 3.3)^2}
-.nodeset v(xbias.rpre23)={0.262132 + -0.07485*(vdd - 3.3) + 0.00563333*(vdd - 3.3)^2}
+.nodeset v(xbias.rpre23)={0.262131 + -0.07485*(vdd - 3.3) + 0.00564444*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre24)={0.209705 + -0.05988*(vdd - 3.3) + 0.00451111*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre25)={0.157279 + -0.04491*(vdd - 3.3) + 0.00337778*(vdd - 3.3)^2}
 .nodeset v(xbias.rpre26)={0.104853 + -0.029941*(vdd - 3.3) + 0.00225222*(vdd - 3.3)^2}
@@ -109,14 +109,14 @@
 .nodeset v(xbias.thd1)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + (-1.82979 + -1.39533*(vdd - 3.3) + 0.0825556*(vdd - 3.3)^2)*(bit(tcode, 2) - 0)}
 .nodeset v(xbias.thd2)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + (-1.81095 + -1.39063*(vdd - 3.3) + 0.0966667*(vdd - 3.3)^2)*(bit(tcode, 4) - 0)}
 .nodeset v(xbias.thd3)={1.46631 + -0.341083*(vdd - 3.3) + 0.1705*(vdd - 3.3)^2 + (0.00708 + -0.00798333*(vdd - 3.3) + -0.0115*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01426 + -0.0154*(vdd - 3.3) + -0.0221111*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02886 + -0.0287833*(vdd - 3.3) + -0.0405*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-1.83366 + -1.34108*(vdd - 3.3) + 0.170389*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.thdon)={1.45245 + -0.396983*(vdd - 3.3) + 0.0723889*(vdd - 3.3)^2 + (0.00793 + -0.00365*(vdd - 3.3) + -0.00405556*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01587 + -0.00701667*(vdd - 3.3) + -0.00727778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03178 + -0.0131667*(vdd - 3.3) + -0.012*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06403 + -0.0492833*(vdd - 3.3) + -0.0827222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.thdon)={1.45245 + -0.396983*(vdd - 3.3) + 0.0723889*(vdd - 3.3)^2 + (0.00793 + -0.00365*(vdd - 3.3) + -0.00405556*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01587 + -0.00701667*(vdd - 3.3) + -0.00727778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03178 + -0.0131667*(vdd - 3.3) + -0.012*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06403 + -0.0493667*(vdd - 3.3) + -0.083*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xbias.vcmcas)={0.605673 + -0.263312*(vdd - 3.3) + -0.110139*(vdd - 3.3)^2}
 .nodeset v(xbias.vddlow)={0.00450859 + -0.0152763*(vdd - 3.3) + 0.0347346*(vdd - 3.3)^2}
 .nodeset v(xbias.xcfilt.1)={0.59989 + -0.268135*(vdd - 3.3) + -0.10925*(vdd - 3.3)^2}
 .nodeset v(xbias.xcpor.1)={3.29998 + 0.999967*(vdd - 3.3) + -0.000111111*(vdd - 3.3)^2}
 .nodeset v(xbias.xcporslow.1)={1.48826e-06 + 0.000143086*(vdd - 3.3) + 0.000460545*(vdd - 3.3)^2}
-.nodeset v(xbias.xcvcmout1.1)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0150833*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.xcvcmout2.1)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0150833*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.xcvcmout1.1)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0151*(vdd - 3.3) + 0.000666667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.xcvcmout2.1)={1.44299 + -0.407817*(vdd - 3.3) + 0.0438333*(vdd - 3.3)^2 + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0151*(vdd - 3.3) + 0.000666667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xbias.xcvcmpre.1)={1.46794 + -0.419167*(vdd - 3.3) + 0.0315556*(vdd - 3.3)^2}
 .nodeset v(xbias.xrfilt1.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xbias.xrfilt10.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
@@ -163,8 +163,8 @@
 .nodeset v(xbias.xrrpre7.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xbias.xrrpre8.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xbias.xrrpre9.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
-.nodeset v(xcmp.diode)={0.732899 + -0.250292*(vdd - 3.3) + -0.0841611*(vdd - 3.3)^2 + (0.001168 + -0.000385*(vdd - 3.3) + 2.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.002327 + -0.000763333*(vdd - 3.3) + 4.44444e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.005601 + -0.003175*(vdd - 3.3) + -0.00402778*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xcmp.first)={0.123212 + 0.0369183*(vdd - 3.3) + 0.0323833*(vdd - 3.3)^2 + (-0.003653 + -0.000451667*(vdd - 3.3) + -0.000672222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.00085*(vdd - 3.3) + -0.00128889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012977 + -0.00153333*(vdd - 3.3) + -0.00232222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-1.23374 + 2.21007*(vdd - 3.3) + 5.37423*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.diode)={0.732899 + -0.250292*(vdd - 3.3) + -0.0841611*(vdd - 3.3)^2 + (0.001168 + -0.000385*(vdd - 3.3) + 2.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.002327 + -0.000763333*(vdd - 3.3) + 4.44444e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.005601 + -0.00317167*(vdd - 3.3) + -0.00401667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.first)={0.123212 + 0.0369183*(vdd - 3.3) + 0.0323833*(vdd - 3.3)^2 + (-0.003653 + -0.000451667*(vdd - 3.3) + -0.000672222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.00085*(vdd - 3.3) + -0.00128889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012977 + -0.00153333*(vdd - 3.3) + -0.00232222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-1.23374 + 2.21008*(vdd - 3.3) + 5.37426*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.gain)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + (3.28775 + -4.98367*(vdd - 3.3) + -19.9181*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.high)={1.33251e-09 + 1.13524e-07*(vdd - 3.3) + 3.63877e-07*(vdd - 3.3)^2 + (-3.29997 + 4.99997*(vdd - 3.3) + 19.9998*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.hp1)={3.28111 + 0.99635*(vdd - 3.3) + -0.00338889*(vdd - 3.3)^2}
@@ -175,14 +175,15 @@
 .nodeset v(xcmp.href)={0.595569 + -0.271223*(vdd - 3.3) + -0.112144*(vdd - 3.3)^2}
 .nodeset v(xcmp.low)={3.29998 + 1*(vdd - 3.3) + -4.93432e-15*(vdd - 3.3)^2 + (3.29998 + -4.99997*(vdd - 3.3) + -19.9999*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.na)={0.0474451 + 0.006292*(vdd - 3.3) + 0.00775222*(vdd - 3.3)^2}
-.nodeset v(xcmp.ny)={0.0414059 + 0.00829983*(vdd - 3.3) + 0.00790611*(vdd - 3.3)^2 + (-0.0010474 + 0.000284667*(vdd - 3.3) + -6.66667e-06*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.002062 + 0.000547333*(vdd - 3.3) + -1.44444e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.0054017 + 0.002966*(vdd - 3.3) + 0.00418333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.ny)={0.0414058 + 0.00829983*(vdd - 3.3) + 0.00790722*(vdd - 3.3)^2 + (-0.0010473 + 0.000284667*(vdd - 3.3) + -7.77778e-06*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.0020619 + 0.000547333*(vdd - 3.3) + -1.55556e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.0054018 + 0.00296633*(vdd - 3.3) + 0.00418556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.steer)={0.182716 + 0.05163*(vdd - 3.3) + 0.0164556*(vdd - 3.3)^2 + (0.001134 + -0.000376667*(vdd - 3.3) + -1.11111e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.00226 + -0.000746667*(vdd - 3.3) + -1.11111e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.505159 + 0.99258*(vdd - 3.3) + 2.35019*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.tail)={2.16163 + -0.71585*(vdd - 3.3) + -0.0738333*(vdd - 3.3)^2 + (0.00764 + -0.0019*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01528 + -0.00381667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03055 + -0.0076*(vdd - 3.3) + 0.000888889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06225 + -0.0172833*(vdd - 3.3) + -0.00327778*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xcmp.xcfirst.1)={0.123212 + 0.0369183*(vdd - 3.3) + 0.0323833*(vdd - 3.3)^2 + (-0.003653 + -0.000451667*(vdd - 3.3) + -0.000672222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.00085*(vdd - 3.3) + -0.00128889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012977 + -0.00153333*(vdd - 3.3) + -0.00232222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-1.23374 + 2.21007*(vdd - 3.3) + 5.37423*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.xcfirst.1)={0.123212 + 0.0369183*(vdd - 3.3) + 0.0323833*(vdd - 3.3)^2 + (-0.003653 + -0.000451667*(vdd - 3.3) + -0.000672222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.00085*(vdd - 3.3) + -0.00128889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012977 + -0.00153333*(vdd - 3.3) + -0.00232222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-1.23374 + 2.21008*(vdd - 3.3) + 5.37426*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.xcgain.1)={3.29998 + 0.999983*(vdd - 3.3) + -5.55556e-05*(vdd - 3.3)^2 + (3.28775 + -4.98367*(vdd - 3.3) + -19.9181*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.xrth.dt)={0 + 0*(vdd - 3.3) + 0*(vdd - 3.3)^2}
 .nodeset v(xdda.a)={0.952759 + -0.215757*(vdd - 3.3) + -0.0402889*(vdd - 3.3)^2}
 .nodeset v(xdda.divider1)={1.44294 + -0.407767*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + (0.00725 + -0.0018*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00721667*(vdd - 3.3) + 0.000833333*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0151*(vdd - 3.3) + 0.000666667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xdda.divider2)={1.44295 + -0.407767*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + (0.00726 + -0.00181667*(vdd - 3.3) + 5.55556e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00363333*(vdd - 3.3) + 0.000333333*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05827 + -0.0150667*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xdda.divider2)={1.44295 + -0.407767*(vdd - 3.3) + 0.044*(vdd - 3.3)^2 + (0.00726 + -0.00181667*(vdd - 3.3) + 5.55556e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00363333*(vdd - 3.3) + 0.000333333*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05827 + -0.0150833*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xdda.mna1)={0.24135 + 0.0350767*(vdd - 3.3) + 0.0418778*(vdd - 3.3)^2}
 .nodeset v(xdda.mna10)={0.0532381 + 0.00809233*(vdd - 3.3) + 0.00957667*(vdd - 3.3)^2}
 .nodeset v(xdda.mna11)={0.0414654 + 0.00634333*(vdd - 3.3) + 0.00748667*(vdd - 3.3)^2}

@@ -68,6 +68,12 @@ XMclamp first first diode vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2
 * Second stage
 XMG gain first vss vss sg13_hv_nmos w=2u l=2.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA at the mirror's current density, small gate load
 
+* Slow the second stage's output
+* With only the first inverter's gate on it, gain slewed at about 0.2 V/ns
+* once XMG turned off, and the remaining channel transient stops came at the
+* onset of that edge. 100 fF limits it to 10 V/us, about 0.3 us rail to rail.
+XCgain gain vss cap_cmim w=8.2u l=8.2u $ 100 fF
+
 * Output inverters
 XMI1N high gain vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long L limits crossover current
 XMI1P high gain vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long L limits crossover current
