@@ -111,7 +111,7 @@ open in ``signoff/pending``.
      - Blocks trimming of in-spec parts
      - The threshold scaler gives code units of 20 nA into a 37.5 kohm resistor, 0.75 mV each,
        and one more unit is always on (case 18). The upper trip is (th + 1) x 0.75 mV and the lower
-       trip about 1.5 mV below it.
+       trip about 1.5 mV below it. Since case 23 the resistor is 40 kohm, 0.8 mV a code.
      - ``comparator`` prints the trips at codes 0, 8 and 15 (``trip_up_code0_mv`` and the rest).
 
 Second round
@@ -187,7 +187,7 @@ stand-ins are not fixes, and no limit was eased.
      - At threshold code 0 the output rested high (trip -1.64 mV at tt). Requiring every sample to
        rest low at code 0 would need a 2.5 mV offset and lose the downward trim.
      - Trim range
-     - One always-on 20 nA unit, so the trip is (code + 1) x 0.75 mV. At ff_hot the output still
+     - One always-on 20 nA unit, so the trip is (code + 1) x 0.8 mV (0.75 mV until case 23). At ff_hot the output still
        powered up high at code 0, because the fast fall of the power-on pulse left the reset
        switches' charge on Cf and the preamplifier output relaxed upward for 4 ms. The pulse now
        falls through a 31 nA limit into 1 pF, in about 100 us.
@@ -226,6 +226,25 @@ stand-ins are not fixes, and no limit was eased.
      - 100 fF of cap_cmim on the first stage's output, and an NMOS clamp from that node to the
        mirror's diode node that holds it about one Vt above the diode (1.73 V at ss_cold, tail at
        2.6 V). Option changes (chgtol, trtol, vntol, itl4, smaller step limits) only moved the
-       stops.
+       stops. The last stops came as the second stage's output began to slew, so it carries
+       100 fF too. The whole run on commit 2ee7c24 had no stop; the cause inside ngspice is not
+       known, so the item stays in ``signoff/pending``.
      - Every channel transient at every corner and sample. The failure note on the supply node
        gives the counts of stops for each change.
+   * - 23
+     - Codes 0 and 15 must bracket the trip at code 8 plus and minus three sigma of the trip
+       spread at the DDA output (5.40 mV). With 0.76 mV a code, code 15 reached 12.21 mV against
+       12.27 mV at tt.
+     - Trim range
+     - The threshold resistor is 40 kohm, about 0.8 mV a code (0.815, 7.342 and 13.051 mV at
+       codes 0, 8 and 15 at tt).
+     - ``trim`` at every corner; ``threshold`` prints the spread and each sample's
+       ``lowest_low_code``.
+   * - 24
+     - The crossings of the corners (``make crossings``) found two operating points that fail:
+       the function bench at ss, 3.6 V, 0 C, whose nodesets follow the supply alone and so start
+       from the ff state, and the comparator's block bench at ff, 3.6 V, 0 C, which has no
+       nodesets and relies on ngspice's fallback.
+     - Crossing corners unchecked
+     - Not mended yet; listed in ``signoff/pending`` under ``crossings``.
+     - ``doc/crossings.md`` records every figure and failure of that run.

@@ -24,47 +24,50 @@ hand-written SPICE subcircuit in `cells/`.
 
 ## Results
 
-The figures below come from `signoff sim` runs of every bench at its rows' corners on commit
-0f45ded on 2026-12-23 (`signoff sim signoff/spike_channel.toml BENCH`, without `--corner`, so each
-row's own corners and the 40 threshold samples). The preamplifier is the extracted layout in every
-channel bench; the other blocks are schematics with estimated wire loads. Every miss of those runs
-is listed in `signoff/pending`, so the channel is not signed off.
+The figures below come from one whole `signoff run signoff/spike_channel.toml` on a copy of the tree
+of commit 2ee7c24, made on 2026-12-24 outside the shared folder, so the lock was not compared
+there. It took 2671 s for the rows (271 CPU-minutes on 8 cores). The preamplifier is the extracted
+layout in every channel bench, and the other blocks are schematics with estimated wire loads. Every
+row but the model's is met at every corner, and no transient stopped. The verdict of that run was
+FAIL only because `signoff/pending` still held the rows that it met. Those rows are removed, and
+what stays open is listed in `signoff/pending`, so the channel is not signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Preamplifier gain at 1 kHz, band edges (extracted) | 39 to 41 dB from 300 Hz to 5 kHz | 40.03 dB, 28.6 Hz to 43.4 kHz | 40.02 dB, 24.9 Hz to 47.2 kHz | 40.03 dB, 34.0 Hz to 37.8 kHz | met |
+| Preamplifier gain at 1 kHz, band edges (extracted) | 39 to 41 dB from 300 Hz to 5 kHz | 40.02 dB, 28.6 Hz to 43.4 kHz | 40.02 dB, 24.9 Hz to 47.2 kHz | 40.03 dB, 34.0 Hz to 37.8 kHz | met |
 | Input-referred noise, 300 Hz to 5 kHz (extracted) | at most 8 uVrms (stretch 5) | 2.87 uVrms | 2.72 uVrms | 3.13 uVrms | met |
 | Supply rejection at 1 kHz, input-referred (extracted) | at least 50 dB (stretch 60) | 94.5 dB | 94.3 dB | 93.6 dB | met |
-| vdd to the comparator input at 100 kHz | at least 40 dB | 42.7 dB | 42.9 dB | 42.2 dB | met |
+| vdd to the comparator input at 100 kHz | at least 40 dB | 42.8 dB | 42.9 dB | 42.2 dB | met |
 | Spike-band centre at the chosen code | 2.2 to 3.3 kHz | 2.78 kHz at code 8 | 2.78 kHz at code 8 | 2.72 kHz at code 8 | met |
 | Cutoff ratio and band-pass peak gain at that code | | 3.17, 0.608 | 3.20, 0.612 | 3.13, 0.600 | |
-| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | 10 of 10, 0 false | 10 of 10, 0 false | 10 of 10, 0 false | see below |
+| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | 10 of 10, 0 false | 10 of 10, 0 false | 10 of 10, 0 false | met |
 | Spikes detected, clean supply | 5 of 5, no false pulse | 5 of 5, 0 false, rest 0.03 mV off its operating point | | | met |
-| Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 13.41 uV over the 40 printed thresholds, sample 36 voided by a transient stop; hysteresis 1.49 to 1.77 mV | | | open |
+| Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 13.40 uV (mean 97.1 uV); hysteresis 1.07 to 1.90 mV | | | met |
 | Supply current | at most 50 uA | 23.9 uA | | | met |
 | Lowest phase margin (preamplifier loop on its schematic core) | at least 45 deg | 69.1 deg | 67.2 deg | 68.2 deg | met |
-| Start-up spike, pulses from 3 to 10 ms | 1 of 1, no false pulse | transient stopped at 2.09 ms | 1 of 1, 0 false | 1 of 1, 0 false | open |
+| Start-up spike, pulses from 3 to 10 ms | 1 of 1, no false pulse | 1 of 1, 0 false | 1 of 1, 0 false | 1 of 1, 0 false | met |
 | Restart after a second power-up and after a dip | 1 of 1 each, no false pulse | 1 of 1 each, 0 false | 1 of 1 each, 0 false | 1 of 1 each, 0 false | met |
-| Trip at threshold codes 0, 8, 15 (code 0 after a power-up) | code 0 at most 1.0 mV and resting low, code 15 at least 10 mV | transient stopped at 2.10 ms | 0.82, 7.41, 13.18 mV, rests low | 0.71, 6.36, 11.31 mV, rests low | open |
+| Trip at threshold codes 0, 8, 15 (code 0 after a power-up) | code 0 at most 1.0 mV and resting low, code 15 at least 10 mV | 0.815, 7.34, 13.05 mV, rests low | 0.88, 7.92, 14.08 mV, rests low | 0.756, 6.80, 12.09 mV, rests low | met |
 | Model band centre against the transistors | within 5% | model not built | | | open |
 
-The detect figures come from the CI run of `.ci/run` on a clean clone of commit 59da0a1 (42 minutes,
-SIGNOFF OPEN). There each 20 ms record finished in about 38 minutes, but the deck then stopped on
-an error in its new outside-margin lines, so signoff voided the rows. The counts above are
-`measure/count_spikes.py` run by hand on the waveforms that those runs wrote. The deck is fixed in
-a later commit and checked on a 2 ms record only (outside margin 2.71 mV at tt), and the bench's
-limit is now 60 minutes; CI has not run on that commit. The injected noise was 1.012 times the sized
-value at every corner. The outside margin is now the DDA output averaged over each 10 us ripple
-period; the former figure of about -2.7 mV came from nanosecond glitches at the ripple's edges,
-which the comparator does not follow.
+In the detect records the injected noise was 1.012 times the sized value at every corner, the DDA
+output's noise 0.62 mVrms, and the highest DDA output outside the detection windows, averaged over
+each 10 us ripple period, lay 2.75, 3.37 and 2.05 mV under the trip at tt, ss_cold and ff_hot. Two
+more noise draws at tt, run by hand on commit 6aa2075, also detected 10 of 10 with no false pulse
+(see the failure note on detect noise draws).
 
-The power-on pulse ends at 2.21 ms at ss_cold and 1.97 ms at ff_hot (startup bench), and falls over
-about 100 us. The trip per code is 0.76 mV at tt (trim run before the comparator's clamp), 0.82 mV
-at ss_cold and 0.71 mV at ff_hot. The comparator bench gives 1.93 mV of hysteresis at the DDA output
-at code 8 and 5.2 us of delay at tt (1.72 mV and 4.5 us at ff_hot); its own operating point fails at
-ss_cold (see `signoff/pending`). The preamplifier alone, extracted, gives 39.84 to 39.89 dB at its
+The power-on pulse ends at 2.12, 2.21 and 1.97 ms at tt, ss_cold and ff_hot (startup bench), and
+falls over about 100 us. The trip per code is 0.815 mV at tt, 0.88 mV at ss_cold and 0.756 mV at
+ff_hot (trim bench). Over the 40 threshold samples the trip at code 15 spreads with a sigma of
+1.80 mV at the DDA output, so codes 0 and 15 lie 6.53 and 5.71 mV from code 8 at tt against 5.39 mV.
+The comparator's block bench on the same circuit (`signoff sim signoff/spike_channel.toml
+comparator`) gives 2.02 mV of hysteresis at the DDA output at code 8 and 5.6 us of delay for an
+8 mV step at tt (1.81 mV and 4.9 us at ff_hot, 2.24 mV and 6.2 us at ss_cold). It still reaches
+some of its operating points only through ngspice's fallback (see `signoff/pending`). The preamplifier alone, extracted, gives 39.84 to 39.89 dB at its
 lowest from 300 Hz to 5 kHz and 1.43 fF across Cf (`signoff run signoff/preamp.toml`, SIGNOFF
 PASS, DRC clean, LVS matched).
+
+The crossings of the corners (`make crossings`) are recorded in `doc/crossings.md`.
 
 ## Getting started
 
@@ -89,7 +92,7 @@ make test
 ```
 
 The whole sign-off over every corner and mismatch sample is `make signoff` after `make layout`
-(42 minutes on 8 cores in the CI run on commit 59da0a1, because each detect record takes about 38 minutes). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`.
+(about 45 minutes on 8 cores, because each detect record takes about 40 CPU-minutes). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`.
 `signoff run signoff/preamp.toml` signs off the drawn preamplifier on its own. CI runs `.ci/run`,
 which installs pytest, runs `make test`, draws the preamplifier and then runs `signoff run` on
 every configuration in `signoff/`.
@@ -116,7 +119,7 @@ commit `benches/nodesets.spice` and `benches/nodesets_stability.spice` with the 
 | Preamplifier | `cells/preamp.spice`, drawn by `layout/preamp.py` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, one weak-inversion NMOS pseudo-resistor a side (0.3/42 um) whose gate a 16 nA replica holds at about 2e-11 S, and fast-settle switches closed by the power-on pulse | 12 uA |
 | Low-pass section | `cells/lpf.spice` | Single-stage OTA with a weak-inversion PMOS pair, in unity feedback into 18.7 pF of cap_cmim. Two instances, 15.7 nA and 52 nA tails at code 8 | 0.05 uA and 0.1 uA |
 | Difference stage | `cells/dda.spice` | Two-stage Miller DDA, both tails from one common-centroid mirror, NMOS output device referred to vss, rppd divider R2 = 3 R1 of four 100 kohm units | 3.1 uA |
-| Comparator | `cells/comparator.spice` | PMOS input stage with 100 fF and an NMOS clamp on its output, NMOS gain stage, three inverters, threshold resistor of 40 kohm on vcm_out, and 40 nA of hysteresis current steered onto the threshold node by an NMOS pair on the first stage's two outputs | 1.5 uA idle |
+| Comparator | `cells/comparator.spice` | PMOS input stage with 100 fF and an NMOS clamp on its output, NMOS gain stage with 100 fF on its output, three inverters, threshold resistor of 40 kohm on vcm_out, and 40 nA of hysteresis current steered onto the threshold node by an NMOS pair on the first stage's two outputs | 1.5 uA idle |
 | Bias | `cells/bias.spice` | Stacked NMOS diode for iref with cascoded 1 uA mirrors behind an RC filter on their gates, two-step division to 0.98 nA and 3.2 nA units with (8 + code) scalers switched by PMOS, 20 nA threshold units (one always on), vcm_pre and vcm_out (20.6 pF) references, power-on pulse with a supply detector that re-arms it and a current-limited fall of about 100 us | 5.8 uA |
 | Top level | `cells/spike_channel.spice` | Wires the blocks, with estimated wire loads | |
 
