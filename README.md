@@ -30,7 +30,9 @@ there. It took 2671 s for the rows (271 CPU-minutes on 8 cores). The preamplifie
 layout in every channel bench, and the other blocks are schematics with estimated wire loads. Every
 row but the model's is met at every corner, and no transient stopped. The verdict of that run was
 FAIL only because `signoff/pending` still held the rows that it met. Those rows are removed, and
-what stays open is listed in `signoff/pending`, so the channel is not signed off.
+what stays open is listed in `signoff/pending`, so the channel is not signed off. `.ci/run` on a
+clean clone of commit 2976d6b, with the same circuit, then gave SIGNOFF OPEN with model_centre the
+only open row, in 48 minutes (279 CPU-minutes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -64,8 +66,8 @@ The comparator's block bench on the same circuit (`signoff sim signoff/spike_cha
 comparator`) gives 2.02 mV of hysteresis at the DDA output at code 8 and 5.6 us of delay for an
 8 mV step at tt (1.81 mV and 4.9 us at ff_hot, 2.24 mV and 6.2 us at ss_cold). It still reaches
 some of its operating points only through ngspice's fallback (see `signoff/pending`). The preamplifier alone, extracted, gives 39.84 to 39.89 dB at its
-lowest from 300 Hz to 5 kHz and 1.43 fF across Cf (`signoff run signoff/preamp.toml`, SIGNOFF
-PASS, DRC clean, LVS matched).
+lowest from 300 Hz to 5 kHz and 1.43 fF across Cf (`signoff run signoff/preamp.toml` on a copy of
+the tree of commit 2ee7c24, SIGNOFF PASS, DRC clean, LVS matched).
 
 The crossings of the corners (`make crossings`) are recorded in `doc/crossings.md`.
 

@@ -55,3 +55,15 @@ figure. Function and detect also print how far the DDA output rests from its ope
 Regenerate the nodesets after any change of the circuit (`make nodesets`). A stale file still
 starts Newton's method near the solution, and a node that no longer exists makes ngspice stop on
 a syntax error, so a stale file cannot pass unseen.
+
+## Crossings
+
+`JOBS=3 make crossings` on commit 6aa2075 (`doc/crossings.md`) found two operating points that fail
+outside the sign-off corners. The nodesets follow the supply alone, because the three sign-off
+corners differ in it, so at ss, 3.6 V, 0 C they start Newton's method from the ff state. There the
+function bench's Newton's method and stepping failed, and ngspice's pseudo-transient left the
+electrode 1543 uV off its DC level, so the bench stopped without figures, as its settled-start
+check requires. The comparator's block bench has no nodesets at all and reaches some of its
+operating points through ngspice's fallback, which failed at ff, 3.6 V, 0 C. Neither is mended
+yet. A fix would fit the nodesets against the process corner as well as the supply, from operating
+points at each process and supply. Both are listed in `signoff/pending`.
