@@ -51,6 +51,14 @@ while code < 16
   if code = 8
     let const.nominal_centre = peak_at
   end
+
+  * write the channel gain at the datasheet's codes
+  if code = 0 or code = 8 or code = 15
+    let channel_db = db(channel)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata band_code{$&code}.txt channel_db
+  end
   if const.error < const.best_error
     let const.best_error = const.error
     let const.best_code = const.code

@@ -34,5 +34,18 @@ print dda_op_mv dda_rest_shift_mv
 set wr_singlescale
 set wr_vecnames
 wrdata spike_wave.txt v(spike) v(mark)
+
+* cut the first spike out of the record
+set record = $curplot
+let first = floor(length(time)*mean(time lt 0.8m) + 0.5)
+let last = floor(length(time)*mean(time le 2.2m) + 0.5) - 1
+setplot new
+let time = {$record}.time[{$record}.first, {$record}.last]
+let dda_mv = {$record}.dda_mv[{$record}.first, {$record}.last]
+let spike = {$record}.v(spike)[{$record}.first, {$record}.last]
+setscale time
+
+* write the spike
+wrdata function_spike.txt dda_mv spike
 .endc
 .end

@@ -26,5 +26,10 @@ meas ac gain_1k_db find gain_db at=1k
 let below = gain_db - gain_1k_db + 3
 meas ac f_low_hz when below=0 rise=1
 meas ac f_high_hz when below=0 fall=last
+
+* write the gain curve
+set wr_singlescale
+set wr_vecnames
+wrdata preamp_gain.txt gain_db
 .endc
 .end

@@ -16,6 +16,13 @@ if electrode_uv > 1
   quit
 end
 noise v(xdut.pre_out) vtis dec 50 300 5k
+
+* write the input-referred density
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
+
 setplot noise2
 let noise_uvrms = inoise_total*1e6
 print noise_uvrms

@@ -35,6 +35,7 @@ meas ac signal_pre find pre at=1k
 meas ac signal_cmp find cmp at=1k
 let const.signal_pre_1k = signal_pre
 let const.signal_cmp_1k = signal_cmp
+set signal_plot = $curplot
 
 * supply gains
 alterparam actis=0
@@ -49,6 +50,13 @@ meas ac supply_cmp_100k find cmp at=100k
 let const.supply_pre_1k = supply_pre
 let const.supply_cmp_1k = supply_cmp
 let const.supply_cmp_100 = supply_cmp_100k
+
+* write both rejections over the sweep
+let pre_rejection_db = db({$signal_plot}.pre/pre)
+let channel_rejection_db = db({$signal_plot}.cmp/cmp)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_sweep.txt pre_rejection_db channel_rejection_db
 
 * rejection, each output referred to the tissue by its own gain
 * A gain of zero means that an analysis or a measure failed, so no figure is printed.

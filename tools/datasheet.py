@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+"""Datasheet curves of the channel."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C3"}
+DASHES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+BAND_CODES = (0, 8, 15)
+CODE_COLOURS = {0: "C2", 8: "C0", 15: "C4"}
+THRESHOLD_CODES = 16
+NOISE_TICKS_HZ = (300, 500, 1000, 2000, 5000)
+SIZE_IN = (6.4, 4.0)
+DPI = 100
+
+# A sweep may stop short of its nominal end by its last step, as .noise does at 5 kHz.
+SPAN_SLACK = 0.02
+LEAST_POINTS = 10
+
+CHANNEL = "schematic with extracted preamplifier, signoff run"
+MODEL = "real-number model"
+
+# wrdata files: bench, file, column names, nominal span of the scale
+WAVES = {
+    "preamp_gain": ("preamp_ac", "preamp_gain.txt", ("frequency", "gain_db"), (1e-3, 1e6)),
+    "noise_density": ("preamp_noise", "noise_density.txt", ("frequency", "inoise_spectrum"), (300, 5e3)),
+    "psrr": ("psrr", "psrr_sweep.txt", ("frequency", "pre_rejection_db", "channel_rejection_db"), (100, 200e3)),
+    "spike": ("function", "function_spike.txt", ("time", "dda_mv", "spike"), (0.8e-3, 2.2e-3)),
+}
+BAND = ("band", ("frequency", "channel_db"), (100, 50e3))
+DETECTION_HEADER = ("amplitude_uv", "spikes", "detected", "false_pulses")
+FALSE_RATE_HEADER = ("code", "seconds", "pulses", "rate_per_s")
+
+
+class DataError(Exception):
+    pass
+
+
+def read_lines(path):
+    """Non-blank lines of a text file that exists, is whole and holds more than a header."""
+    print(f"reading {path}", file=sys.stderr)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DataError(f"{path}: cannot read it: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise DataError(f"{path}: not a text file") from None
+    if text and not text.endswith("\n"):
+        raise DataError(f"{path}: ends in the middle of a line, so it is truncated")
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise DataError(f"{path}: holds no data")
+    return lines
+
+
+def number(path, line_number, name, word, integer=False):
+    """A finite number from one field, or an integer where the column counts."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise DataError(f"{path} line {line_number}: {name} is not a number: {word!r}") from None
+    if not math.isfinite(value):
+        raise DataError(f"{path} line {line_number}: {name} is not finite")
+    if integer:
+        if value != int(value):
+            raise DataError(f"{path} line {line_number}: {name} is not a whole number: {word!r}")
+        return int(value)
+    return value
+
+
+def read_columns(path, names, separator=None):
+    """Columns of a table under a header that must match the names."""
+    lines = read_lines(path)
+    header = [word.strip().lower() for word in lines[0].split(separator)]
+    if tuple(header) != names:
+        raise DataError(f"{path}: header must be {(separator or ' ').join(names)!r}, found {lines[0].strip()!r}")
+    columns = {name: [] for name in names}
+    for line_number, line in enumerate(lines[1:], start=2):
+        words = line.split(separator)
+        if len(words) != len(names):
+            raise DataError(f"{path} line {line_number}: {len(words)} fields, not {len(names)}")
+        for name, word in zip(names, words):
+            columns[name].append(word.strip())
+    return columns, len(lines) - 1
+
+
+def read_wave(path, names, span):
+    """Columns of an ngspice wrdata file with one scale, checked against its names and its scale's span."""
+    words, rows = read_columns(path, names)
+    columns = {name: [number(path, index + 2, name, word) for index, word in enumerate(column)]
+               for name, column in words.items()}
+    if rows < LEAST_POINTS:
+        raise DataError(f"{path}: {rows} points, fewer than {LEAST_POINTS}")
+    scale = columns[names[0]]
+    for index in range(1, rows):
+        if scale[index] <= scale[index - 1]:
+            raise DataError(f"{path} line {index + 2}: {names[0]} does not rise")
+    start, stop = span
+    if scale[0] > start * (1 + SPAN_SLACK) or scale[-1] < stop * (1 - SPAN_SLACK):
+        raise DataError(f"{path}: {names[0]} runs from {scale[0]:.6g} to {scale[-1]:.6g}, "
+                        f"not {start:.6g} to {stop:.6g}, so the file is truncated or from another sweep")
+    return columns
+
+
+def read_trips(path):
+    """Trip in mV for each threshold code, codes 0 to 15 in order."""
+    words, rows = read_columns(path, ("code", "trip_mv"))
+    codes = [number(path, index + 2, "code", word, integer=True) for index, word in enumerate(words["code"])]
+    if codes != list(range(THRESHOLD_CODES)):
+        raise DataError(f"{path}: codes must be 0 to {THRESHOLD_CODES - 1} in order, found {rows} rows")
+    return codes, [number(path, index + 2, "trip_mv", word) for index, word in enumerate(words["trip_mv"])]
+
+
+def read_detection(path):
+    """Rows (amplitude_uv, spikes, detected, false_pulses) in rising amplitude."""
+    words, rows = read_columns(path, DETECTION_HEADER, ",")
+    records = []
+    for index in range(rows):
+        line_number = index + 2
+        amplitude = number(path, line_number, "amplitude_uv", words["amplitude_uv"][index])
+        spikes, detected, false_pulses = (number(path, line_number, name, words[name][index], integer=True)
+                                          for name in DETECTION_HEADER[1:])
+        if amplitude <= 0 or spikes <= 0 or not 0 <= detected <= spikes or false_pulses < 0:
+            raise DataError(f"{path} line {line_number}: counts out of range: "
+                            f"{amplitude} uV, {detected} of {spikes} detected, {false_pulses} false")
+        records.append((amplitude, spikes, detected, false_pulses))
+    amplitudes = [record[0] for record in records]
+    if len(set(amplitudes)) != len(amplitudes):
+        raise DataError(f"{path}: an amplitude appears twice")
+    return sorted(records)
+
+
+def read_false_rate(path):
+    """Rows (code, seconds, pulses, rate_per_s) in rising code."""
+    words, rows = read_columns(path, FALSE_RATE_HEADER, ",")
+    records = []
+    for index in range(rows):
+        line_number = index + 2
+        code = number(path, line_number, "code", words["code"][index], integer=True)
+        seconds = number(path, line_number, "seconds", words["seconds"][index])
+        pulses = number(path, line_number, "pulses", words["pulses"][index], integer=True)
+        rate = number(path, line_number, "rate_per_s", words["rate_per_s"][index])
+        if not 0 <= code < THRESHOLD_CODES or seconds <= 0 or pulses < 0:
+            raise DataError(f"{path} line {line_number}: out of range: code {code}, {seconds} s, {pulses} pulses")
+        if abs(rate - pulses / seconds) > 0.01 * max(rate, 1 / seconds):
+            raise DataError(f"{path} line {line_number}: rate {rate:.6g}/s is not {pulses} pulses in {seconds:.6g} s")
+        records.append((code, seconds, pulses, rate))
+    codes = [record[0] for record in records]
+    if len(set(codes)) != len(codes):
+        raise DataError(f"{path}: a code appears twice")
+    return sorted(records)
+
+
+def read_inputs(run, model):
+    """Every curve, read and checked before anything is drawn."""
+    spec = run / "spec"
+    data = {}
+
+    # channel benches at every corner
+    for key, (bench, name, names, span) in WAVES.items():
+        corners = ("tt",) if bench == "function" else CORNERS
+        data[key] = {corner: read_wave(spec / bench / corner / name, names, span) for corner in corners}
+    bench, names, span = BAND
+    data["band"] = {corner: {code: read_wave(spec / bench / corner / f"band_code{code}.txt", names, span)
+                             for code in BAND_CODES} for corner in CORNERS}
+    data["trip"] = {corner: read_trips(spec / "model" / corner / "trips.txt") for corner in CORNERS}
+
+    # model records at the corners that were run
+    present = [corner for corner in CORNERS if (model / corner).is_dir()]
+    if not present:
+        raise DataError(f"{model}: no model records at any of {', '.join(CORNERS)}")
+    data["detection"] = {corner: read_detection(model / corner / "detection.csv") for corner in present}
+    data["false_rate"] = {corner: read_false_rate(model / corner / "false_rate.csv") for corner in present}
+    return data
+
+
+def new_figure(pyplot):
+    figure, axes = pyplot.subplots(figsize=SIZE_IN, dpi=DPI)
+    axes.grid(True, which="major", alpha=0.4)
+    axes.grid(True, which="minor", alpha=0.15)
+    return figure, axes
+
+
+def save(pyplot, figure, title, source, path):
+    """Title, source footnote and file; print the file's name."""
+    figure.suptitle(title, fontsize=11)
+    figure.text(0.01, 0.01, f"Source: {source}", fontsize=7, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    try:
+        figure.savefig(path, dpi=DPI)
+    except OSError as error:
+        raise DataError(f"{path}: cannot write it: {error.strerror}") from None
+    pyplot.close(figure)
+    print(path)
+
+
+def plain(axis, ticks=None):
+    """Plain numbers on a log axis, at the given ticks or at every decade's steps."""
+    from matplotlib.ticker import FuncFormatter, NullFormatter
+    formatter = FuncFormatter(lambda value, position: f"{value:g}")
+    axis.set_major_formatter(formatter)
+    if ticks:
+        axis.set_ticks(ticks)
+        axis.set_minor_formatter(NullFormatter())
+    else:
+        axis.set_minor_formatter(formatter)
+
+
+def key(axes, colours, dashes, location):
+    """One legend with the colours' meanings, then the dashes'."""
+    from matplotlib.lines import Line2D
+    handles = [Line2D([], [], color=colour, label=label) for label, colour in colours]
+    handles += [Line2D([], [], color="0.3", linestyle=dash, label=label) for label, dash in dashes]
+    axes.legend(handles=handles, fontsize=8, loc=location)
+
+
+def draw_preamp_gain(pyplot, curves, path):
+    figure, axes = new_figure(pyplot)
+    for corner, wave in curves.items():
+        axes.semilogx(wave["frequency"], wave["gain_db"], DASHES[corner], color=COLOURS[corner], label=corner)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Gain (dB)")
+    axes.legend(fontsize=8)
+    save(pyplot, figure, "Preamplifier gain", f"preamp_ac bench, {CHANNEL}", path)
+
+
+def draw_noise(pyplot, curves, path):
+    figure, axes = new_figure(pyplot)
+    for corner, wave in curves.items():
+        density = [value * 1e9 for value in wave["inoise_spectrum"]]
+        axes.loglog(wave["frequency"], density, DASHES[corner], color=COLOURS[corner], label=corner)
+    plain(axes.xaxis, NOISE_TICKS_HZ)
+    plain(axes.yaxis)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Noise density (nV/\u221aHz)")
+    axes.legend(fontsize=8)
+    save(pyplot, figure, "Input-referred noise of the preamplifier, at the tissue",
+         f"preamp_noise bench, {CHANNEL}", path)
+
+
+def draw_band(pyplot, curves, path):
+    figure, axes = new_figure(pyplot)
+    for corner, codes in curves.items():
+        for code, wave in codes.items():
+            axes.semilogx(wave["frequency"], wave["channel_db"], DASHES[corner], color=CODE_COLOURS[code],
+                          linewidth=1.6 if corner == "tt" else 0.9)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Gain, tissue to DDA output (dB)")
+    key(axes, [(f"code {code}", CODE_COLOURS[code]) for code in BAND_CODES],
+        [(corner, DASHES[corner]) for corner in curves], "lower center")
+    save(pyplot, figure, "Channel gain at cutoff codes 0, 8 and 15", f"band bench, {CHANNEL}", path)
+
+
+def draw_trip(pyplot, trips, path):
+    figure, axes = new_figure(pyplot)
+    for corner, (codes, trip_mv) in trips.items():
+        axes.plot(codes, trip_mv, DASHES[corner], marker="o", markersize=3, color=COLOURS[corner], label=corner)
+    axes.set_xlabel("Threshold code")
+    axes.set_ylabel("Trip above vcm_out (mV)")
+    axes.set_xticks(range(THRESHOLD_CODES))
+    axes.legend(fontsize=8)
+    save(pyplot, figure, "Trip at the DDA output against threshold code", "model bench, transistor-level blocks, signoff run", path)
+
+
+def draw_psrr(pyplot, curves, path):
+    figure, axes = new_figure(pyplot)
+    for corner, wave in curves.items():
+        axes.semilogx(wave["frequency"], wave["pre_rejection_db"], "-", color=COLOURS[corner])
+        axes.semilogx(wave["frequency"], wave["channel_rejection_db"], "--", color=COLOURS[corner])
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Supply rejection, input-referred (dB)")
+    key(axes, [(corner, COLOURS[corner]) for corner in curves],
+        [("preamplifier output", "-"), ("comparator input", "--")], "lower left")
+    save(pyplot, figure, "Supply rejection referred to the tissue", f"psrr bench, {CHANNEL}", path)
+
+
+def draw_spike(pyplot, wave, path):
+    figure, axes = new_figure(pyplot)
+    milliseconds = [value * 1e3 for value in wave["time"]]
+    axes.plot(milliseconds, wave["dda_mv"], color="C0", label="DDA output")
+    axes.set_xlabel("Time (ms)")
+    axes.set_ylabel("DDA output above vcm_out (mV)", color="C0")
+    pin = axes.twinx()
+    pin.plot(milliseconds, wave["spike"], color="C3", linewidth=1.0, label="spike pin")
+    pin.set_ylabel("Spike pin (V)", color="C3")
+    handles = axes.get_lines() + pin.get_lines()
+    axes.legend(handles=handles, labels=[line.get_label() for line in handles], fontsize=8, loc="upper right")
+    save(pyplot, figure, "One detected spike at tt", f"function bench, {CHANNEL}", path)
+
+
+def draw_detection(pyplot, records, path):
+    figure, axes = new_figure(pyplot)
+    for corner, rows in records.items():
+        amplitudes = [row[0] for row in rows]
+        probability = [row[2] / row[1] for row in rows]
+        axes.plot(amplitudes, probability, DASHES[corner], marker="o", markersize=3, color=COLOURS[corner],
+                  label=corner)
+    axes.set_xlabel("Spike amplitude (uV)")
+    axes.set_ylabel("Detection probability")
+    axes.set_ylim(-0.03, 1.03)
+    axes.legend(fontsize=8)
+    save(pyplot, figure, "Detection probability against spike amplitude", MODEL, path)
+
+
+def draw_false_rate(pyplot, records, path):
+    """Counts of zero stand as upper bounds at one pulse over the record."""
+    from matplotlib.lines import Line2D
+    figure, axes = new_figure(pyplot)
+    for corner, rows in records.items():
+        # set the corners apart, so that their bounds at the same code stay visible
+        shift = 0.15 * (CORNERS.index(corner) - 1)
+        counted = [(row[0] + shift, row[3]) for row in rows if row[2] > 0]
+        bounds = [(row[0] + shift, 1 / row[1]) for row in rows if row[2] == 0]
+        axes.plot([point[0] for point in counted], [point[1] for point in counted], DASHES[corner], marker="o",
+                  markersize=4, color=COLOURS[corner], label=corner)
+        axes.plot([point[0] for point in bounds], [point[1] for point in bounds], linestyle="none", marker="v",
+                  markersize=6, markerfacecolor="none", color=COLOURS[corner])
+    axes.set_yscale("log")
+    axes.set_xlabel("Threshold code")
+    axes.set_ylabel("False pulses per second")
+    axes.set_xticks(range(THRESHOLD_CODES))
+    axes.set_xlim(-0.5, THRESHOLD_CODES - 0.5)
+    handles = axes.get_legend_handles_labels()[0]
+    handles.append(Line2D([], [], linestyle="none", marker="v", markersize=6, markerfacecolor="none", color="0.3",
+                          label="none seen: below 1/record length"))
+    axes.legend(handles=handles, fontsize=8)
+    save(pyplot, figure, "False pulses against threshold code", MODEL, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet's curves from a sign-off run and the model's records.")
+    parser.add_argument("--run", type=Path, default=Path("build/signoff/spike_channel"),
+                        help="folder of one whole signoff run of signoff/spike_channel.toml")
+    parser.add_argument("--model", type=Path, default=Path("build/model"),
+                        help="folder of the model's records, one subfolder for each corner")
+    parser.add_argument("--out", type=Path, default=Path("doc/plots"), help="folder for the PNG files")
+    args = parser.parse_args(argv)
+
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        from matplotlib import pyplot
+    except ImportError:
+        print("datasheet: error: matplotlib is missing; run it with the venv that make datasheet builds",
+              file=sys.stderr)
+        return 2
+
+    try:
+        # read every input
+        data = read_inputs(args.run, args.model)
+
+        # draw the curves
+        args.out.mkdir(parents=True, exist_ok=True)
+        print(f"writing {args.out}", file=sys.stderr)
+        draw_preamp_gain(pyplot, data["preamp_gain"], args.out / "preamp_gain.png")
+        draw_noise(pyplot, data["noise_density"], args.out / "noise_density.png")
+        draw_band(pyplot, data["band"], args.out / "band.png")
+        draw_trip(pyplot, data["trip"], args.out / "trip.png")
+        draw_psrr(pyplot, data["psrr"], args.out / "psrr.png")
+        draw_spike(pyplot, data["spike"]["tt"], args.out / "spike.png")
+        draw_detection(pyplot, data["detection"], args.out / "detection.png")
+        draw_false_rate(pyplot, data["false_rate"], args.out / "false_rate.png")
+    except DataError as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"datasheet: error: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
