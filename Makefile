@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/spike_channel.toml
 CORNER ?= tt
 
-.PHONY: all function test signoff sim cases nodesets crossings lock clean
+.PHONY: all function test signoff sim cases nodesets crossings lock clean model-records datasheet
 
 all: function
 
@@ -46,6 +46,23 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/preamp.gds doc/preamp_layout.png
+
+# Model records too long for transistors, at one corner, e.g. make model-records CORNER=ss_cold
+# The model bench runs in its own folder for the corner, emptied first, so that no older parameters are read.
+MODEL_SIM = build/model/$(CORNER).sim
+
+model-records:
+	rm -rf $(MODEL_SIM) build/model/$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_SIM)
+	$(PYTHON) model/records.py --params $(MODEL_SIM)/spec/model/$(CORNER)/spike_channel.params --out build/model/$(CORNER)
+
+# Datasheet curves from a whole sign-off run and the model's records
+VENV := build/venv
+
+datasheet:
+	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(VENV)/bin/python -m pip install --quiet matplotlib
+	$(VENV)/bin/python tools/datasheet.py --run build/signoff/spike_channel --model build/model --out doc/plots
 
 lock:
 	signoff lock
