@@ -198,7 +198,9 @@ stand-ins are not fixes, and no limit was eased.
        caught neither by band, whose code search absorbs it, nor by the model's agreement row.
      - Fault would pass unseen
      - Aim the model fault at a short row that it breaks (function), and print the moved figure.
-     - The model and its fault are not built yet; listed in ``signoff/pending``.
+     - The planted fault ``slow_scaler_gate`` (the slow scaler's always-on units on the fast
+       mirror's gate line) must fail ``function_count``; the ``model`` bench prints
+       ``slow_fc_hz`` and ``cutoff_ratio``, which it moves.
    * - 20
      - Copying the fast section's devices three times to fix the cutoff ratio loads its output and
        mirror node. Cf in the middle of the capacitor array puts 3 to 6 fF across it.
