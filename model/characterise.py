@@ -26,6 +26,10 @@ def environment(name):
     return value
 
 
+# The supply pin sits 1 ohm behind the source, so it may differ from the corner's vdd by microvolts.
+SUPPLY_TOLERANCE_V = 1e-3
+
+
 def body(deck):
     """A deck's lines after its title line."""
     return (DECKS / deck).read_text().split("\n", 1)[1]
@@ -47,8 +51,11 @@ def channel_netlist(folder):
 
 def run_deck(folder, name, title, lines, deck):
     """Write a deck into the run folder, run ngspice on it and return its log."""
+    # The fixture's .param line gives vdd its typical value, and in ngspice the last .param wins,
+    # so the corner's supply is stated again after it.
     text = "\n".join([title, f".include {environment('SIGNOFF_HEADER')}",
-                      f".include {environment('SIGNOFF_NETLIST')}", *lines, body(deck)])
+                      f".include {environment('SIGNOFF_NETLIST')}", *lines,
+                      f".param vdd={float(environment('SIGNOFF_VDD')):g}", body(deck)])
     path = folder / f"{name}.sp"
     path.write_text(text)
     print(f"model: running {path.name}", file=sys.stderr, flush=True)
@@ -271,6 +278,9 @@ def main():
         frequencies, channel, figures = block_figures(read_transfers(folder / "transfers.txt"))
         for name in ("vcm_pre_v", "vcm_out_v", "dda_offset_v", "noise_out_mvrms", "code_chosen"):
             figures[name] = value(log, name)
+        supply = value(log, "supply_v")
+        if abs(supply - float(environment("SIGNOFF_VDD"))) > SUPPLY_TOLERANCE_V:
+            raise BenchError(f"the channel ran at {supply:.4g} V, not at the corner's {environment('SIGNOFF_VDD')} V")
         log = run_deck(folder, "blocks", "model blocks", [], "blocks.sp")
         codes, nodes, offset, comparator = comparator_figures(log)
         figures.update(comparator)

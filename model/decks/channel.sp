@@ -12,6 +12,8 @@ if electrode_uv > 1
   echo "model: error: the electrode is off its DC level, so the operating point is not settled"
   quit
 end
+let supply_v = v(vdd)
+print supply_v
 let vcm_pre_v = v(xdut.vcm_pre)
 let vcm_out_v = v(xdut.vcm_out)
 let dda_offset_v = v(xdut.dda_out) - v(xdut.vcm_out)
