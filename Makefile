@@ -51,18 +51,24 @@ layout-png: layout
 # The model bench runs in its own folder for the corner, emptied first, so that no older parameters are read.
 MODEL_SIM = build/model/$(CORNER).sim
 
-model-records:
+# Its channel netlist takes the extracted preamplifier, so the layout comes first.
+model-records: layout
 	rm -rf $(MODEL_SIM) build/model/$(CORNER)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_SIM)
 	$(PYTHON) model/records.py --params $(MODEL_SIM)/spec/model/$(CORNER)/spike_channel.params --out build/model/$(CORNER)
 
-# Datasheet curves from a whole sign-off run and the model's records
+# Datasheet curves and tables from a whole sign-off run and the model's records, e.g.
+# make datasheet RUN_NAME="signoff run on commit abc1234, 2026-12-24" RECORDS_NAME="make model-records on commit abc1234"
+# RUN is the run's folder; the records are read from build/model.
 VENV := build/venv
+RUN ?= build/signoff/spike_channel
 
 datasheet:
+	test -n "$(RUN_NAME)" -a -n "$(RECORDS_NAME)" || { echo "datasheet: name the runs with RUN_NAME and RECORDS_NAME" >&2; exit 2; }
 	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(VENV)/bin/python -m pip install --quiet matplotlib
-	$(VENV)/bin/python tools/datasheet.py --run build/signoff/spike_channel --model build/model --out doc/plots
+	$(VENV)/bin/python tools/datasheet.py --run $(RUN) --model build/model --out doc/plots \
+		--run-name "$(RUN_NAME)" --records-name "$(RECORDS_NAME)"
 
 lock:
 	signoff lock

@@ -1,9 +1,16 @@
 #!/usr/bin/env python3
-"""Datasheet curves of the channel."""
+"""Datasheet of the channel: its curves, and the tables between the markers of doc/datasheet.md.
+
+Everything is read from the folder of one whole signoff run and from the model's records; nothing
+is typed in. Each table and plot names the run that made it, given by --run-name and
+--records-name.
+"""
 
 import argparse
 import math
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -20,8 +27,10 @@ DPI = 100
 SPAN_SLACK = 0.02
 LEAST_POINTS = 10
 
-CHANNEL = "schematic with extracted preamplifier, signoff run"
+CHANNEL = "schematic blocks with the extracted preamplifier"
 MODEL = "real-number model"
+# The runs that the plots' footnotes name, set from the arguments
+RUNS = {"channel": "", "model": ""}
 
 # wrdata files: bench, file, column names, nominal span of the scale
 WAVES = {
@@ -33,6 +42,42 @@ WAVES = {
 BAND = ("band", ("frequency", "channel_db"), (100, 50e3))
 DETECTION_HEADER = ("amplitude_uv", "spikes", "detected", "false_pulses")
 FALSE_RATE_HEADER = ("code", "seconds", "pulses", "rate_per_s")
+
+
+# Where each bench's figures come from
+EXTRACTED = "schematic blocks with the extracted preamplifier"
+SOURCES = {
+    "stability": "schematic: the blocks' cores, each loop broken by a probe",
+    "model": "model against the schematic blocks with the extracted preamplifier",
+}
+
+# Figures of the model bench shown in the datasheet, with their meaning
+MODEL_FIGURES = (
+    ("code_chosen", "cutoff code of both sections"),
+    ("pre_gain_db", "preamplifier midband gain (dB)"),
+    ("pre_f_low_hz", "preamplifier low corner (Hz)"),
+    ("pre_f_high_hz", "preamplifier high corner (Hz)"),
+    ("slow_fc_hz", "slow section cutoff (Hz)"),
+    ("fast_fc_hz", "fast section cutoff (Hz)"),
+    ("cutoff_ratio", "fast over slow cutoff"),
+    ("dda_gain", "DDA gain"),
+    ("dda_f_hz", "DDA closed-loop bandwidth (Hz)"),
+    ("electrode_gain", "electrode divider, tissue to pins"),
+    ("trip_code8_mv", "upper trip at threshold code 8 (mV)"),
+    ("trip_step_mv", "trip step per threshold code (mV)"),
+    ("comparator_offset_mv", "comparator offset (mV)"),
+    ("hysteresis_mv", "hysteresis (mV)"),
+    ("cmp_delay_us", "comparator delay, 2 mV overdrive (us)"),
+    ("vdd_on_v", "supply detector level (V)"),
+    ("por_ms", "power-on pulse (ms)"),
+    ("noise_out_mvrms", "whole noise at the comparator input, 10 Hz to 100 kHz (mVrms)"),
+    ("noise_nv_rthz", "model noise density at the electrode pins (nV/\u221aHz)"),
+    ("channel_centre_khz", "band centre of the channel (kHz)"),
+    ("model_centre_khz", "band centre of the model (kHz)"),
+    ("centre_error_pct", "centre error (%)"),
+)
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+VALUES_HEADER = ("row", "where", "value", "unit", "netlist")
 
 
 class DataError(Exception):
@@ -177,6 +222,235 @@ def read_inputs(run, model):
     return data
 
 
+def read_config(path):
+    """The [[spec]] rows of a signoff configuration and of the files that it includes, in their order."""
+    try:
+        config = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise DataError(f"{path}: cannot read it: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DataError(f"{path}: not TOML: {error}") from None
+    included = config.get("include", [])
+    rows = []
+    for name in [included] if isinstance(included, str) else included:
+        rows += read_config(Path(name))
+    return rows + config.get("spec", [])
+
+
+def read_csv(path, names):
+    """Columns of a CSV file with quoted fields, under a header that must match the names."""
+    import csv
+    lines = read_lines(path)
+    table = list(csv.reader(lines))
+    if tuple(field.strip().lower() for field in table[0]) != names:
+        raise DataError(f"{path}: header must be {','.join(names)!r}, found {lines[0].strip()!r}")
+    columns = {name: [] for name in names}
+    for line_number, fields in enumerate(table[1:], start=2):
+        if len(fields) != len(names):
+            raise DataError(f"{path} line {line_number}: {len(fields)} fields, not {len(names)}")
+        for name, field in zip(names, fields):
+            columns[name].append(field)
+    return columns, len(table) - 1
+
+
+def read_values(path):
+    """Figures of the run's rows: row -> [(corner, what, value, unit, netlist)].
+
+    'what' is None for a corner's one figure, a sample's number, or the statistic that the run took
+    over a row's samples, as in 'tt, sigma of 40 samples'.
+    """
+    words, rows = read_csv(path, VALUES_HEADER)
+    values = {}
+    for index in range(rows):
+        line_number = index + 2
+        where = words["where"][index].strip().strip('"')
+        sample = re.fullmatch(r"(\w+) sample (\d+)", where)
+        summary = re.fullmatch(r"(\w+), (.+ of \d+ samples)", where)
+        if re.fullmatch(r"\w+", where):
+            corner, what = where, None
+        elif sample:
+            corner, what = sample.group(1), int(sample.group(2))
+        elif summary:
+            corner, what = summary.group(1), summary.group(2)
+        else:
+            raise DataError(f"{path} line {line_number}: where is not a corner, 'CORNER sample N' or "
+                            f"'CORNER, STATISTIC of N samples': {where!r}")
+        value = number(path, line_number, "value", words["value"][index])
+        values.setdefault(words["row"][index], []).append(
+            (corner, what, value, words["unit"][index], words["netlist"][index]))
+    return values
+
+
+def read_figures(path):
+    """The 'name = number' lines that a bench printed."""
+    figures = {}
+    for line_number, line in enumerate(read_lines(path), start=1):
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            figures[match.group(1)] = number(path, line_number, match.group(1), match.group(2))
+    return figures
+
+
+def read_tables(run, config, model):
+    """Everything that the datasheet's tables need, read and checked before anything is written."""
+    spec = run / "spec"
+    return {
+        "rows": read_config(config),
+        "values": read_values(spec / "values.csv"),
+        "model": {corner: read_figures(spec / "model" / corner / "command.log") for corner in CORNERS},
+    }
+
+
+def figure_text(value):
+    """A figure to four significant digits, as a table shows it."""
+    if value == int(value) and abs(value) < 1e6:
+        return f"{int(value)}"
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    unit = row.get("unit", "")
+    if low is not None and high is not None:
+        text = f"{figure_text(low)}" if low == high else f"{figure_text(low)} to {figure_text(high)}"
+    elif low is not None:
+        text = f"at least {figure_text(low)}"
+    else:
+        text = f"at most {figure_text(high)}"
+    return f"{text} {unit}".strip()
+
+
+def worst_sample(row, samples):
+    """The sample nearest its row's limit, for a row that every sample must hold."""
+    return min(samples, key=lambda value: margin(row, value))
+
+
+def margin(row, value):
+    """Distance to the nearer limit, positive when the figure meets it."""
+    distances = []
+    if row.get("min") is not None:
+        distances.append(value - row["min"])
+    if row.get("max") is not None:
+        distances.append(row["max"] - value)
+    return min(distances)
+
+
+def rows_table(tables, run_name):
+    """One line for each row of the specification: limit, figure at each corner, margin and source."""
+    lines = [
+        f"Run: {run_name}. Source of each figure: the schematic blocks with the extracted preamplifier "
+        "unless the Source column says otherwise. A row that holds mismatch samples shows the statistic "
+        "that its limit holds. A dash marks a corner where the row does not run: rows of mismatch samples "
+        "run at tt, and a row limited to tt gives its reason in `signoff/spike_channel.toml`. "
+        "Stretch rows gate nothing. Whether a row is signed off is the run's "
+        "verdict and `signoff/pending`, not this table.",
+        "",
+        "| Row | Limit | tt | ss_cold | ff_hot | Least margin | Source |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in tables["rows"]:
+        name = row["name"]
+        bench = row["figure"].split(".")[0]
+        values = tables["values"].get(name)
+        label = f"{name}{' (stretch)' if row.get('stretch') else ''}: {row.get('about', '')}"
+        cells, margins, notes = [], [], set()
+        for corner in CORNERS:
+            here = [value for value in values or [] if value[0] == corner]
+            if not here:
+                # mismatch samples run at the typical corner
+                corners = ("tt",) if row.get("samples") else row.get("corners", CORNERS)
+                cells.append("not run" if corner in corners else "\u2014")
+                continue
+            summaries = [value for value in here if isinstance(value[1], str)]
+            samples = [value for value in here if isinstance(value[1], int)]
+            if summaries:
+                # the statistic that the run took over the samples, which the limit holds
+                figure = summaries[0][2]
+                notes.add(summaries[0][1])
+            elif samples:
+                figure = worst_sample(row, [value[2] for value in samples])
+                notes.add(f"worst of {len(samples)} samples")
+            elif len(here) > 1:
+                raise DataError(f"{name}: {len(here)} figures at {corner}, none of them a sample")
+            else:
+                figure = here[0][2]
+            margins.append(margin(row, figure))
+            cells.append(figure_text(figure))
+        if values is None:
+            least = "no figure in this run"
+        elif not margins:
+            least = "no figure at these corners"
+        else:
+            least = f"{figure_text(min(margins))} {row.get('unit', '')}".strip()
+        source = SOURCES.get(bench, EXTRACTED)
+        if notes:
+            source += f"; {', '.join(sorted(notes))}"
+        lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | {least} | {source} |")
+    return lines
+
+
+def model_table(tables, run_name):
+    """The model bench's figures at each corner."""
+    lines = [
+        f"Run: {run_name}, the `model` bench at each corner. Block figures are the schematic blocks with "
+        "the extracted preamplifier; the model's centre is the real-number model with these parameters.",
+        "",
+        "| Figure | tt | ss_cold | ff_hot |",
+        "|---|---|---|---|",
+    ]
+    for key, meaning in MODEL_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            figures = tables["model"][corner]
+            if key not in figures:
+                raise DataError(f"model bench at {corner}: it printed no {key}")
+            cells.append(figure_text(figures[key]))
+        lines.append(f"| {meaning} (`{key}`) | {' | '.join(cells)} |")
+    return lines
+
+
+def records_tables(detection, false_rate, records_name):
+    """Detection and false pulses from the model's records, at the corners that were run."""
+    present = [corner for corner in CORNERS if corner in detection]
+    missing = [corner for corner in CORNERS if corner not in detection]
+    lines = [f"Model figures, from {records_name}."]
+    if missing:
+        lines.append(f"Not run at {', '.join(missing)}.")
+    lines += ["", "Spikes detected of those driven, and false pulses in the same record, threshold code 8:", "",
+              f"| Spike at the tissue (uV) | {' | '.join(present)} |", "|---|" + "---|" * len(present)]
+    amplitudes = sorted({row[0] for corner in present for row in detection[corner]})
+    for amplitude in amplitudes:
+        cells = []
+        for corner in present:
+            match = [row for row in detection[corner] if row[0] == amplitude]
+            cells.append(f"{match[0][2]} of {match[0][1]}, {match[0][3]} false" if match else "not run")
+        lines.append(f"| {figure_text(amplitude)} | {' | '.join(cells)} |")
+    lines += ["", "False pulses in the channel's own noise, no spikes:", "",
+              f"| Threshold code | {' | '.join(present)} |", "|---|" + "---|" * len(present)]
+    codes = sorted({row[0] for corner in present for row in false_rate[corner]})
+    for code in codes:
+        cells = []
+        for corner in present:
+            match = [row for row in false_rate[corner] if row[0] == code]
+            if not match:
+                cells.append("not run")
+            elif match[0][2] == 0:
+                cells.append(f"0 in {figure_text(match[0][1])} s (under {figure_text(1 / match[0][1])}/s)")
+            else:
+                cells.append(f"{match[0][2]} in {figure_text(match[0][1])} s ({figure_text(match[0][3])}/s)")
+        lines.append(f"| {code} | {' | '.join(cells)} |")
+    return lines
+
+
+def fill(text, section, lines, path):
+    """Put the lines between a section's markers of the datasheet."""
+    begin = re.search(rf"^<!-- {section} begin[^\n]*-->\n", text, re.MULTILINE)
+    end = re.search(rf"^<!-- {section} end -->$", text, re.MULTILINE)
+    if not begin or not end or end.start() < begin.end():
+        raise DataError(f"{path}: no '<!-- {section} begin ... -->' followed by '<!-- {section} end -->'")
+    return text[:begin.end()] + "\n".join(lines) + "\n" + text[end.start():]
+
+
 def new_figure(pyplot):
     figure, axes = pyplot.subplots(figsize=SIZE_IN, dpi=DPI)
     axes.grid(True, which="major", alpha=0.4)
@@ -187,7 +461,8 @@ def new_figure(pyplot):
 def save(pyplot, figure, title, source, path):
     """Title, source footnote and file; print the file's name."""
     figure.suptitle(title, fontsize=11)
-    figure.text(0.01, 0.01, f"Source: {source}", fontsize=7, color="0.35")
+    run = RUNS["model"] if source == MODEL else RUNS["channel"]
+    figure.text(0.01, 0.01, f"Source: {source}. Run: {run}", fontsize=6, color="0.35", wrap=True)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     try:
         figure.savefig(path, dpi=DPI)
@@ -262,7 +537,7 @@ def draw_trip(pyplot, trips, path):
     axes.set_ylabel("Trip above vcm_out (mV)")
     axes.set_xticks(range(THRESHOLD_CODES))
     axes.legend(fontsize=8)
-    save(pyplot, figure, "Trip at the DDA output against threshold code", "model bench, transistor-level blocks, signoff run", path)
+    save(pyplot, figure, "Trip at the DDA output against threshold code", "model bench, schematic of the comparator and bias blocks", path)
 
 
 def draw_psrr(pyplot, curves, path):
@@ -337,6 +612,14 @@ def main(argv=None):
     parser.add_argument("--model", type=Path, default=Path("build/model"),
                         help="folder of the model's records, one subfolder for each corner")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"), help="folder for the PNG files")
+    parser.add_argument("--config", type=Path, default=Path("signoff/spike_channel.toml"),
+                        help="configuration of the run, for the rows' limits")
+    parser.add_argument("--sheet", type=Path, default=Path("doc/datasheet.md"),
+                        help="datasheet whose generated sections are rewritten")
+    parser.add_argument("--run-name", required=True,
+                        help="the run that made --run, as the tables and plots name it")
+    parser.add_argument("--records-name", required=True,
+                        help="the runs that made --model, as the records' tables name them")
     args = parser.parse_args(argv)
 
     try:
@@ -350,7 +633,14 @@ def main(argv=None):
 
     try:
         # read every input
+        RUNS.update(channel=args.run_name, model=args.records_name)
         data = read_inputs(args.run, args.model)
+        tables = read_tables(args.run, args.config, args.model)
+        sheet = args.sheet.read_text()
+        sheet = fill(sheet, "rows", rows_table(tables, args.run_name), args.sheet)
+        sheet = fill(sheet, "model", model_table(tables, args.run_name), args.sheet)
+        sheet = fill(sheet, "records", records_tables(data["detection"], data["false_rate"], args.records_name),
+                     args.sheet)
 
         # draw the curves
         args.out.mkdir(parents=True, exist_ok=True)
@@ -363,6 +653,8 @@ def main(argv=None):
         draw_spike(pyplot, data["spike"]["tt"], args.out / "spike.png")
         draw_detection(pyplot, data["detection"], args.out / "detection.png")
         draw_false_rate(pyplot, data["false_rate"], args.out / "false_rate.png")
+        args.sheet.write_text(sheet)
+        print(args.sheet)
     except DataError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 2
