@@ -302,9 +302,11 @@ def read_tables(run, config, model):
 
 
 def figure_text(value):
-    """A figure to four significant digits, as a table shows it."""
+    """A figure to four significant digits, as a table shows it, and whole from a thousand up."""
     if value == int(value) and abs(value) < 1e6:
         return f"{int(value)}"
+    if 1e3 <= abs(value) < 1e6:
+        return f"{value:.0f}"
     return f"{value:.4g}"
 
 
@@ -409,6 +411,23 @@ def model_table(tables, run_name):
     return lines
 
 
+def corner_table(heading, present, records, cell):
+    """A table with one line for each key (a record's first field) and one column for each corner."""
+    lines = [f"| {heading} | {' | '.join(present)} |", "|---|" + "---|" * len(present)]
+    for key in sorted({row[0] for corner in present for row in records[corner]}):
+        match = {corner: [row for row in records[corner] if row[0] == key] for corner in present}
+        cells = [cell(match[corner][0]) if match[corner] else "not run" for corner in present]
+        lines.append(f"| {figure_text(key)} | {' | '.join(cells)} |")
+    return lines
+
+
+def false_cell(row):
+    code, seconds, pulses, rate = row
+    if pulses == 0:
+        return f"0 in {figure_text(seconds)} s (under {figure_text(1 / seconds)}/s)"
+    return f"{pulses} in {figure_text(seconds)} s ({figure_text(rate)}/s)"
+
+
 def records_tables(detection, false_rate, records_name):
     """Detection and false pulses from the model's records, at the corners that were run."""
     present = [corner for corner in CORNERS if corner in detection]
@@ -416,29 +435,11 @@ def records_tables(detection, false_rate, records_name):
     lines = [f"Model figures, from {records_name}."]
     if missing:
         lines.append(f"Not run at {', '.join(missing)}.")
-    lines += ["", "Spikes detected of those driven, and false pulses in the same record, threshold code 8:", "",
-              f"| Spike at the tissue (uV) | {' | '.join(present)} |", "|---|" + "---|" * len(present)]
-    amplitudes = sorted({row[0] for corner in present for row in detection[corner]})
-    for amplitude in amplitudes:
-        cells = []
-        for corner in present:
-            match = [row for row in detection[corner] if row[0] == amplitude]
-            cells.append(f"{match[0][2]} of {match[0][1]}, {match[0][3]} false" if match else "not run")
-        lines.append(f"| {figure_text(amplitude)} | {' | '.join(cells)} |")
-    lines += ["", "False pulses in the channel's own noise, no spikes:", "",
-              f"| Threshold code | {' | '.join(present)} |", "|---|" + "---|" * len(present)]
-    codes = sorted({row[0] for corner in present for row in false_rate[corner]})
-    for code in codes:
-        cells = []
-        for corner in present:
-            match = [row for row in false_rate[corner] if row[0] == code]
-            if not match:
-                cells.append("not run")
-            elif match[0][2] == 0:
-                cells.append(f"0 in {figure_text(match[0][1])} s (under {figure_text(1 / match[0][1])}/s)")
-            else:
-                cells.append(f"{match[0][2]} in {figure_text(match[0][1])} s ({figure_text(match[0][3])}/s)")
-        lines.append(f"| {code} | {' | '.join(cells)} |")
+    lines += ["", "Spikes detected of those driven, and false pulses in the same record, threshold code 8:", ""]
+    lines += corner_table("Spike at the tissue (uV)", present, detection,
+                          lambda row: f"{row[2]} of {row[1]}, {row[3]} false")
+    lines += ["", "False pulses in the channel's own noise, no spikes:", ""]
+    lines += corner_table("Threshold code", present, false_rate, false_cell)
     return lines
 
 

@@ -24,35 +24,33 @@ hand-written SPICE subcircuit in `cells/`.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/spike_channel.toml` on a copy of the tree
-of commit 2ee7c24, made on 2026-12-24 outside the shared folder, so the lock was not compared
-there. It took 2671 s for the rows (271 CPU-minutes on 8 cores). The preamplifier is the extracted
-layout in every channel bench, and the other blocks are schematics with estimated wire loads. Every
-row but the model's is met at every corner, and no transient stopped. The verdict of that run was
-FAIL only because `signoff/pending` still held the rows that it met. Those rows are removed, and
-what stays open is listed in `signoff/pending`, so the channel is not signed off. `.ci/run` on a
-clean clone of commit 2976d6b, with the same circuit, then gave SIGNOFF OPEN with model_centre the
-only open row, in 48 minutes (279 CPU-minutes).
+The figures below come from one whole `signoff run signoff/spike_channel.toml` on a clone of
+commit c2c412d, made on 2026-12-24 outside the shared folder, so the lock was not compared there.
+It took 32 minutes (1770 s for the rows, 170 CPU-minutes on 8 cores), and its verdict was
+SIGNOFF PASS: every row met at every corner, the real-number model's agreement row included, and
+both planted circuit faults caught. The preamplifier is the extracted layout in every channel
+bench, and the other blocks are schematics with estimated wire loads. The open items of
+`signoff/pending` are parts of the specification that the sign-off's rows do not judge (CI's
+time, the crossings of the corners, the transient stops and the comparator block bench's
+operating point).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Preamplifier gain at 1 kHz, band edges (extracted) | 39 to 41 dB from 300 Hz to 5 kHz | 40.02 dB, 28.6 Hz to 43.4 kHz | 40.02 dB, 24.9 Hz to 47.2 kHz | 40.03 dB, 34.0 Hz to 37.8 kHz | met |
-| Input-referred noise, 300 Hz to 5 kHz (extracted) | at most 8 uVrms (stretch 5) | 2.87 uVrms | 2.72 uVrms | 3.13 uVrms | met |
-| Supply rejection at 1 kHz, input-referred (extracted) | at least 50 dB (stretch 60) | 94.5 dB | 94.3 dB | 93.6 dB | met |
-| vdd to the comparator input at 100 kHz | at least 40 dB | 42.8 dB | 42.9 dB | 42.2 dB | met |
-| Spike-band centre at the chosen code | 2.2 to 3.3 kHz | 2.78 kHz at code 8 | 2.78 kHz at code 8 | 2.72 kHz at code 8 | met |
-| Cutoff ratio and band-pass peak gain at that code | | 3.17, 0.608 | 3.20, 0.612 | 3.13, 0.600 | |
-| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | 10 of 10, 0 false | 10 of 10, 0 false | 10 of 10, 0 false | met |
-| Spikes detected, clean supply | 5 of 5, no false pulse | 5 of 5, 0 false, rest 0.03 mV off its operating point | | | met |
-| Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 13.40 uV (mean 97.1 uV); hysteresis 1.07 to 1.90 mV | | | met |
-| Supply current | at most 50 uA | 23.9 uA | | | met |
-| Lowest phase margin (preamplifier loop on its schematic core) | at least 45 deg | 69.1 deg | 67.2 deg | 68.2 deg | met |
-| Start-up spike, pulses from 3 to 10 ms | 1 of 1, no false pulse | 1 of 1, 0 false | 1 of 1, 0 false | 1 of 1, 0 false | met |
-| Restart after a second power-up and after a dip | 1 of 1 each, no false pulse | 1 of 1 each, 0 false | 1 of 1 each, 0 false | 1 of 1 each, 0 false | met |
-| Trip at threshold codes 0, 8, 15 (code 0 after a power-up) | code 0 at most 1.0 mV and resting low, code 15 at least 10 mV | 0.815, 7.34, 13.05 mV, rests low | 0.88, 7.92, 14.08 mV, rests low | 0.756, 6.80, 12.09 mV, rests low | met |
-| Model band centre against the transistors | within 5% | model not built | | | open |
+`doc/datasheet.md` gives every row at tt, ss_cold and ff_hot with its limit, margin and source,
+the curves, and the model's figures and records, all written by `make datasheet` from that run.
+The main rows, from the same run:
 
-In the detect records the injected noise was 1.012 times the sized value at every corner, the DDA
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Preamplifier gain, lowest and highest from 300 Hz to 5 kHz (extracted) | 39 to 41 dB | 39.93 to 40.37 dB | 39.94 to 40.33 dB | 39.92 to 40.42 dB |
+| Input-referred noise, 300 Hz to 5 kHz (extracted) | at most 8 uVrms (stretch 5) | 2.87 uVrms | 2.72 uVrms | 3.13 uVrms |
+| Supply rejection at 1 kHz, input-referred (extracted) | at least 50 dB (stretch 60) | 94.5 dB | 94.3 dB | 93.6 dB |
+| Spike-band centre at the chosen code | 2.2 to 3.3 kHz | 2.78 kHz at code 8 | 2.78 kHz at code 8 | 2.72 kHz at code 8 |
+| Spikes detected with supply ripple and noise | 10 of 10, no false pulse | 10 of 10, 0 false | 10 of 10, 0 false | 10 of 10, 0 false |
+| Threshold spread, 40 samples at code 15 | sigma at most 20 uV | 13.40 uV; hysteresis 1.07 to 1.90 mV | | |
+| Supply current | at most 50 uA | 23.9 uA | | |
+| Lowest phase margin (loops on the blocks' schematic cores) | at least 45 deg | 69.1 deg | 67.2 deg | 68.2 deg |
+| Model band centre against the transistors (model) | at most 5% | 0.66% | 1.85% | 0.98% |
+
+In the detect records of that run the injected noise was 1.012 times the sized value at every corner, the DDA
 output's noise 0.62 mVrms, and the highest DDA output outside the detection windows, averaged over
 each 10 us ripple period, lay 2.75, 3.37 and 2.05 mV under the trip at tt, ss_cold and ff_hot. Two
 more noise draws at tt, run by hand on commit 6aa2075, also detected 10 of 10 with no false pulse
@@ -60,10 +58,11 @@ more noise draws at tt, run by hand on commit 6aa2075, also detected 10 of 10 wi
 
 The power-on pulse ends at 2.12, 2.21 and 1.97 ms at tt, ss_cold and ff_hot (startup bench), and
 falls over about 100 us. The trip per code is 0.815 mV at tt, 0.88 mV at ss_cold and 0.756 mV at
-ff_hot (trim bench). Over the 40 threshold samples the trip at code 15 spreads with a sigma of
+ff_hot (trim bench), in the same run. Over the 40 threshold samples of the run on commit 2ee7c24,
+with the same circuit and seeds, the trip at code 15 spreads with a sigma of
 1.80 mV at the DDA output, so codes 0 and 15 lie 6.53 and 5.71 mV from code 8 at tt against 5.39 mV.
-The comparator's block bench on the same circuit (`signoff sim signoff/spike_channel.toml
-comparator`) gives 2.02 mV of hysteresis at the DDA output at code 8 and 5.6 us of delay for an
+The comparator's block bench on commit 2ee7c24, whose circuit is the same (`signoff sim
+signoff/spike_channel.toml comparator`), gives 2.02 mV of hysteresis at the DDA output at code 8 and 5.6 us of delay for an
 8 mV step at tt (1.81 mV and 4.9 us at ff_hot, 2.24 mV and 6.2 us at ss_cold). It still reaches
 some of its operating points only through ngspice's fallback (see `signoff/pending`). The preamplifier alone, extracted, gives 39.84 to 39.89 dB at its
 lowest from 300 Hz to 5 kHz and 1.43 fF across Cf (`signoff run signoff/preamp.toml` on a copy of
@@ -74,9 +73,10 @@ The crossings of the corners (`make crossings`) are recorded in `doc/crossings.m
 ## Getting started
 
 The project needs `signoff`, the sign-off command of this design environment (`signoff help`),
-ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with pytest, and a
-Python with the `klayout` module for the layout (`$PYTHON_EXE`; `.ci/run` installs the `klayout`
-package from PyPI where that is missing). Only a run whose last line is `SIGNOFF PASS` is signed
+ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with pytest, Icarus
+Verilog (`iverilog -g2012`, for the real-number model), and a Python with the `klayout` module for
+the layout (`$PYTHON_EXE`; `.ci/run` installs Icarus Verilog from Debian and the `klayout` package
+from PyPI where they are missing). Only a run whose last line is `SIGNOFF PASS` is signed
 off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`, which means
 that the channel is not yet signed off.
 
@@ -98,6 +98,17 @@ The whole sign-off over every corner and mismatch sample is `make signoff` after
 `signoff run signoff/preamp.toml` signs off the drawn preamplifier on its own. CI runs `.ci/run`,
 which installs pytest, runs `make test`, draws the preamplifier and then runs `signoff run` on
 every configuration in `signoff/`.
+
+The model's long records and the datasheet are outside CI:
+
+```
+make model-records CORNER=tt          # likewise ss_cold and ff_hot, about 4 minutes each
+make datasheet RUN=build/signoff/spike_channel RUN_NAME="..." RECORDS_NAME="..."
+```
+
+`make datasheet` draws `doc/plots/` and rewrites the generated tables of `doc/datasheet.md` from
+a whole sign-off run and the records, with the names of the runs that made them; it installs
+matplotlib into `build/venv`.
 
 After any change of a circuit, regenerate the benches' starting points with `make nodesets` and
 commit `benches/nodesets.spice` and `benches/nodesets_stability.spice` with the change.
@@ -156,6 +167,7 @@ channel with an hv inverter and 20 fF of wire on the spike pin).
 | startup | detected, false_pulses, por_end_ms | vdd and iref rise from 0 V in 100 us, one spike at 8 ms, pulses counted from 3 ms to 10 ms |
 | restart | cycle_detected, dip_detected, their false pulses, por_dip_ms | Power-up, supply cut at 0.9 ms and a second power-up at 1 ms, a spike at 8 ms, a dip to 1.8 V for 100 us at 10 ms, a spike at 18 ms |
 | trim | trip_code0_mv, code0_high, trip_code8_mv, trip_code15_mv | Threshold node above vcm_out at codes 15 and 8 from operating points, and at code 0 after a power-up |
+| model | centre_error_pct, and the parameters it writes: pre_gain_db, slow_fc_hz, fast_fc_hz, cutoff_ratio, dda_gain, trip_code8_mv, hysteresis_mv, noise_out_mvrms and more | A command bench (`model/characterise.py`): AC and `.noise` of the whole channel at the chosen cutoff code and a deck of the bias and comparator blocks give the model's parameters; Icarus runs the model over 1 to 10 kHz and both band centres are found the same way |
 | preamp_layout (in `signoff/preamp.toml`) | gain_min_db, cf_wire_ff | The extracted preamplifier alone, closed loop, with the capacitance across Cf |
 | preamp, lpf, bias, dda, comparator | see each deck | Block benches, each block loaded by its next stage |
 
@@ -184,18 +196,20 @@ truncated waveform is an error, never a count of zero.
 | Fault | Patch | Caught by |
 |---|---|---|
 | The DDA's second pair senses the divider one unit too high, so its gain drops from 4 to 4/3 | `tests/faults/dda_wrong_tap.patch` | function_count in `signoff/spike_channel.toml` |
+| The slow scaler's always-on units take their gates from the fast unit's mirror, so the slow cutoff moves up: 2.98 kHz against 1.68 kHz, and the cutoff ratio 1.08 against 3.17 (the model bench at tt on a copy of commit c2c412d with the patch applied, by hand) | `tests/faults/slow_scaler_gate.patch` | function_count in `signoff/spike_channel.toml` |
 | The shield under Cf links one column early and shorts vp to vss | `tests/faults/shield_on_cfp.patch` | LVS in `signoff/preamp.toml` |
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part that is not built yet: the
-real-number model of the channel, its agreement row and its planted fault, the datasheet, the
-remaining transient stops (one threshold sample, and the power-up
-at tt in startup and trim), the trim range at code 15, the run of the crossings and CI's time.
-CI prints that list before it signs off.
+`signoff/pending` lists every part of the specification that is not met or not built yet, with
+its best figure: the transient stops that no run shows now but whose cause is not understood, the
+comparator block bench's operating point, CI's time, and the crossings of the corners. CI prints
+that list before it signs off.
 
 ## Documents
 
+- `doc/datasheet.md`: the IP, its ports, operating conditions and codes, every row at the three
+  corners with its margin and source, the curves, and the real-number model with its records.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the benches that cover them.
 - `doc/failures/`: a short note for each design failure met on the way, with its cause and fix.
 - `benches/crossings.toml` and `make crossings`: each block's shortest bench and the function bench

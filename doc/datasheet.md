@@ -1,0 +1,288 @@
+# spike_channel datasheet
+
+spike_channel is the spike-detection channel of a wearable neural-recording SoC on IHP SG13G2.
+It takes one electrode pair and gives one digital pulse for each extracellular spike of 80 uV,
+while a microcontroller and a radio switch on the same 3.0 to 3.6 V supply. It is analog IP on
+the kit's thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos), cap_cmim capacitors and rppd
+resistors, delivered as hand-written SPICE subcircuits (`cells/`), the preamplifier's layout
+script (`layout/preamp.py`) and a real-number SystemVerilog model (`model/spike_channel.sv`).
+
+The signal path is a capacitive-feedback preamplifier of 40 dB, two first-order gm-C low-pass
+sections in parallel (slow and fast), a differential difference amplifier (DDA) that gives 4
+times the difference of the two sections, so that the channel is a band-pass around 2.7 kHz,
+and a continuous-time comparator with hysteresis that drives the spike pin.
+
+The channel has no logic. Its cutoff and threshold codes are static pins that the SoC sets, and
+nothing in the channel is clocked, so there is no logic bench, no reset test, no OpenROAD flow
+and no logic fault. The specification's logic items do not apply to it.
+
+Every figure below names the run that made it and says where it comes from: the schematic
+blocks with the extracted preamplifier (the channel benches of `signoff/spike_channel.toml`),
+the preamplifier's extracted layout alone (`signoff/preamp.toml`), or the real-number model.
+The figures are not a sign-off: only a `signoff run` whose last line is `SIGNOFF PASS` is one,
+and `signoff/pending` lists what is still open.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V. vss is the substrate. |
+| inp | analog in | Recording electrode. A negative-going spike gives a positive pulse at the DDA output. |
+| inn | analog in | Reference electrode. |
+| iref | analog in | 1 uA reference current into the pin, from a source at vdd. The pin rests about two NMOS Vgs above vss. |
+| cs3..cs0 | static digital | Cutoff code of the slow section. Nominal 8. |
+| cf3..cf0 | static digital | Cutoff code of the fast section. Nominal 8; set it equal to cs. |
+| th3..th0 | static digital | Threshold code. Nominal 8. |
+| spike | digital out | High while the DDA output is above the trip. The benches load it with one hv inverter and 20 fF of wire. |
+
+The codes are CMOS levels referred to vdd and vss, held static; the benches drive them through
+1 kohm with real edges. The top-level subcircuit is `spike_channel` in
+`cells/spike_channel.spice`, with the ports in the order above (inp inn iref cs3 cs2 cs1 cs0 cf3
+cf2 cf1 cf0 th3 th2 th1 th0 spike vdd vss). Its blocks are the subcircuits `preamp`,
+`preamp_core`, `lpf`, `lpf_core`, `dda`, `dda_core`, `comparator` and `bias`: an SoC netlist that
+already uses one of these names must rename it before it includes the channel. The benches
+instantiate the channel as `xdut`, and nothing in the cells or the model depends on that name.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply vdd to vss | 3.0 to 3.6 V, with up to 50 mV of 100 kHz ripple from the SoC's switching loads |
+| Temperature | 0 to 70 C |
+| Reference current | 1 uA into iref |
+| Electrode | 160 pF beside 100 Mohm a side (about 1 Mohm at 1 kHz), with up to 50 mV of DC offset |
+| Sign-off corners | tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C, worst-case passives), ff_hot (ff, 3.6 V, 70 C, best-case passives) |
+
+The channel powers up by itself. A supply detector in the bias block holds the power-on pulse
+while vdd is low, the pulse closes the preamplifier's fast-settle switches, and it ends about
+2 ms after vdd and iref are good (the `por_ms` parameter below), falling over about 100 us. A
+dip of the supply under the detector's level re-arms it. Spikes are detected from about 3 ms
+after the supply rises (startup bench).
+
+## Cutoff code
+
+Each gm-C section is an OTA with a weak-inversion PMOS pair in unity feedback into a capacitor
+C. In weak inversion the pair's transconductance is proportional to its tail current, so the
+section's cutoff is
+
+    fc = gm / (2 pi C),   gm = I_tail / (2 n U_T),   I_tail(code) = I_tail(8) (8 + code) / 16
+
+and the cutoff follows the code as (8 + code) / 16 of its value at code 8, from 0.5 times at
+code 0 to 1.44 times at code 15. The tails at code 8 are 15.7 nA (slow) and 52 nA (fast), into
+18.7 pF each. Both sections take the same code, so the ratio of their cutoffs, and the shape of
+the band-pass, stays the same while its centre moves. The band bench picks the code whose centre
+lies nearest 2.73 kHz at each corner.
+
+## Threshold code
+
+The comparator compares the DDA output with a threshold node that sits above vcm_out by a
+current into a 40 kohm resistor. One 20 nA unit is always on and the code adds 20 nA a step, so
+the upper trip at the DDA output is
+
+    V_trip(th) = (th + 1) x 20 nA x 40 kohm = (th + 1) x 0.8 mV
+
+plus the comparator's offset. 40 nA of hysteresis current, steered onto the threshold node
+while the output is high, puts the lower trip about 1.6 mV under the upper one. Referred to the
+tissue, a trip is V_trip divided by the channel's gain from the tissue to the DDA output at the
+spike's peak (the band-pass peak gain of about 0.6 times the preamplifier's 100 and the DDA's 4).
+The code trims the channel's offset and spread: codes 0 and 15 lie about 6 mV either side of
+code 8 at the DDA output (trim bench, 6.53 and 5.71 mV at tt in the whole run on a clone of commit c2c412d,
+schematic blocks with the extracted preamplifier).
+
+## Rows of the specification
+
+The table is written by `tools/datasheet.py` (`make datasheet`) from the run's
+`spec/values.csv` and the limits in `signoff/spike_channel.limits.toml` and
+`signoff/spike_channel.toml`. Margin is the distance to the nearer limit, positive when met.
+
+<!-- rows begin: generated by tools/datasheet.py, do not edit -->
+Run: signoff run signoff/spike_channel.toml on a clone of commit c2c412d, 2026-12-24, verdict SIGNOFF PASS. Source of each figure: the schematic blocks with the extracted preamplifier unless the Source column says otherwise. A row that holds mismatch samples shows the statistic that its limit holds. A dash marks a corner where the row does not run: rows of mismatch samples run at tt, and a row limited to tt gives its reason in `signoff/spike_channel.toml`. Stretch rows gate nothing. Whether a row is signed off is the run's verdict and `signoff/pending`, not this table.
+
+| Row | Limit | tt | ss_cold | ff_hot | Least margin | Source |
+|---|---|---|---|---|---|---|
+| preamp_gain_min: Preamplifier gain from its input pins, lowest from 300 Hz to 5 kHz (40 dB within 1 dB) | at least 39 dB | 39.93 | 39.94 | 39.92 | 0.9171 dB | schematic blocks with the extracted preamplifier |
+| preamp_gain_max: Preamplifier gain from its input pins, highest from 300 Hz to 5 kHz (40 dB within 1 dB) | at most 41 dB | 40.37 | 40.33 | 40.42 | 0.5781 dB | schematic blocks with the extracted preamplifier |
+| noise: Amplifier input-referred noise from 300 Hz to 5 kHz, electrode noise excluded | at most 8 uVrms | 2.867 | 2.718 | 3.135 | 4.865 uVrms | schematic blocks with the extracted preamplifier |
+| noise_stretch (stretch): Amplifier input-referred noise, stretch goal | at most 5 uVrms | 2.867 | 2.718 | 3.135 | 1.865 uVrms | schematic blocks with the extracted preamplifier |
+| psrr: Input-referred supply rejection at 1 kHz, the worse of preamplifier and whole channel | at least 50 dB | 94.54 | 94.29 | 93.64 | 43.64 dB | schematic blocks with the extracted preamplifier |
+| psrr_stretch (stretch): Input-referred supply rejection at 1 kHz, stretch goal | at least 60 dB | 94.54 | 94.29 | 93.64 | 33.64 dB | schematic blocks with the extracted preamplifier |
+| band_centre: Spike-band centre of the whole channel after choosing the cutoff codes | 2.2 to 3.3 kHz | 2.785 | 2.785 | 2.721 | 0.5151 kHz | schematic blocks with the extracted preamplifier |
+| detect_count: 80 uV spikes detected, of ten in 20 ms, with 50 mV 100 kHz supply ripple | 10 spikes | 10 | 10 | 10 | 0 spikes | schematic blocks with the extracted preamplifier |
+| detect_false: False pulses in the same 20 ms record | at most 0 pulses | 0 | 0 | 0 | 0 pulses | schematic blocks with the extracted preamplifier |
+| function_count: 80 uV spikes detected, of five, clean supply, typical corner | 5 spikes | 5 | — | — | 0 spikes | schematic blocks with the extracted preamplifier |
+| function_false: False pulses in the same record, typical corner | at most 0 pulses | 0 | — | — | 0 pulses | schematic blocks with the extracted preamplifier |
+| threshold_spread: Input-referred threshold spread before trim, 40 fixed-seed mismatch samples: sigma 20 uV, so 3-sigma 60 uV | at most 20 uV | 13.4 | — | — | 6.6 uV | schematic blocks with the extracted preamplifier; sigma of 40 samples |
+| supply_current: Supply current of the whole channel, idle, taken from a transient | at most 50 uA | 23.94 | — | — | 26.06 uA | schematic blocks with the extracted preamplifier |
+| stability: Lowest phase margin of every feedback loop in the channel | at least 45 deg | 69.05 | 67.16 | 68.23 | 22.16 deg | schematic: the blocks' cores, each loop broken by a probe |
+| startup_count: Test spike detected 8 ms after the supply rises from 0 V | 1 spikes | 1 | 1 | 1 | 0 spikes | schematic blocks with the extracted preamplifier |
+| startup_false: Pulses other than the test spike's, from 3 ms to 10 ms after the supply rises | at most 0 pulses | 0 | 0 | 0 | 0 pulses | schematic blocks with the extracted preamplifier |
+| model_centre: Band centre of the real-number model against the transistors | at most 5 % | 0.6589 | 1.848 | 0.9767 | 3.152 % | model against the schematic blocks with the extracted preamplifier |
+| stability_por: Preamplifier phase margin with the power-on pulse high and the fast-settle switches closed | at least 45 deg | 69.05 | 67.16 | 68.23 | 22.16 deg | schematic: the blocks' cores, each loop broken by a probe |
+| trim_code0: Threshold node above vcm_out at threshold code 0, so that a part with a high offset can be trimmed down | at most 1 mV | 0.815 | 0.88 | 0.756 | 0.12 mV | schematic blocks with the extracted preamplifier |
+| trim_code15: Threshold node above vcm_out at threshold code 15, at least 15 units of 0.67 mV | at least 10 mV | 13.05 | 14.08 | 12.09 | 2.091 mV | schematic blocks with the extracted preamplifier |
+| comparator_ripple: vdd to the comparator's differential input at 100 kHz, so that supply ripple stays inside the hysteresis | at least 40 dB | 42.76 | 42.93 | 42.19 | 2.189 dB | schematic blocks with the extracted preamplifier |
+| function_rest: DDA output at rest against its operating point, so that every record starts settled | at most 0.3 mV | 0.02816 | — | — | 0.2718 mV | schematic blocks with the extracted preamplifier |
+| threshold_hysteresis: Hysteresis at the DDA output of every mismatch sample, so that none chatters on noise | at least 0.5 mV | 1.069 | — | — | 0.5692 mV | schematic blocks with the extracted preamplifier; worst of 40 samples |
+| restart_cycle_count: Spike at 8 ms detected after a second power-up 1 ms after the first | 1 spikes | 1 | 1 | 1 | 0 spikes | schematic blocks with the extracted preamplifier |
+| restart_cycle_false: Pulses other than the spike's from 3 ms to 10 ms, after the second power-up | at most 0 pulses | 0 | 0 | 0 | 0 pulses | schematic blocks with the extracted preamplifier |
+| restart_dip_count: Spike at 18 ms detected after the supply dips to 1.8 V for 100 us at 10 ms | 1 spikes | 1 | 1 | 1 | 0 spikes | schematic blocks with the extracted preamplifier |
+| restart_dip_false: Pulses other than the spike's from 13 ms to 20 ms, after the dip | at most 0 pulses | 0 | 0 | 0 | 0 pulses | schematic blocks with the extracted preamplifier |
+| trim_code0_rest: Spike output at threshold code 0 after a power-up, 1 if it rests high; the nominal part must rest low | at most 0 state | 0 | 0 | 0 | 0 state | schematic blocks with the extracted preamplifier |
+<!-- rows end -->
+
+## Curves
+
+Every curve is drawn by `tools/datasheet.py` (`make datasheet`) from the files that the benches
+of the same run wrote into their run folders, and each plot names its bench and source.
+
+![Preamplifier gain](plots/preamp_gain.png)
+
+![Input-referred noise density](plots/noise_density.png)
+
+![Band-pass at cutoff codes 0, 8 and 15](plots/band.png)
+
+![Trip against threshold code](plots/trip.png)
+
+![Supply rejection](plots/psrr.png)
+
+![One detected spike](plots/spike.png)
+
+The preamplifier's layout (`make layout-png`, drawn by `layout/picture.py` from the layout that
+`layout/preamp.py` writes):
+
+![Preamplifier layout](preamp_layout.png)
+
+## Real-number model
+
+`model/spike_channel.sv` models the channel block by block, with the same ports as the
+transistor channel (the analog pins as `real`, the codes and spike as `logic`). It steps each
+block's equation at a fixed step of 1 us, which the benches state as the parameter `STEP`:
+
+- bias: the channel is powered while vdd - vss is at least `vdd_on_v` and iref at least half of
+  `iref_a`; the power-on pulse then lasts `por_s`; every current scales with iref / `iref_a`.
+- preamplifier: gain `pre_gain` with a first-order high-pass at `pre_f_low_hz` (the
+  pseudo-resistors, held at the input while the power-on pulse is high) and a first-order
+  low-pass at `pre_f_high_hz`, limited at the rails.
+- each gm-C section: a first-order low-pass whose cutoff is the measured cutoff at the measured
+  code, times (8 + code) / (8 + measured code), times the bias scale.
+- DDA: gain `dda_gain` with a first-order low-pass at `dda_f_hz` and its output offset.
+- comparator: upper trip `trip_zero_v + th x trip_step_v`, lower trip `hysteresis_v` under it,
+  and a transport delay `cmp_delay_s`.
+- noise (parameter `NOISE`, seeded by `SEED`): white noise of `noise_v_rthz` at the electrode
+  pins, sized so that the model gives the channel's whole noise at the comparator's input.
+
+Each section is discretised exactly (step gain 1 - exp(-2 pi f STEP)), so a figure does not
+depend on the simulator. The parameters are read at time zero from a file named by the plusarg
+`+spike_channel_params=PATH`; a missing, short or garbled file stops the run.
+
+The `model` bench (`python3 model/characterise.py`, run by `signoff` at each corner) simulates
+the blocks through the sign-off's netlist: the whole channel's AC transfer at the chosen cutoff
+code gives the preamplifier's gain and corners, each section's cutoff, the DDA's gain and
+bandwidth and the electrode divider; a `.noise` run gives the whole noise at the comparator's
+input; the bias and comparator blocks give the trip at every threshold code, the hysteresis, the
+delay for a step to 2 mV above the trip, and the power-on level and pulse. The channel deck runs
+at the corner's supply, which it states after the benches' fixture, and the bench stops when the
+channel's supply pin sits more than 1 mV off it. It writes these into
+`spike_channel.params` in its own run folder, sweeps the model in Icarus (`iverilog -g2012`) over
+1 to 10 kHz at 100 points a decade, finds both band centres the same way (the highest point and
+a parabola through it and its neighbours in log frequency and dB), and prints
+`centre_error_pct`, held by the row model_centre (at most 5%).
+
+<!-- model begin: generated by tools/datasheet.py, do not edit -->
+Run: signoff run signoff/spike_channel.toml on a clone of commit c2c412d, 2026-12-24, verdict SIGNOFF PASS, the `model` bench at each corner. Block figures are the schematic blocks with the extracted preamplifier; the model's centre is the real-number model with these parameters.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cutoff code of both sections (`code_chosen`) | 8 | 8 | 8 |
+| preamplifier midband gain (dB) (`pre_gain_db`) | 40.02 | 40.02 | 40.03 |
+| preamplifier low corner (Hz) (`pre_f_low_hz`) | 28.58 | 24.88 | 34 |
+| preamplifier high corner (Hz) (`pre_f_high_hz`) | 43424 | 47172 | 37834 |
+| slow section cutoff (Hz) (`slow_fc_hz`) | 1680 | 1659 | 1658 |
+| fast section cutoff (Hz) (`fast_fc_hz`) | 5333 | 5308 | 5192 |
+| fast over slow cutoff (`cutoff_ratio`) | 3.174 | 3.2 | 3.131 |
+| DDA gain (`dda_gain`) | 3.997 | 3.997 | 3.997 |
+| DDA closed-loop bandwidth (Hz) (`dda_f_hz`) | 11200 | 11333 | 10611 |
+| electrode divider, tissue to pins (`electrode_gain`) | 0.9381 | 0.9325 | 0.9436 |
+| upper trip at threshold code 8 (mV) (`trip_code8_mv`) | 7.477 | 8.086 | 6.9 |
+| trip step per threshold code (mV) (`trip_step_mv`) | 0.8157 | 0.8803 | 0.7557 |
+| comparator offset (mV) (`comparator_offset_mv`) | 0.1356 | 0.1627 | 0.09792 |
+| hysteresis (mV) (`hysteresis_mv`) | 2.067 | 2.283 | 1.834 |
+| comparator delay, 2 mV overdrive (us) (`cmp_delay_us`) | 9.393 | 10.51 | 8.299 |
+| supply detector level (V) (`vdd_on_v`) | 2.349 | 2.671 | 1.935 |
+| power-on pulse (ms) (`por_ms`) | 2.05 | 2.122 | 1.919 |
+| whole noise at the comparator input, 10 Hz to 100 kHz (mVrms) (`noise_out_mvrms`) | 0.588 | 0.556 | 0.6359 |
+| model noise density at the electrode pins (nV/√Hz) (`noise_nv_rthz`) | 34 | 31.93 | 37.92 |
+| band centre of the channel (kHz) (`channel_centre_khz`) | 2.785 | 2.771 | 2.713 |
+| band centre of the model (kHz) (`model_centre_khz`) | 2.767 | 2.72 | 2.687 |
+| centre error (%) (`centre_error_pct`) | 0.6589 | 1.848 | 0.9767 |
+<!-- model end -->
+
+`model/spike_channel_tb.sv` checks the model against its own parameters (`make test` runs it
+through `tests/test_model.py`): a sine at the centre gives the predicted gain, a slow ramp trips
+the comparator at the trip and releases it one hysteresis lower, a known spike train gives its
+known count through `measure/count_spikes.py`, and a missing or garbled parameter file fails.
+
+### Model records
+
+Detection against spike amplitude and the false-pulse rate need records too long for
+transistors, so they run on the model, with the parameters that the model bench wrote at the
+same corner. They are make targets, outside CI:
+
+    make model-records CORNER=tt        # likewise ss_cold and ff_hot
+
+which runs the model bench at the corner into `build/model/CORNER.sim` and then
+`model/records.py` into `build/model/CORNER`. The detection record drives 200 biphasic spikes
+2 ms apart through the electrode's gain, at 40 to 120 uV at the tissue, with the channel's noise
+on (seed 1, the same draw at every amplitude), at the chosen cutoff code and threshold code 8.
+The false-pulse record runs 10 s of the channel's noise alone into twelve comparators at
+threshold codes 4 to 15. `measure/count_spikes.py` counts both. A false-pulse count of zero
+means a rate under one pulse in the record, 0.1 per second.
+
+<!-- records begin: generated by tools/datasheet.py, do not edit -->
+Model figures, from make model-records at tt on commit f4df009 and at ss_cold and ff_hot on commit c2c412d, 2026-12-24 (the model and its tt parameters are the same on both).
+
+Spikes detected of those driven, and false pulses in the same record, threshold code 8:
+
+| Spike at the tissue (uV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 40 | 0 of 200, 0 false | 0 of 200, 0 false | 0 of 200, 0 false |
+| 50 | 4 of 200, 0 false | 0 of 200, 0 false | 39 of 200, 0 false |
+| 60 | 108 of 200, 0 false | 34 of 200, 0 false | 181 of 200, 0 false |
+| 70 | 200 of 200, 0 false | 187 of 200, 0 false | 200 of 200, 0 false |
+| 80 | 200 of 200, 0 false | 200 of 200, 0 false | 200 of 200, 0 false |
+| 90 | 200 of 200, 0 false | 200 of 200, 0 false | 200 of 200, 0 false |
+| 100 | 200 of 200, 0 false | 200 of 200, 0 false | 200 of 200, 0 false |
+| 110 | 200 of 200, 0 false | 200 of 200, 0 false | 200 of 200, 0 false |
+| 120 | 200 of 200, 0 false | 200 of 200, 0 false | 200 of 200, 0 false |
+
+False pulses in the channel's own noise, no spikes:
+
+| Threshold code | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 4 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+| 5 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+| 6 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+| 7 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+| 8 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+| 9 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+| 10 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+| 11 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+| 12 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+| 13 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+| 14 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+| 15 | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) | 0 in 10 s (under 0.1/s) |
+<!-- records end -->
+
+![Detection against amplitude](plots/detection.png)
+
+![False-pulse rate](plots/false_rate.png)
+
+The model's noise is white at the electrode pins. The transistors' noise rises below about
+1 kHz, where the band-pass gives little gain, so the model's whole noise matches the channel's
+but its spectrum does not, and the records are model figures, not a prediction of the channel's
+own rate of rare events.
+
+## Open items
+
+`signoff/pending` holds every row not met and every part not built yet, with its best figure and
+its reason. CI prints it before it signs off.
