@@ -463,7 +463,7 @@ def save(pyplot, figure, title, source, path):
     """Title, source footnote and file; print the file's name."""
     figure.suptitle(title, fontsize=11)
     run = RUNS["model"] if source == MODEL else RUNS["channel"]
-    figure.text(0.01, 0.01, f"Source: {source}. Run: {run}", fontsize=6, color="0.35", wrap=True)
+    figure.text(0.01, 0.01, f"Drawn by tools/datasheet.py. Source: {source}. Run: {run}", fontsize=6, color="0.35", wrap=True)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     try:
         figure.savefig(path, dpi=DPI)
