@@ -4,9 +4,11 @@ Design review
 The plan of the channel was reviewed before any circuit was drawn. The reviewers worked concrete
 cases through the plan by hand arithmetic and reported only the faults that they could show. A
 second reading of the plan later added two cases (10 and 11), and a review of the first circuits
-added cases 12 to 21, in the second table. Every fault below was fixed in the
-plan or in the first circuits, and each one is covered by a bench of the sign-off configuration
-``signoff/spike_channel.toml``. The figures that these benches print are listed in the README with
+added cases 12 to 24, in the second table. A review of the channel with its corners closed added
+cases 25 to 29, in the third table. Every fault of the first two tables was fixed in the plan or
+in the circuits, or is open in ``signoff/pending``, and each one is covered by a bench of the
+sign-off configuration ``signoff/spike_channel.toml``. The faults of the third table are not
+mended yet, and each is open in ``signoff/pending``. The figures that these benches print are listed in the README with
 the run that made them. Where a bench gives no figure at a corner, or a figure misses, the row is
 open in ``signoff/pending``.
 
@@ -250,3 +252,75 @@ stand-ins are not fixes, and no limit was eased.
      - Crossing corners unchecked
      - Not mended yet; listed in ``signoff/pending`` under ``crossings``.
      - ``doc/crossings.md`` records every figure and failure of that run.
+
+Third round
+-----------
+
+The channel at commit e0459b2, with every row met at three corners and the preamplifier drawn and
+extracted, was read as netlists and benches. Each fault was then run on the whole channel with the
+project's fixture, nodesets start and spike counter, changing only the stimulus or the electrode
+lines. None of these runs is a bench of the sign-off yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - At power-up vn and vp rise about 1.47 V and kick each electrode by about 88 mV through Cin,
+       which decays with the electrode's 100 Mohm and 170 pF (17 ms). The benches' electrodes are
+       equal, so the kicks cancel. With a 176 pF reference electrode, six spikes from 8 ms gave 3
+       detections and 5 false pulses at tt (3 and 4 at ss_cold), with the DDA output 10.7 mV over
+       vcm_out at 8 ms. With 1.6 nF beside 10 Mohm the preamplifier sat at the rail past 19 ms.
+     - Start-up fails with unmatched electrodes
+     - Not mended yet. A fast-settle phase through the electrodes' settling, or an overload
+       detector that closes the fast-settle switches, with a start-up time in the datasheet.
+     - Not built; ``recovery`` in ``signoff/pending``. Start-up rows with both reference
+       electrodes at every corner are to cover it.
+   * - 26
+     - Above vn the pseudo-resistor's source is vn and its Vgs stays at the replica's, so it
+       carries at most about 0.5 pA and Cf relaxes at 2 to 5 mV/ms. A 10 mV electrode step drove
+       pre_out about 0.94 V up; at ss_cold 2 of 20 spikes were detected and none after the step.
+       At tt and ff_hot the output stayed in its swing and 20 of 20 were detected.
+     - Blind for hundreds of milliseconds after an artefact at ss_cold
+     - Not mended yet. An overload detector on pre_out, and a pseudo-resistor that conducts
+       strongly for large signals of either sign.
+     - Not built; ``recovery`` in ``signoff/pending``. Rows for a 10 mV step of each sign at every
+       corner are to cover it.
+   * - 27
+     - The supply detector takes its current from iref, so a reference that loses compliance in a
+       dip could leave the power-on pulse unarmed. Run with a reference that needs 0.2 to 0.4 V of
+       compliance: the second power-up and the 1.8 V dip each re-armed the pulse (2.17 ms at tt,
+       2.27 ms at ss_cold) and the next spike was detected.
+     - Not shown
+     - None needed at these corners.
+     - That run only; ``restart`` covers the dip with the benches' reference.
+   * - 28
+     - The detect rows run the nominal part. At the DDA output the trip spreads with a sigma of
+       1.80 mV, while an 80 uV spike peaks about 3.7 mV over the trip at code 8 and the highest
+       excursion outside the windows lies 2.05 mV under it at ff_hot, so an untrimmed part misses
+       or fires a few percent of the time.
+     - The threshold code is a trim with no procedure
+     - Not mended yet. A trim procedure for the SoC, and detect with ripple and noise on the
+       samples with the highest and lowest trip at their trimmed codes.
+     - Not built; ``trim_procedure`` in ``signoff/pending``.
+   * - 29
+     - Each threshold unit returns its 20 nA through the threshold resistor into vcm_out, which
+       moves about 7.25 mV a code with a 7.4 us time constant, while the DDA output follows only to
+       about 10 kHz. A step of th from 8 to 5 leaves the DDA output millivolts over the new trip
+       for some microseconds.
+     - A false pulse at each code change
+     - Not mended yet. A complementary path so that vcm_out carries the same current at every
+       code, or a settling time stated from a bench.
+     - Not built; ``code_step`` in ``signoff/pending``.
+
+The same runs found the channel sound in these cases at three corners: spikes of 70 uV, narrow and
+wide spikes, a positive-first spike, random intervals, supply ripple with noise, a 5 ms supply
+ramp and a brown-out to 2.7 V each detected every spike with no false pulse. A 2 mV electrode step
+gives one pulse of its own, and when it drives the output up that pulse can cover the next
+spike's window (0.93 ms). 50 Hz hum of 1 mVpp at the electrode cost 1 of 10 spikes at tt and 3 at
+ss_cold.

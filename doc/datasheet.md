@@ -89,6 +89,17 @@ The code trims the channel's offset and spread: codes 0 and 15 lie about 6 mV ei
 code 8 at the DDA output (trim bench, 6.53 and 5.71 mV at tt in the whole run on a clone of commit c2c412d,
 schematic blocks with the extracted preamplifier).
 
+## Overload and known limits
+
+A 2 mV step at the electrode gives one pulse of its own, and when the step drives the output up
+that pulse can cover the next spike's window, about 0.93 ms. 50 Hz hum of 1 mVpp at the electrode
+cost 1 of 10 spikes at tt and 3 at ss_cold. Larger events are not handled yet: a reference
+electrode much larger than the recording one leaves the channel firing or blind after power-up,
+and a 10 mV electrode step holds the preamplifier saturated for hundreds of milliseconds at
+ss_cold. These figures come from the runs of the design review's third round (schematic blocks
+with the extracted preamplifier, commit e0459b2), and the open cases are listed in
+`signoff/pending`.
+
 ## Rows of the specification
 
 The table is written by `tools/datasheet.py` (`make datasheet`) from the run's
