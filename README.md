@@ -3,10 +3,11 @@
 spike_channel is the spike-detection channel of a wearable neural-recording SoC on IHP SG13G2.
 It takes one electrode pair and gives one clean digital pulse for each extracellular spike of
 80 uV, while a microcontroller and a radio switch on the same 3.0 to 3.6 V supply. A
-capacitive-feedback preamplifier gives 40 dB. Two first-order gm-C low-pass sections near
-1.55 kHz and 4.8 kHz follow it in parallel, and a differential difference amplifier (DDA) takes
+capacitive-feedback preamplifier gives 40 dB. Two first-order gm-C low-pass sections follow it
+in parallel, with cutoffs of 1.68 kHz and 5.33 kHz at code 8 at tt (band bench, CI run on commit
+2361a20) against the specification's 1.55 kHz and 4.8 kHz, so their ratio is kept, and a differential difference amplifier (DDA) takes
 both sections at its gates and gives 4 times their difference. That difference of low-pass
-filters is a band-pass centred near 2.7 kHz, and because it is formed at the DDA's gates, the
+filters is a band-pass centred near 2.78 kHz, and because it is formed at the DDA's gates, the
 high-impedance gm-C outputs see only gate capacitance. A continuous-time comparator with
 hysteresis turns the DDA output into the spike pulse.
 
@@ -15,9 +16,9 @@ sg13_hv_pmos), cap_cmim capacitors and rppd resistors, for 0 to 70 C. Every bloc
 hand-written SPICE subcircuit in `cells/`.
 
 ```
- tissue - electrode - inp -+                   +- lpf slow (1.55 kHz) -+
+ tissue - electrode - inp -+                   +- lpf slow (1.68 kHz) -+
                            +- preamp (40 dB) --+                       +- dda (x4) - comparator - spike
- tissue - reference - inn -+      |            +- lpf fast (4.8 kHz) --+      |            |
+ tissue - reference - inn -+      |            +- lpf fast (5.33 kHz) -+      |            |
                                   | vcm_pre, por     |         |              | vcm_out    | ith
  iref - bias: mirrors, vcm_pre, vcm_out, power-on pulse, scalers cs[3:0] and cf[3:0], threshold th[3:0]
 ```
@@ -94,7 +95,8 @@ make test
 ```
 
 The whole sign-off over every corner and mismatch sample is `make signoff` after `make layout`
-(about 45 minutes on 8 cores, because each detect record takes about 40 CPU-minutes). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`.
+(28 minutes on 8 cores and 164 CPU-minutes in the CI run on commit 2361a20, of which the three
+detect records took about 76 and the 40 threshold samples about 41 job-minutes). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`.
 `signoff run signoff/preamp.toml` signs off the drawn preamplifier on its own. CI runs `.ci/run`,
 which installs pytest, runs `make test`, draws the preamplifier and then runs `signoff run` on
 every configuration in `signoff/`.
@@ -127,16 +129,22 @@ commit `benches/nodesets.spice` and `benches/nodesets_stability.spice` with the 
 
 ## Blocks
 
-| Block | File | Circuit | Current at tt |
+| Block | File | Circuit | vdd current at tt |
 |---|---|---|---|
-| Preamplifier | `cells/preamp.spice`, drawn by `layout/preamp.py` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, one weak-inversion NMOS pseudo-resistor a side (0.3/42 um) whose gate a 16 nA replica holds at about 2e-11 S, and fast-settle switches closed by the power-on pulse | 12 uA |
-| Low-pass section | `cells/lpf.spice` | Single-stage OTA with a weak-inversion PMOS pair, in unity feedback into 18.7 pF of cap_cmim. Two instances, 15.7 nA and 52 nA tails at code 8 | 0.05 uA and 0.1 uA |
-| Difference stage | `cells/dda.spice` | Two-stage Miller DDA, both tails from one common-centroid mirror, NMOS output device referred to vss, rppd divider R2 = 3 R1 of four 100 kohm units | 3.1 uA |
-| Comparator | `cells/comparator.spice` | PMOS input stage with 100 fF and an NMOS clamp on its output, NMOS gain stage with 100 fF on its output, three inverters, threshold resistor of 40 kohm on vcm_out, and 40 nA of hysteresis current steered onto the threshold node by an NMOS pair on the first stage's two outputs | 1.5 uA idle |
-| Bias | `cells/bias.spice` | Stacked NMOS diode for iref with cascoded 1 uA mirrors behind an RC filter on their gates, two-step division to 0.98 nA and 3.2 nA units with (8 + code) scalers switched by PMOS, 20 nA threshold units (one always on), vcm_pre and vcm_out (20.6 pF) references, power-on pulse with a supply detector that re-arms it and a current-limited fall of about 100 us | 5.8 uA |
+| Preamplifier | `cells/preamp.spice`, drawn by `layout/preamp.py` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, one weak-inversion NMOS pseudo-resistor a side (0.3/42 um) whose gate a 16 nA replica holds at about 2e-11 S, and fast-settle switches closed by the power-on pulse | 12.1 uA |
+| Low-pass section | `cells/lpf.spice` | Single-stage OTA with a weak-inversion PMOS pair, in unity feedback into 18.7 pF of cap_cmim. Two instances, 15.7 nA and 52 nA tails at code 8 | 0.03 uA and 0.11 uA |
+| Difference stage | `cells/dda.spice` | Two-stage Miller DDA, both tails from one common-centroid mirror, NMOS output device referred to vss, rppd divider R2 = 3 R1 of four 100 kohm units | 3.15 uA |
+| Comparator | `cells/comparator.spice` | PMOS input stage with 100 fF and an NMOS clamp on its output, NMOS gain stage with 100 fF on its output, three inverters, threshold resistor of 40 kohm on vcm_out, and 40 nA of hysteresis current steered onto the threshold node by an NMOS pair on the first stage's two outputs | 1.57 uA idle |
+| Bias | `cells/bias.spice` | Stacked NMOS diode for iref with cascoded 1 uA mirrors behind an RC filter on their gates, two-step division to 0.98 nA and 3.2 nA units with (8 + code) scalers switched by PMOS, 20 nA threshold units (one always on), vcm_pre and vcm_out (20.6 pF) references, power-on pulse with a supply detector that re-arms it and a current-limited fall of about 100 us | 5.91 uA |
 | Top level | `cells/spike_channel.spice` | Wires the blocks, with estimated wire loads | |
 
-The preamplifier's layout is 297 x 253 um. Its capacitor array holds 264 cap_cmim units in a
+The block currents are each block's own vdd current at the operating point at tt, from the
+supply bench run by hand on a copy of commit 2361a20 with a 0 V source in each block's supply
+line (schematic blocks with the extracted preamplifier). They add up to 22.9 uA. The other 1.0 uA of
+the 23.9 uA that the bench's supply source gave there is the reference current into iref, which
+the fixture draws from vdd.
+
+The preamplifier's layout is 296.6 x 252.5 um (`make layout`). Its capacitor array holds 264 cap_cmim units in a
 common-centroid pattern inside a ring of dummies, Cf sits on the array's edge with a grounded
 shield, the input pair is split into ABBA/BAAB rows with dummies, and the OTA's matched pairs are
 interdigitated. `signoff/preamp.toml` checks DRC, LVS and the extracted capacitance, and every
@@ -162,7 +170,7 @@ channel with an hv inverter and 20 fF of wire on the spike pin).
 | detect | detected, false_pulses, noise_in_uvrms, injected_uvrms, dda_noise_mvrms, outside_margin_mv | 20 ms, ten spikes 2 ms apart, 50 mV 100 kHz square ripple with 5 ns edges on vdd, and seeded noise of the channel's own input-referred density from a `.noise` run with the ripple off; no figure if the injected noise is 20% off |
 | function | detected, false_pulses, dda_peak_mv, dda_rest_shift_mv | 10 ms, five spikes, clean supply, no added noise |
 | threshold | input_uv, hysteresis_mv, dda_gain, lowest_low_code | One mismatch sample per run at threshold code 15; bisection of the spike amplitude with the same sample |
-| supply | current_ua | Mean vdd current over 1 ms of an idle transient, iref not counted |
+| supply | current_ua | Mean vdd current over 1 ms of an idle transient, with the 1 uA reference current, which the fixture draws from vdd |
 | stability | pm_min_deg, pm_pre_por_deg | Loop gain of the preamplifier (power-on pulse low and high), both sections and the DDA, each loop broken at an amplifier gate by a probe source that keeps the DC point |
 | startup | detected, false_pulses, por_end_ms | vdd and iref rise from 0 V in 100 us, one spike at 8 ms, pulses counted from 3 ms to 10 ms |
 | restart | cycle_detected, dip_detected, their false pulses, por_dip_ms | Power-up, supply cut at 0.9 ms and a second power-up at 1 ms, a spike at 8 ms, a dip to 1.8 V for 100 us at 10 ms, a spike at 18 ms |
