@@ -9,6 +9,7 @@
 .param vdd=3.3 ripple=0 ramp=0 cycle=0 dip=0 acvdd=0 actis=1
 .param ccode=8 tcode=8
 .param amp=80u t0=1m period=2m nspk=5 nsig=0 tsample=10u
+.param cref=160p rref=100meg step=0 tfall=10 trise=20
 
 * supply: 1 ohm source with 100 pF of decoupling, optional 100 kHz square ripple with 5 ns edges, optional 100 us ramp from 0 V
 * A clean supply gets no edges at all, to spare the simulator 4000 breakpoints.
@@ -40,11 +41,13 @@ vtis tis tis_noise dc 0 ac {actis}
 bmark mark 0 v = active(time) && phase(time) < 0.6m ? 1 : 0
 
 * recording electrode with its 50 mV offset, and the reference electrode
-voff tis el_rec 0.05
+* The recovery benches give the reference electrode other values (cref, rref), and move the recording
+* electrode by step at tfall and back at trise, with 5 ns edges; by default both times lie past every run.
+voff tis el_rec pwl(0 0.05 {tfall} 0.05 {tfall + 5n} {0.05 + step} {trise} {0.05 + step} {trise + 5n} 0.05)
 cel_rec el_rec inp 160p
 rel_rec el_rec inp 100meg noisy=0
-cel_ref 0 inn 160p
-rel_ref 0 inn 100meg noisy=0
+cel_ref 0 inn {cref}
+rel_ref 0 inn {rref} noisy=0
 
 * static code pins through 1 kohm
 vcs3 cs3_d 0 {vdd*bit(ccode, 8)}

@@ -67,6 +67,30 @@ XCprgate prgate vss cap_cmim w=26u l=26u $ 1 pF, holds the gates against couplin
 XMswn vn por out vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Ron well under 30 kohm keeps the follower stable
 XMswp vp por vcm vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMswn so injection and leakage cancel at out
 
+* detect overload on out
+* A pair at 0.25 uA with W/L 1/8 passes 80% of its tail on the out side about 0.12 V above vcm,
+* so spikes, ripple and hum stay inside the window at every corner.
+XMwtail wtail nbias vss vss sg13_hv_nmos w=0.6u l=15u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.25 uA, half the sink reference
+XMwa wa out wtail vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong inversion sets the window
+XMwb wb vcm wtail vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as XMwa
+XMwla wa wa vdd vdd sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode load
+XMwlb wb wb vdd vdd sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the pair's drains alike
+XMwca ovl wa vdd vdd sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies the out side
+XMwra ovl nbias vss vss sg13_hv_nmos w=0.48u l=15u ng=1 as=0.1632p ad=0.1632p ps=1.64u pd=1.64u $ 0.2 uA, trips at 80% of the tail
+
+* clamp out at the window's edge
+* Above the edge the copy's excess over 0.2 uA, at most 50 nA, flows into XMcdiode, and XMclamp sinks
+* a five-hundredth of it from vp, which pulls out down as a current into vn would. The divider keeps
+* the loop, an integrator on Cf, well inside the preamplifier's own bandwidth, and keeps XMcdiode's
+* pole fast at the picoamperes that hold out at the edge. Below vn the pseudo-resistor conducts
+* strongly, so the lower side needs no clamp.
+* At rest ovl sits about 0.1 V above vss, where XMcdiode leaks nanoamperes at 70 C. XMclamp is made
+* small so that its share of that, sunk from vp, stays near a picoampere: any DC current through the
+* pseudo-resistors raises their conductance and the low corner (150 Hz at ff_hot with W/L 0.1).
+* It has no dummy on vn, whose leakage would have to pass XMprn's weak side.
+XMcdiode ovl ovl vss vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ takes the excess, W/L 10
+XMclamp vp ovl vss vss sg13_hv_nmos w=0.3u l=15u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ W/L 0.02, a five-hundredth of the excess
+
 * close the feedback
 * Bottom plates (minus) face vn and vp. The kit puts a 55 mohm resistor in series with the top plate, and
 * 100 of them on a pseudo-resistor node leave enough round-off current to move its DC level by 0.4 V.

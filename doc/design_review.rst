@@ -5,10 +5,12 @@ The plan of the channel was reviewed before any circuit was drawn. The reviewers
 cases through the plan by hand arithmetic and reported only the faults that they could show. A
 second reading of the plan later added two cases (10 and 11), and a review of the first circuits
 added cases 12 to 24, in the second table. A review of the channel with its corners closed added
-cases 25 to 29, in the third table. Every fault of the first two tables was fixed in the plan or
-in the circuits, or is open in ``signoff/pending``, and each one is covered by a bench of the
-sign-off configuration ``signoff/spike_channel.toml``. The faults of the third table are not
-mended yet, and each is open in ``signoff/pending``. The figures that these benches print are listed in the README with
+cases 25 to 29, in the third table, and the work on the recovery scheme added cases 30 to 35, in
+the fourth. Every fault of the first two tables was fixed in the plan or in the circuits, or is
+open in ``signoff/pending``, and each one is covered by a bench of the sign-off configuration
+``signoff/spike_channel.toml``. Cases 25 and 26 are mended by the preamplifier's output clamp and
+covered by the recovery benches; cases 28 and 29 are not mended yet, and each is open in
+``signoff/pending``. The figures that these benches print are listed in the README with
 the run that made them. Where a bench gives no figure at a corner, or a figure misses, the row is
 open in ``signoff/pending``.
 
@@ -277,20 +279,23 @@ lines. None of these runs is a bench of the sign-off yet.
        detections and 5 false pulses at tt (3 and 4 at ss_cold), with the DDA output 10.7 mV over
        vcm_out at 8 ms. With 1.6 nF beside 10 Mohm the preamplifier sat at the rail past 19 ms.
      - Start-up fails with unmatched electrodes
-     - Not mended yet. A fast-settle phase through the electrodes' settling, or an overload
-       detector that closes the fast-settle switches, with a start-up time in the datasheet.
-     - Not built; ``recovery`` in ``signoff/pending``. Start-up rows with both reference
-       electrodes at every corner are to cover it.
+     - An overload window on pre_out whose excess current flows into vn, so pre_out is held at
+       about 0.12 V above vcm while the electrodes settle and the DDA output stays near vcm_out.
+       The start-up time is 100 ms. A longer fast-settle phase was not needed.
+     - ``recovery`` (176 pF reference) and ``recovery_large`` (1.6 nF beside 10 Mohm) at every
+       corner: three spikes from 100 ms and every pulse from 100 ms on, after a power-up from
+       0 V (rows ``recovery_start_*`` and ``recovery_large_*``).
    * - 26
      - Above vn the pseudo-resistor's source is vn and its Vgs stays at the replica's, so it
        carries at most about 0.5 pA and Cf relaxes at 2 to 5 mV/ms. A 10 mV electrode step drove
        pre_out about 0.94 V up; at ss_cold 2 of 20 spikes were detected and none after the step.
        At tt and ff_hot the output stayed in its swing and 20 of 20 were detected.
      - Blind for hundreds of milliseconds after an artefact at ss_cold
-     - Not mended yet. An overload detector on pre_out, and a pseudo-resistor that conducts
-       strongly for large signals of either sign.
-     - Not built; ``recovery`` in ``signoff/pending``. Rows for a 10 mV step of each sign at every
-       corner are to cover it.
+     - The same clamp pulls pre_out back within microseconds of the step. The pseudo-resistor
+       was left one-sided (case 33).
+     - ``recovery`` at every corner: a 10 mV fall and a 10 mV rise of the recording electrode
+       with 5 ns edges, three spikes from 5 ms after each and every pulse from then on (rows
+       ``recovery_fall_*`` and ``recovery_rise_*``).
    * - 27
      - The supply detector takes its current from iref, so a reference that loses compliance in a
        dip could leave the power-on pulse unarmed. Run with a reference that needs 0.2 to 0.4 V of
@@ -324,3 +329,71 @@ ramp and a brown-out to 2.7 V each detected every spike with no false pulse. A 2
 gives one pulse of its own, and when it drives the output up that pulse can cover the next
 spike's window (0.93 ms). 50 Hz hum of 1 mVpp at the electrode cost 1 of 10 spikes at tt and 3 at
 ss_cold.
+
+Fourth round
+------------
+
+The recovery scheme was built and run on copies of the working tree after commit 1df8f16. These
+cases came up on the way, each with its failure note in ``doc/failures/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - A reset that closes the fast-settle switches whenever pre_out leaves its window throws
+       pre_out back across the window. With the 1.6 nF reference it repeated every 0.3 to 0.6 ms,
+       the DDA output swung by up to 200 mV at each reset, and the transient stopped on one of
+       the comparator's edges at 3.32 ms (tt, schematic preamplifier).
+     - Start-up never quiet, transient stops
+     - A clamp that holds pre_out at the window's edge instead of a reset.
+     - ``recovery_large`` at every corner.
+   * - 31
+     - The clamp through the fast-settle switches could not turn them on at ss_cold, where the
+       diode into their gate node left it near 2.0 V, and with two integrators in its loop it
+       oscillated at ff_hot (pre_out 80 to 250 mV above vcm_pre, the DDA output -178 to +92 mV).
+     - Start-up fails at ss_cold and ff_hot
+     - The excess current flows into the feedback network through one NMOS, so Cf is the loop's
+       only integrator (cases 32 and 34).
+     - ``recovery`` and ``recovery_large`` at every corner.
+   * - 32
+     - With a 1 um by 1 um clamp device into vn, the preamplifier layout bench's operating point at
+       ss_cold was reached only by ngspice's transient fallback, in a state that drew 9.30 uA
+       against the settled 12.13 uA.
+     - An unsettled start in a block bench
+     - The clamp device was made 0.3 um by 4 um; case 34 replaced it.
+     - ``signoff run signoff/preamp.toml``: the operating point converges by gmin stepping at every
+       corner; by hand at ss_cold with vcm from 1.30 to 1.60 V.
+   * - 33
+     - After the clamp lets go, pre_out sits up to about 0.12 V above vcm and relaxes through the
+       one-sided pseudo-resistor at 2 to 5 mV/ms, which moves the DDA output down by up to 2.05 mV
+       for some milliseconds (ff_hot, 5 ms after the rise, in the recovery runs named in the
+       README).
+     - Less margin against the trip for a while after an overload
+     - Not mended. A pseudo-resistor that conducts strongly on both sides would shorten it.
+     - The recovery rows print the preamplifier and DDA levels before each counting window
+       (``pre_*_mv``, ``dda_*_mv``).
+   * - 34
+     - A current into vn integrates on Cf, and the window pair's 1 uS put the clamp loop's
+       crossover near 1.6 MHz, past the preamplifier's 32 kHz. In the drawn preamplifier the clamp
+       oscillated (pre_out 70 to 121 mV above vcm_pre, the DDA output -24 to +31 mV), and the
+       1.6 nF bench stopped at 5.17 ms at every corner.
+     - Start-up fails in the drawn preamplifier
+     - The excess flows into an NMOS diode of W/L 10, and a mirror sinks a fraction of it from vp
+       (a hundredth at first, a five-hundredth after case 35).
+     - ``clamp`` (pre_out 0.5 ms after a 10 mV fall, every corner, row ``clamp_level``, with the
+       planted fault ``window_reference``), ``recovery`` and ``recovery_large``.
+   * - 35
+     - At rest the clamp's diode node sits about 0.1 V above vss, where the W/L 10 diode leaks
+       nanoamperes at 70 C, and a W/L 0.1 mirror sank a hundredth of that from vp. Any DC current
+       through the pseudo-resistors raises their conductance: at ff_hot the low corner rose to
+       150 Hz and the lowest in-band gain fell to 39.13 dB. A dummy on vn made it worse.
+     - Gain margin lost at ff_hot
+     - XMclamp is W/L 0.02 (0.3 um by 15 um), a five-hundredth, with no dummy on vn: at ff_hot
+       64 Hz and 39.85 dB, against about 25 Hz and 39.90 dB before the clamp.
+     - ``preamp_ac`` and ``preamp_noise`` at every corner.

@@ -183,6 +183,19 @@ def pair_units(pattern):
 
 
 ROWS = {
+    # overload window
+    "window": ("n", "vss", [
+        ("mos", 0.6, 15, 1, "wtail", "nbias", "vss"),
+        ("mos", 0.5, 4, 1, "wa", "out", "wtail"),
+        ("mos", 0.5, 4, 1, "wb", "vcm", "wtail"),
+        ("mos", 0.48, 15, 1, "ovl", "nbias", "vss"),
+        ("mos", 10, 1, 2, "ovl", "ovl", "vss"),
+    ]),
+    "window_loads": ("p", "vdd", [
+        ("mos", 1, 8, 1, "wa", "wa", "vdd"),
+        ("mos", 1, 8, 1, "wb", "wb", "vdd"),
+        ("mos", 1, 8, 1, "ovl", "wa", "vdd"),
+    ]),
     "replica": ("n", "vss",
                 [("mos", 50, 2, 4, "prgate", "prgate", "vcm")] * 16
                 + [("cap", 26, 26, "prgate", "vss")]),
@@ -203,7 +216,8 @@ ROWS = {
         ("mos", 2, 2, 1, "out", "ncasc", "fold_out"),
         ("mos", 2, 2, 1, "mirror", "ncasc", "fold_ref"),
         ("mos", 2, 2, 1, "vss", "vss", "vss"),
-        # pseudo-resistors and fast-settle switches, vp side first and out at the far end
+        # clamp, pseudo-resistors and fast-settle switches, vp side first and out at the far end
+        ("mos", 0.3, 15, 1, "vp", "ovl", "vss"),
         ("mos", 1, 0.5, 1, "vp", "por", "vcm"),
         ("mos", 0.3, 42, 1, "vp", "prgate", "vcm"),
         ("mos", 0.3, 42, 1, "vn", "prgate", "out"),
@@ -243,7 +257,7 @@ ROWS = {
 # Spine order keeps vss between vn and out, and vp next to vn for symmetry
 NETS = ["vp", "vn", "vss", "out", "vdd", "vcm", "por", "ibias", "prgate", "tail", "fold_out",
         "fold_ref", "nbias", "ncasc", "nstack", "pcasc", "pstack", "mirror", "load_ref",
-        "load_out", "prs1", "prs2", "prs3"]
+        "load_out", "prs1", "prs2", "prs3", "wtail", "wa", "wb", "ovl"]
 
 
 def row_nets(tap_net, specs):

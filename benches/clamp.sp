@@ -1,0 +1,29 @@
+clamp: the preamplifier's output clamp after a 10 mV fall of the recording electrode
+.include ../cells/spike_channel.spice
+.include fixture.spice
+.include dut.spice
+.param step=10m tfall=0.1m
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* find the operating point and check that it is settled
+op
+let electrode_uv = abs(v(inp) - v(el_rec))*1e6
+print electrode_uv
+if electrode_uv > 1
+  echo "clamp: error: the electrode is off its DC level, so the operating point is not settled"
+  quit
+end
+
+* record the fall and the clamp
+save v(xdut.pre_out) v(xdut.vcm_pre)
+tran 0.5u 0.6m 0 0.5u
+
+* preamplifier output above vcm_pre: its peak, and 0.5 ms after the fall
+let pre_mv = (v(xdut.pre_out) - v(xdut.vcm_pre))*1e3
+meas tran pre_peak_mv max pre_mv from=0.1m to=0.6m
+meas tran pre_clamped_mv find pre_mv at=0.6m
+.endc
+.end

@@ -51,6 +51,49 @@ The main rows, from the same run:
 | Lowest phase margin (loops on the blocks' schematic cores) | at least 45 deg | 69.1 deg | 67.2 deg | 68.2 deg |
 | Model band centre against the transistors (model) | at most 5% | 0.66% | 1.85% | 0.98% |
 
+The output clamp and the recovery rows came after that run. Their figures below are from `signoff
+sim` runs, one bench at a time, on copies of the working tree of the commit that added the clamp
+(the commit after 1df8f16), with the extracted preamplifier:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Spikes from 100 ms after a power-up with a 176 pF reference electrode | 3 of 3, no false pulse | 3 of 3, 0 false | 3 of 3, 0 false | 3 of 3, 0 false |
+| Spikes from 5 ms after a 10 mV fall, then after a 10 mV rise of the recording electrode | 3 of 3 each, no false pulse | 3, 3; 0 false | 3, 3; 0 false | 3, 3; 0 false |
+| Spikes from 100 ms after a power-up with a 1.6 nF, 10 Mohm reference electrode | 3 of 3, no false pulse | 3 of 3, 0 false | 3 of 3, 0 false | 3 of 3, 0 false |
+| pre_out above vcm_pre 0.5 ms after a 10 mV fall (clamp) | at most 200 mV | 106.1 mV | 125.4 mV | 89.5 mV |
+| Preamplifier gain, lowest and highest from 300 Hz to 5 kHz | 39 to 41 dB | 39.98 to 40.42 dB | 39.99 to 40.38 dB | 39.85 to 40.48 dB |
+| Input-referred noise, 300 Hz to 5 kHz | at most 8 uVrms (stretch 5) | 2.87 uVrms | 2.72 uVrms | 3.21 uVrms |
+| Supply rejection at 1 kHz | at least 50 dB | 95.2 dB | 95.0 dB | 93.8 dB |
+| Supply current | at most 50 uA | 24.3 uA | 24.2 uA | 24.4 uA |
+
+The preamplifier's low corner is 29, 25 and 64 Hz (tt, ss_cold, ff_hot); at ff_hot it was about 25 Hz
+before the clamp, whose leakage at 70 C raises it (see the failure note on clamp leakage). The
+clamp, its diode and the window pair give 0.17% of the preamplifier's noise power at tt (`.noise`
+device by device on the same circuit). With the 1.6 nF electrode, pre_out was held 114 to 127 mV
+above vcm_pre from 3 to 5 ms, and before the first counted spike it stood 41.5, 85.7 and -9.5 mV
+from vcm_pre, with the DDA output -0.70, -0.44 and -0.07 mV from vcm_out. 5 ms after the fall the DDA
+output was -0.89, -0.33 and -1.82 mV from vcm_out, and 5 ms after the rise -1.77, -1.50 and
+-2.05 mV, while pre_out relaxed from the clamp's edge; spikes were still all detected. The recovery
+bench took 571, 586 and 570 CPU-seconds and the 1.6 nF bench 331, 325 and 325, with six benches
+sharing 8 cores; the clamp bench took about 22 seconds a corner.
+
+Three benches changed their step control with the clamp, and were run before and after on the same
+circuit (copies of the working tree with an earlier clamp, `signoff sim` and a whole `signoff run`).
+The detect record at reltol=1e-3 instead of 1e-4 took 131,000 time points instead of 174,000 and
+gave the same counts (10 of 10, no false pulse), the DDA noise 0.619, 0.616 and 0.618 mVrms against
+0.621, 0.618 and 0.619, and the margin outside the windows 2.762, 3.378 and 2.034 mV against 2.760,
+3.374 and 2.032 (tt, ss_cold, ff_hot). On the final circuit, in `.ci/run` on a clean clone of the clamp's
+first commit (1822301, a commit that was not kept), the same record at 1e-3 stopped at ff_hot at 11.09 ms with 'timestep too small', so detect
+is back at 1e-4 and its saving is not taken. With breakpoint windows instead of a 0.5 us limit, the
+restart bench took about 26,900 time points instead of 42,300 and startup 13,200 instead of 20,900,
+with the same counts, the same power-on ends (3.117, 3.211 and 2.971 ms after the second power-up,
+2.167, 2.272 and 2.010 ms after the dip) and the same spike peak at startup (11.05 mV at tt). None
+of these transients stopped. Threshold samples 1 to 14 at tt ran through on the circuit with the
+earlier clamp (sigma 14.06 uV over those 14, hysteresis from 1.61 mV). A fine-step run of the 1.6 nF
+bench at tt (0.5 us throughout) was started on the earlier clamp and stopped after 24 CPU-minutes
+when that clamp was replaced, so the agreement of fine and grown steps is not shown yet (see
+`signoff/pending`).
+
 In the detect records of that run the injected noise was 1.012 times the sized value at every corner, the DDA
 output's noise 0.62 mVrms, and the highest DDA output outside the detection windows, averaged over
 each 10 us ripple period, lay 2.75, 3.37 and 2.05 mV under the trip at tt, ss_cold and ff_hot. Two
@@ -125,13 +168,13 @@ commit `benches/nodesets.spice` and `benches/nodesets_stability.spice` with the 
 | iref | analog in | 1 uA reference current into the pin, from a source at vdd. The pin rests about two NMOS Vgs above vss. |
 | cs3..cs0, cf3..cf0 | static digital | Cutoff codes of the slow and fast sections. Each section's tail is (8 + code)/16 of its nominal current (15.7 nA slow, 52 nA fast at code 8). Nominal code 8. Both take the same code. |
 | th3..th0 | static digital | Threshold code. The upper trip is (th + 1) x 0.8 mV above vcm_out at the DDA output (one 20 nA unit is always on), and the lower trip is about 1.6 mV below the upper one. Nominal code 8. |
-| spike | digital out | High while the DDA output is above the trip. |
+| spike | digital out | High while the DDA output is above the trip. Valid from the start-up time, 100 ms after the supply rises (recovery benches); about 3 ms with two equal electrodes (startup bench). |
 
 ## Blocks
 
 | Block | File | Circuit | vdd current at tt |
 |---|---|---|---|
-| Preamplifier | `cells/preamp.spice`, drawn by `layout/preamp.py` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, one weak-inversion NMOS pseudo-resistor a side (0.3/42 um) whose gate a 16 nA replica holds at about 2e-11 S, and fast-settle switches closed by the power-on pulse | 12.1 uA |
+| Preamplifier | `cells/preamp.spice`, drawn by `layout/preamp.py` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, one weak-inversion NMOS pseudo-resistor a side (0.3/42 um) whose gate a 16 nA replica holds at about 2e-11 S, fast-settle switches closed by the power-on pulse, and an output clamp: a window pair at 0.25 uA on pre_out and vcm whose excess current over 80% of its tail, at most 50 nA, flows into an NMOS diode, of which a W/L 0.02 mirror sinks a five-hundredth from vp | 12.1 uA |
 | Low-pass section | `cells/lpf.spice` | Single-stage OTA with a weak-inversion PMOS pair, in unity feedback into 18.7 pF of cap_cmim. Two instances, 15.7 nA and 52 nA tails at code 8 | 0.03 uA and 0.11 uA |
 | Difference stage | `cells/dda.spice` | Two-stage Miller DDA, both tails from one common-centroid mirror, NMOS output device referred to vss, rppd divider R2 = 3 R1 of four 100 kohm units | 3.15 uA |
 | Comparator | `cells/comparator.spice` | PMOS input stage with 100 fF and an NMOS clamp on its output, NMOS gain stage with 100 fF on its output, three inverters, threshold resistor of 40 kohm on vcm_out, and 40 nA of hysteresis current steered onto the threshold node by an NMOS pair on the first stage's two outputs | 1.57 uA idle |
@@ -144,7 +187,7 @@ line (schematic blocks with the extracted preamplifier). They add up to 22.9 uA.
 the 23.9 uA that the bench's supply source gave there is the reference current into iref, which
 the fixture draws from vdd.
 
-The preamplifier's layout is 296.6 x 252.5 um (`make layout`). Its capacitor array holds 264 cap_cmim units in a
+The preamplifier's layout is 317.8 x 282.5 um (`make layout`), with the output clamp. Its capacitor array holds 264 cap_cmim units in a
 common-centroid pattern inside a ring of dummies, Cf sits on the array's edge with a grounded
 shield, the input pair is split into ABBA/BAAB rows with dummies, and the OTA's matched pairs are
 interdigitated. `signoff/preamp.toml` checks DRC, LVS and the extracted capacitance, and every
@@ -172,8 +215,11 @@ channel with an hv inverter and 20 fF of wire on the spike pin).
 | threshold | input_uv, hysteresis_mv, dda_gain, lowest_low_code | One mismatch sample per run at threshold code 15; bisection of the spike amplitude with the same sample |
 | supply | current_ua | Mean vdd current over 1 ms of an idle transient, with the 1 uA reference current, which the fixture draws from vdd |
 | stability | pm_min_deg, pm_pre_por_deg | Loop gain of the preamplifier (power-on pulse low and high), both sections and the DDA, each loop broken at an amplifier gate by a probe source that keeps the DC point |
-| startup | detected, false_pulses, por_end_ms | vdd and iref rise from 0 V in 100 us, one spike at 8 ms, pulses counted from 3 ms to 10 ms |
-| restart | cycle_detected, dip_detected, their false pulses, por_dip_ms | Power-up, supply cut at 0.9 ms and a second power-up at 1 ms, a spike at 8 ms, a dip to 1.8 V for 100 us at 10 ms, a spike at 18 ms |
+| startup | detected, false_pulses, por_end_ms | vdd and iref rise from 0 V in 100 us, one spike at 8 ms, pulses counted from 3 ms to 10 ms; breakpoints every 2 us through the first 4 ms and 1.4 ms from the spike, the step free to 20 us in between |
+| restart | cycle_detected, dip_detected, their false pulses, por_dip_ms | Power-up, supply cut at 0.9 ms and a second power-up at 1 ms, a spike at 8 ms, a dip to 1.8 V for 100 us at 10 ms, a spike at 18 ms; breakpoints every 2 us through the first 4 ms, 1.4 ms from each spike and 4 ms from the dip, the step free to 20 us in between |
+| clamp | pre_peak_mv, pre_clamped_mv | From the operating point, the recording electrode falls 10 mV at 0.1 ms (5 ns edge); pre_out above vcm_pre 0.5 ms later |
+| recovery | start_, fall_ and rise_ detected and false_pulses, por_end_ms, pre_start_mv, dda_start_mv, pre_fall_mv, dda_fall_mv, pre_rise_mv, dda_rise_mv | Power-up from 0 V with a 176 pF, 100 Mohm reference electrode; spikes every 6 ms from 100 ms; the recording electrode falls 10 mV at 112.9 ms and rises 10 mV at 130.9 ms (5 ns edges); spikes and pulses counted from 100 ms and from 5 ms after each step. Breakpoints every 1 us through the first 5 ms and every 2 us through each spike and 2.5 ms after each step; the step grows to 20 us in between |
+| recovery_large | detected, false_pulses, por_end_ms, pre_start_mv, dda_start_mv | Power-up from 0 V with a 1.6 nF, 10 Mohm reference electrode, spikes at 100, 106 and 112 ms, counted from 100 ms; breakpoints as in recovery |
 | trim | trip_code0_mv, code0_high, trip_code8_mv, trip_code15_mv | Threshold node above vcm_out at codes 15 and 8 from operating points, and at code 0 after a power-up |
 | model | centre_error_pct, and the parameters it writes: pre_gain_db, slow_fc_hz, fast_fc_hz, cutoff_ratio, dda_gain, trip_code8_mv, hysteresis_mv, noise_out_mvrms and more | A command bench (`model/characterise.py`): AC and `.noise` of the whole channel at the chosen cutoff code and a deck of the bias and comparator blocks give the model's parameters; Icarus runs the model over 1 to 10 kHz and both band centres are found the same way |
 | preamp_layout (in `signoff/preamp.toml`) | gain_min_db, cf_wire_ff | The extracted preamplifier alone, closed loop, with the capacitance across Cf |
@@ -193,8 +239,8 @@ because the extracted cell has no node where the loop could be broken. Its margi
 preamplifier are therefore schematic figures, and the extracted cell's closed-loop response is
 checked for peaking by `preamp_layout`.
 
-The spike counter, `measure/count_spikes.py`, is the post script of detect, function, startup
-and restart (twice, with `--name`, for its two windows). It reads the spike pin and a marker of the known spike starts from the waveform that the
+The spike counter, `measure/count_spikes.py`, is the post script of detect, function, startup,
+restart and the recovery benches (several times, with `--name`, for their windows). It reads the spike pin and a marker of the known spike starts from the waveform that the
 deck writes. A pulse counts as a detection when it rises within 0.6 ms of a spike's start, and
 every other pulse, or a second pulse in the same window, is false. A missing, garbled or
 truncated waveform is an error, never a count of zero.
@@ -205,13 +251,15 @@ truncated waveform is an error, never a count of zero.
 |---|---|---|
 | The DDA's second pair senses the divider one unit too high, so its gain drops from 4 to 4/3 | `tests/faults/dda_wrong_tap.patch` | function_count in `signoff/spike_channel.toml` |
 | The slow scaler's always-on units take their gates from the fast unit's mirror, so the slow cutoff moves up: 2.98 kHz against 1.68 kHz, and the cutoff ratio 1.08 against 3.17 (the model bench at tt on a copy of commit c2c412d with the patch applied, by hand) | `tests/faults/slow_scaler_gate.patch` | function_count in `signoff/spike_channel.toml` |
+| The overload window's reference transistor takes its gate from the preamplifier's output in place of vcm (netlist and layout), so the clamp never acts; the patch is built with `make layout` | `tests/faults/window_reference.patch` | clamp_level in `signoff/spike_channel.toml` |
 | The shield under Cf links one column early and shorts vp to vss | `tests/faults/shield_on_cfp.patch` | LVS in `signoff/preamp.toml` |
 
 ## Open items
 
 `signoff/pending` lists every part of the specification that is not met or not built yet, with
-its best figure: the transient stops that no run shows now but whose cause is not understood, the
-comparator block bench's operating point, CI's time, and the crossings of the corners. CI prints
+its best figure: the transient stops whose cause is not understood, the comparator block bench's
+operating point, CI's time, the crossings of the corners, the trim procedure and the code step,
+the datasheet's tables, which predate the output clamp, and the fine-step run of a recovery bench. CI prints
 that list before it signs off.
 
 ## Documents

@@ -51,13 +51,16 @@ instantiate the channel as `xdut`, and nothing in the cells or the model depends
 | Temperature | 0 to 70 C |
 | Reference current | 1 uA into iref |
 | Electrode | 160 pF beside 100 Mohm a side (about 1 Mohm at 1 kHz), with up to 50 mV of DC offset |
+| Start-up time | 100 ms from the supply rising, with a reference electrode of 160 pF to 1.6 nF beside 10 to 100 Mohm; about 3 ms with two equal electrodes |
 | Sign-off corners | tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C, worst-case passives), ff_hot (ff, 3.6 V, 70 C, best-case passives) |
 
 The channel powers up by itself. A supply detector in the bias block holds the power-on pulse
 while vdd is low, the pulse closes the preamplifier's fast-settle switches, and it ends about
 2 ms after vdd and iref are good (the `por_ms` parameter below), falling over about 100 us. A
-dip of the supply under the detector's level re-arms it. Spikes are detected from about 3 ms
-after the supply rises (startup bench).
+dip of the supply under the detector's level re-arms it. With two equal electrodes, spikes are
+detected from about 3 ms after the supply rises (startup bench). A reference electrode unlike the
+recording one leaves a difference of the two power-up kicks through Cin that decays with the
+electrodes' own time constants (about 17 ms), so the start-up time is 100 ms (recovery benches).
 
 ## Cutoff code
 
@@ -89,16 +92,30 @@ The code trims the channel's offset and spread: codes 0 and 15 lie about 6 mV ei
 code 8 at the DDA output (trim bench, 6.53 and 5.71 mV at tt in the whole run on a clone of commit c2c412d,
 schematic blocks with the extracted preamplifier).
 
-## Overload and known limits
+## Overload and recovery
 
-A 2 mV step at the electrode gives one pulse of its own, and when the step drives the output up
-that pulse can cover the next spike's window, about 0.93 ms. 50 Hz hum of 1 mVpp at the electrode
-cost 1 of 10 spikes at tt and 3 at ss_cold. Larger events are not handled yet: a reference
-electrode much larger than the recording one leaves the channel firing or blind after power-up,
-and a 10 mV electrode step holds the preamplifier saturated for hundreds of milliseconds at
-ss_cold. These figures come from the runs of the design review's third round (schematic blocks
-with the extracted preamplifier, commit e0459b2), and the open cases are listed in
-`signoff/pending`.
+The preamplifier clamps its output about 0.12 V above vcm_pre (114 to 127 mV from 3 to 5 ms in the 1.6 nF recovery runs named in the README, extracted preamplifier). A window pair on pre_out and vcm
+passes 80% of its 0.25 uA tail to the pre_out side at that level. A copy of that side's current
+beyond 0.2 uA, at most 50 nA, flows into an NMOS diode, and a mirror sinks a five-hundredth of it from vp,
+which lowers pre_out. While the electrodes drive pre_out upward, it is held at the edge and the
+filters see no step. The divider keeps the clamp's loop well inside the preamplifier's bandwidth. Below vcm the pseudo-resistor's own
+Vgs grows with the output, so a downward overload clears within microseconds without a clamp.
+The clamp draws about 0.4 uA more from vdd.
+
+| Event | Recovery | Rows |
+|---|---|---|
+| Power-up from 0 V with a 176 pF, 100 Mohm reference electrode | every spike from 100 ms detected, no false pulse from 100 ms | recovery_start_count, recovery_start_false |
+| Power-up from 0 V with a 1.6 nF, 10 Mohm reference electrode | every spike from 100 ms detected, no false pulse from 100 ms | recovery_large_count, recovery_large_false |
+| 10 mV fall of the recording electrode, 5 ns edge | pre_out back under 0.2 V above vcm_pre within 0.5 ms; every spike from 5 ms after the step detected, no false pulse from then on | clamp_level, recovery_fall_count, recovery_fall_false |
+| 10 mV rise of the recording electrode, 5 ns edge | the same | recovery_rise_count, recovery_rise_false |
+
+After the clamp lets go, pre_out relaxes from the window's edge through the pseudo-resistor at 2
+to 5 mV/ms, which moves the DDA output down by up to 2 mV 5 ms after a step (recovery runs named in
+the README). The smaller
+events below were run in the design review's third round, before the clamp (schematic blocks with
+the extracted preamplifier, commit e0459b2). A 2 mV step at the electrode gives one pulse of its
+own, and when the step drives the output up that pulse can cover the next spike's window, about
+0.93 ms. 50 Hz hum of 1 mVpp at the electrode cost 1 of 10 spikes at tt and 3 at ss_cold.
 
 ## Rows of the specification
 
