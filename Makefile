@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/spike_channel.toml
 CORNER ?= tt
 
-.PHONY: all function test signoff sim cases nodesets crossings lock clean model-records datasheet
+.PHONY: all function test signoff sim cases nodesets crossings trim-check lock clean model-records datasheet
 
 all: function
 
@@ -24,9 +24,35 @@ signoff:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Regenerate the benches' nodesets from a settled operating point at tt
+# Regenerate the benches' nodesets from settled operating points at every corner and crossing, and the
+# SoC bench's copy for instance xsoc.xchannel. For an SoC's own instance, e.g.
+# make nodesets INSTANCE=xtop.xafe.xch0 PINS="iref=afe_iref inp=el0 inn=elref" OUT=ch0.nodesets
+# and AT=ss,3.15,-20,wcs to settle at one corner (process,vdd,temp,passives) as plain numbers.
+INSTANCE ?=
+PINS ?=
+OUT ?=
+AT ?=
+SCHEMATIC ?=
+TCODE ?= 8
+CCODE ?= 8
+
 nodesets:
+ifeq ($(INSTANCE),)
 	$(PYTHON) tools/make_nodesets.py
+	$(PYTHON) tools/make_nodesets.py --instance xsoc.xchannel --pin iref=iref --out benches/nodesets_soc.spice
+else
+	$(PYTHON) tools/make_nodesets.py --instance $(INSTANCE) $(addprefix --pin ,$(PINS)) \
+		$(if $(AT),--corner $(AT)) $(if $(SCHEMATIC),--schematic) --tcode $(TCODE) --ccode $(CCODE) --out $(OUT)
+endif
+
+# Trim check, outside CI: the detect record on the samples with the highest and the lowest trip,
+# each at the code that the trim procedure gives it, at ss_cold and ff_hot. It reads each corner's
+# noise excursion from a whole sign-off run (RUN), so `make signoff` comes first.
+SEEDS ?= 20
+JOBS ?= 4
+
+trim-check:
+	$(PYTHON) tools/trim_check.py --seeds $(SEEDS) --jobs $(JOBS) --run $(RUN)
 
 # Each block's shortest bench and the function bench at the crossings of the corners
 crossings:

@@ -54,14 +54,36 @@ icbiasl cbiasl 0 dc 1u pwl(0 1u 1 1u)
 ithl vddl ithl dc {th*20n} pwl(0 {th*20n} 1 {th*20n})
 XCWOL coutl 0 cparasitic c=20f
 
+* Start Newton's method at rest
+* With equal inputs the DDA output rests at vcm, and vcm sits above ref by the threshold current
+* less the 40 nA hysteresis sink through 350 kohm. The trip lies th x 0.8 mV above vcm, so every
+* comparator rests low. Each nodeset only starts Newton's method, which releases it.
+.param vcm_start={1.4+350k*(th*20n-40n)}
+.nodeset v(vcm)={vcm_start} v(out)={vcm_start} v(ith)={vcm_start+th*0.8m} v(ibias)={vdd-0.85} v(cbias)={vdd-0.95}
+.nodeset v(xdda.xcore.tail1)={vin+0.535} v(xdda.xcore.tail2)={vcm_start+0.535} v(xdda.xcore.x)=0.93 v(xdda.xcore.a)=0.95 v(xdda.xcore.zero)=0.93
+.nodeset v(xcomp.tail)={vcm_start+0.71} v(xcomp.first)=0.13 v(xcomp.diode)=0.73 v(xcomp.href)=0.59 v(xcomp.steer)=0.18
+.nodeset v(xcomp.na)=0.047 v(xcomp.ny)=0.042 v(xcomp.gain)={vdd} v(xcomp.high)=0 v(xcomp.low)={vdd} v(cout)=0
+.nodeset v(xcomp.hp1)={vdd-0.019} v(xcomp.hp2)={vdd-0.04} v(xcomp.hp3)={vdd-0.064} v(xcomp.hp4)={vdd-0.094} v(xcomp.hp5)={vdd-0.136}
+.nodeset v(vcmr)={vcm_start} v(outr)={vcm_start} v(ithr)={vcm_start+th*0.8m} v(ibiasr)={vdd-0.85} v(cbiasr)={vdd-0.95}
+.nodeset v(xddar.xcore.tail1)={vin+0.535} v(xddar.xcore.tail2)={vcm_start+0.535} v(xddar.xcore.x)=0.93 v(xddar.xcore.a)=0.95 v(xddar.xcore.zero)=0.93
+.nodeset v(xcompr.tail)={vcm_start+0.71} v(xcompr.first)=0.13 v(xcompr.diode)=0.73 v(xcompr.href)=0.59 v(xcompr.steer)=0.18
+.nodeset v(xcompr.na)=0.047 v(xcompr.ny)=0.042 v(xcompr.gain)={vdd} v(xcompr.high)=0 v(xcompr.low)={vdd} v(coutr)=0
+.nodeset v(xcompr.hp1)={vdd-0.019} v(xcompr.hp2)={vdd-0.04} v(xcompr.hp3)={vdd-0.064} v(xcompr.hp4)={vdd-0.094} v(xcompr.hp5)={vdd-0.136}
+.nodeset v(outl)=1.4 v(divl)=1.4 v(ithl)={1.4+th*0.8m} v(ibiasl)={vdd-0.85} v(cbiasl)={vdd-0.95}
+.nodeset v(xcore.tail1)={vin+0.535} v(xcore.tail2)=1.935 v(xcore.x)=0.93 v(xcore.a)=0.95 v(xcore.zero)=0.93
+.nodeset v(xcompl.tail)={1.4+0.71} v(xcompl.first)=0.13 v(xcompl.diode)=0.73 v(xcompl.href)=0.59 v(xcompl.steer)=0.18
+.nodeset v(xcompl.na)=0.047 v(xcompl.ny)=0.042 v(xcompl.gain)={vdd} v(xcompl.high)=0 v(xcompl.low)={vdd} v(coutl)=0
+.nodeset v(xcompl.hp1)={vdd-0.019} v(xcompl.hp2)={vdd-0.04} v(xcompl.hp3)={vdd-0.064} v(xcompl.hp4)={vdd-0.094} v(xcompl.hp5)={vdd-0.136}
+
 .control
 set num_threads=1
 
-* Fall back on a pseudo-transient with a 1 ms source ramp
-* Newton's method can fail on this netlist, where the DDA with vcm through 350 kohm has a false
-* equilibrium and the comparators' hysteresis lies on the stepping path. Every current source has
-* a flat pwl, because ngspice 45 holds a source with only a DC value at zero after a source ramp.
-optran 0 0 0 1u 10m 1m
+* Stop where Newton's method finds no operating point
+* The DDA with vcm through 350 kohm has a false equilibrium, and the comparators' hysteresis lies on
+* the stepping path, so the nodesets above start Newton's method at rest. A step of 0 switches off
+* ngspice's pseudo-transient, and strict_errorhandling ends a run that fails before any figure.
+set strict_errorhandling
+optran 1 1 1 0 10m 0
 
 * Find the operating point
 op

@@ -7,7 +7,7 @@
 
 * defaults for a run by hand
 .param vdd=3.3 ripple=0 ramp=0 cycle=0 dip=0 acvdd=0 actis=1
-.param ccode=8 tcode=8
+.param ccode=8 tcode=8 tcode_next=8 tnext=10 tback=20
 .param amp=80u t0=1m period=2m nspk=5 nsig=0 tsample=10u
 .param cref=160p rref=100meg step=0 tfall=10 trise=20
 
@@ -54,10 +54,17 @@ vcs3 cs3_d 0 {vdd*bit(ccode, 8)}
 vcs2 cs2_d 0 {vdd*bit(ccode, 4)}
 vcs1 cs1_d 0 {vdd*bit(ccode, 2)}
 vcs0 cs0_d 0 {vdd*bit(ccode, 1)}
-vth3 th3_d 0 {vdd*bit(tcode, 8)}
-vth2 th2_d 0 {vdd*bit(tcode, 4)}
-vth1 th1_d 0 {vdd*bit(tcode, 2)}
-vth0 th0_d 0 {vdd*bit(tcode, 1)}
+* The code step bench moves the threshold pins to tcode_next at tnext and back to tcode at tback.
+* By default both times lie past every run, so the pins stay static. The edges take 20 ns, because with
+* 5 ns or 10 ns edges the transient stops with 'timestep too small' on vdd as a threshold switch turns on.
+vth3 th3_d 0 dc {vdd*bit(tcode, 8)} pwl(0 {vdd*bit(tcode, 8)} {tnext} {vdd*bit(tcode, 8)} {tnext + 20n} {vdd*bit(tcode_next, 8)}
++ {tback} {vdd*bit(tcode_next, 8)} {tback + 20n} {vdd*bit(tcode, 8)})
+vth2 th2_d 0 dc {vdd*bit(tcode, 4)} pwl(0 {vdd*bit(tcode, 4)} {tnext} {vdd*bit(tcode, 4)} {tnext + 20n} {vdd*bit(tcode_next, 4)}
++ {tback} {vdd*bit(tcode_next, 4)} {tback + 20n} {vdd*bit(tcode, 4)})
+vth1 th1_d 0 dc {vdd*bit(tcode, 2)} pwl(0 {vdd*bit(tcode, 2)} {tnext} {vdd*bit(tcode, 2)} {tnext + 20n} {vdd*bit(tcode_next, 2)}
++ {tback} {vdd*bit(tcode_next, 2)} {tback + 20n} {vdd*bit(tcode, 2)})
+vth0 th0_d 0 dc {vdd*bit(tcode, 1)} pwl(0 {vdd*bit(tcode, 1)} {tnext} {vdd*bit(tcode, 1)} {tnext + 20n} {vdd*bit(tcode_next, 1)}
++ {tback} {vdd*bit(tcode_next, 1)} {tback + 20n} {vdd*bit(tcode, 1)})
 rcs3 cs3_d cs3 1k
 rcs2 cs2_d cs2 1k
 rcs1 cs1_d cs1 1k

@@ -1,7 +1,9 @@
 startup: vdd and iref rise from 0 V in 100 us, one 80 uV spike 8 ms later
 .include ../cells/spike_channel.spice
 .include fixture.spice
-.include dut.spice
+* The channel sits under an SoC's instance path with no nodesets, because a power-up from 0 V needs none:
+* this is the start that an SoC team gets without `make nodesets`.
+.include soc.spice
 .param ramp=1 nspk=1 t0=8m period=2m
 .options method=gear reltol=1e-4
 
@@ -25,17 +27,17 @@ let index = vector(2*count)
 let points = floor(index/2)*fine*(1 - index + 2*floor(index/2))
 alter @vfine_spike[pwl] = points
 
-save v(spike) v(mark) v(vdd) v(xdut.por) v(xdut.dda_out) v(xdut.vcm_out)
+save v(spike) v(mark) v(vdd) v(xsoc.xchannel.por) v(xsoc.xchannel.dda_out) v(xsoc.xchannel.vcm_out)
 tran 20u 10m 0 20u
 
 * end of the power-on pulse
-let por_half = v(xdut.por) - v(vdd)/2
+let por_half = v(xsoc.xchannel.por) - v(vdd)/2
 meas tran por_end when por_half=0 fall=last
 let por_end_ms = por_end*1e3
 print por_end_ms
 
 * spike peak at the DDA output
-let dda_mv = (v(xdut.dda_out) - v(xdut.vcm_out))*1e3
+let dda_mv = (v(xsoc.xchannel.dda_out) - v(xsoc.xchannel.vcm_out))*1e3
 meas tran dda_peak_mv max dda_mv from=8m to=9m
 
 * waveform for the spike counter

@@ -5,11 +5,12 @@ The plan of the channel was reviewed before any circuit was drawn. The reviewers
 cases through the plan by hand arithmetic and reported only the faults that they could show. A
 second reading of the plan later added two cases (10 and 11), and a review of the first circuits
 added cases 12 to 24, in the second table. A review of the channel with its corners closed added
-cases 25 to 29, in the third table, and the work on the recovery scheme added cases 30 to 35, in
-the fourth. Every fault of the first two tables was fixed in the plan or in the circuits, or is
+cases 25 to 29, in the third table, the work on the recovery scheme added cases 30 to 35, in
+the fourth, and the work on the start, the trim and CI's time added cases 36 to 41, in the fifth. Every fault of the first two tables was fixed in the plan or in the circuits, or is
 open in ``signoff/pending``, and each one is covered by a bench of the sign-off configuration
 ``signoff/spike_channel.toml``. Cases 25 and 26 are mended by the preamplifier's output clamp and
-covered by the recovery benches; cases 28 and 29 are not mended yet, and each is open in
+covered by the recovery benches. Case 28 has a trim procedure whose check runs outside CI, and
+case 29 a stated wait covered by the code_step bench; what stays open is listed in
 ``signoff/pending``. The figures that these benches print are listed in the README with
 the run that made them. Where a bench gives no figure at a corner, or a figure misses, the row is
 open in ``signoff/pending``.
@@ -40,7 +41,7 @@ open in ``signoff/pending``.
      - Makes threshold_spread invalid
      - The threshold bench runs at threshold code 15. A sample whose spike output is high before
        the spike prints no threshold, so the row cannot pass on it.
-     - ``threshold`` prints ``resting`` (the number of bisection steps in which the output was high
+     - ``threshold`` prints ``resting`` (the number of search steps in which the output was high
        before the spike) for each sample.
    * - 3
      - Noise at the 8 uVrms limit gives 1.3 mVrms in band and up to 2 mVrms at the DDA output
@@ -310,18 +311,21 @@ lines. None of these runs is a bench of the sign-off yet.
        excursion outside the windows lies 2.05 mV under it at ff_hot, so an untrimmed part misses
        or fires a few percent of the time.
      - The threshold code is a trim with no procedure
-     - Not mended yet. A trim procedure for the SoC, and detect with ripple and noise on the
-       samples with the highest and lowest trip at their trimmed codes.
-     - Not built; ``trim_procedure`` in ``signoff/pending``.
+     - A trim procedure for the SoC in the README and the datasheet: from code 15 down, 100 us of
+       wait and 20 ms of counting at each code, and the firing code plus 4.
+     - ``make trim-check`` (outside CI): detect with ripple and noise on the samples with the
+       highest and the lowest trip, each at its trimmed code, at ss_cold and ff_hot; its runs are
+       named in the README.
    * - 29
      - Each threshold unit returns its 20 nA through the threshold resistor into vcm_out, which
        moves about 7.25 mV a code with a 7.4 us time constant, while the DDA output follows only to
        about 10 kHz. A step of th from 8 to 5 leaves the DDA output millivolts over the new trip
        for some microseconds.
      - A false pulse at each code change
-     - Not mended yet. A complementary path so that vcm_out carries the same current at every
-       code, or a settling time stated from a bench.
-     - Not built; ``code_step`` in ``signoff/pending``.
+     - A settling time stated from a bench: the trim procedure ignores the pin for 100 us after a
+       change. A complementary path was tried and not adopted (failure note on the code step).
+     - ``code_step`` at every corner: no pulse in 2 ms after each step, and the DDA output within
+       0.1 mV of its rest within 100 us (rows ``code_step_*``).
 
 The same runs found the channel sound in these cases at three corners: spikes of 70 uV, narrow and
 wide spikes, a positive-first spike, random intervals, supply ripple with noise, a 5 ms supply
@@ -397,3 +401,62 @@ cases came up on the way, each with its failure note in ``doc/failures/``.
      - XMclamp is W/L 0.02 (0.3 um by 15 um), a five-hundredth, with no dummy on vn: at ff_hot
        64 Hz and 39.85 dB, against about 25 Hz and 39.90 dB before the clamp.
      - ``preamp_ac`` and ``preamp_noise`` at every corner.
+
+Fifth round
+-----------
+
+The start at the crossings, the start under an SoC's instance path, the trim and CI's time were
+worked on after commit c2087f9. These cases came up on the way, each with its failure note in
+``doc/failures/`` where it is a design failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 36
+     - The nodesets followed the supply alone, so a crossing whose supply belongs to another corner
+       started from that corner's state: at ss 3.6 V 0 C the function bench reached its operating
+       point only by ngspice's fallback, with the electrode 1543 uV off its level (commit 6aa2075).
+     - A bench at a crossing starts unsettled
+     - The nodesets are fitted to the supply, the process and the passives over the locked corners
+       and the crossings, each crossing settled from its own process's corner.
+     - The generator's check at all nine corners and crossings, and ``make crossings`` (36 runs,
+       ``doc/crossings.md``).
+   * - 37
+     - The comparator's block bench fell back on ngspice's pseudo-transient in 2 and 3 of its five
+       runs at tt and ss_cold (commit 2ee7c24). The DDA's block bench always took the
+       pseudo-transient, whose state at 70 C drew up to 3% more current than the operating point.
+     - Block figures from an unsettled start
+     - Nodesets for each bench's rest state, the fallback switched off, and in the comparator's
+       bench a check of the rest before any figure.
+     - ``comparator`` and ``dda`` at tt, ss_cold and ff_hot, and at the six crossings.
+   * - 38
+     - An SoC simulates the channel under its own instance path, where the benches' nodesets do
+       not apply; with nodesets renamed for the path but none on iref, Newton's method failed at
+       ss_cold.
+     - The SoC team cannot start the channel
+     - ``make nodesets INSTANCE=... PINS="iref=..."`` and the README's section on simulating the
+       channel in an SoC; a power-up from 0 V needs no nodesets.
+     - ``soc_start`` (row ``soc_start_settled``) and ``startup``, both under ``xsoc.xchannel``,
+       at every corner.
+   * - 39
+     - Threshold code edges of 5 or 10 ns stopped the code_step transient with 'timestep too
+       small' on vdd.
+     - A bench that cannot run
+     - 20 ns edges on the code pins in the fixture.
+     - ``code_step`` at every corner; the stop stays under ``transient_steps``.
+   * - 40
+     - CI took 234 CPU-minutes on the clamp's circuit, about 120 minutes on two cores. Each
+       threshold sample ran seven transients of its bisection.
+     - CI at its limit on a smaller machine
+     - The threshold search aims at the grid point that the first stage's rise predicts and ends
+       with a hit one grid step over a miss: 2 to 4 transients a sample, with the same thresholds
+       in every sample compared.
+     - Six samples at tt, old and new search, the same input_uv and hysteresis in each; the
+       whole CI run's CPU time is in ``signoff/pending`` (``ci_time``).
+

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Nodeset generator for the channel's benches."""
+"""Nodesets for the channel's benches and for an SoC's instance of it."""
 
 import argparse
 import os
@@ -8,36 +8,44 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "benches" / "nodesets.spice"
 STABILITY = ROOT / "benches" / "nodesets_stability.spice"
+CORNER_FILES = (ROOT / "signoff" / "spike_channel.limits.toml", ROOT / "benches" / "crossings.toml")
 
 # nets of the stability bench that stand for one net of the channel
 ALIASES = {"xpre.vn": ["pre_vn", "pre_vg"], "slow": ["slow", "slow_fb"], "fast": ["fast", "fast_fb"],
            "dda_out": ["dda_out", "dda_div"], "por": ["por", "por_bias"]}
-LOW_VDD, HIGH_VDD = 3.2, 3.4
+PINS = ("inp", "inn", "iref", "spike")
 NOMINAL_CODE = 8
 WEIGHTS = (1, 2, 4, 8)
+TYPICAL = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27, "res": "typ", "cap": "typ"}
+NEAR_STEP = 0.1
 LAST = re.compile(r"^\.nodeset v\(([^)]+)\)=\{?([-0-9.e+]+)", re.MULTILINE)
 NODE = re.compile(r"^\.ic v\(([^)]+)\) = (\S+)$")
 
-# the locked corners: supply, temperature and the kit's model sections
-CORNERS = {3.0: (0, "mos_ss", "res_wcs", "cap_wcs"), 3.3: (27, "mos_tt", "res_typ", "cap_typ"),
-           3.6: (70, "mos_ff", "res_bcs", "cap_bcs")}
+# the kit's corner sections as numbers: the process from the gate oxides, the passives from the poly sheet
+PROCESS = {"ss": -1.0, "tt": 0.0, "ff": 1.0, "sf": 0.0, "fs": 0.0}
+PASSIVES = {"wcs": 1.0, "typ": 0.0, "bcs": -1.0}
+HEADER = """* The process and the passives as numbers that the kit's corner sections set:
+* nodeset_process is -1 at ss, 0 at tt, sf and fs, and +1 at ff; nodeset_passives is +1 at wcs,
+* 0 at typ and -1 at bcs. Both need the kit's corner or mismatch sections, which set these parameters.
+.param nodeset_process = {(2 - sg13g2_hv_nmos_toxo - sg13g2_hv_pmos_toxo)/0.08}
+.param nodeset_passives = {(rsh_rppd - 260)/26}"""
 
 DECK = """nodesets: operating point of the channel
 .include {root}/cells/spike_channel.spice
 .include fixture.spice
-.include {root}/benches/dut.spice
+.include dut.spice
 {nodesets}
 .param vdd={vdd} tcode={tcode} ccode={ccode}
 .temp {temp}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-{start}
 {analysis}
 wrnodev state.ic
 .endc
@@ -45,34 +53,209 @@ wrnodev state.ic
 """
 
 
-def run(folder, nodesets, start, vdd=3.3, analysis="op", corner=3.3, tcode=8, ccode=8):
-    """Run one operating point and return its node voltages."""
-    temp, mos, res, cap = CORNERS[corner]
+def load_corners():
+    """The locked corners and the crossings, in the order of their files."""
+    corners = []
+    for path in CORNER_FILES:
+        for corner in tomllib.loads(path.read_text()).get("corner", []):
+            corners.append({"name": corner["name"], "process": corner["process"], "vdd": float(corner["vdd"]),
+                            "temp": float(corner["temp"]), "res": corner.get("res", "typ"),
+                            "cap": corner.get("cap", "typ"), "crossing": path == CORNER_FILES[1]})
+    return corners
+
+
+def coordinates(corner):
+    """The fit's variables at a corner: 1, the supply's offset and its square, the process and the passives."""
+    offset = corner["vdd"] - 3.3
+    return [1.0, offset, offset * offset, PROCESS[corner["process"]], PASSIVES[corner["res"]]]
+
+
+def plain(nodes):
+    return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in nodes.items())
+
+
+def run(folder, nodesets, corner, analysis="op", tcode=NOMINAL_CODE, ccode=NOMINAL_CODE, vdd=None):
+    """Run one analysis at a corner and return the last state and whether Newton's method fell back."""
     fixture = (ROOT / "benches" / "fixture.spice").read_text()
-    fixture = fixture.replace("mos_tt", mos).replace("res_typ", res).replace("cap_typ", cap)
+    fixture = fixture.replace("mos_tt", "mos_" + corner["process"]).replace("res_typ", "res_" + corner["res"])
+    fixture = fixture.replace("cap_typ", "cap_" + corner["cap"])
     (folder / "fixture.spice").write_text(fixture)
-    deck = DECK.format(root=ROOT, nodesets=nodesets, start=start, vdd=vdd, analysis=analysis, temp=temp,
-                       tcode=tcode, ccode=ccode)
+    # the benches' channel and load without their nodesets file: only the nodesets given here apply
+    dut = (ROOT / "benches" / "dut.spice").read_text()
+    (folder / "dut.spice").write_text(re.sub(r"(?m)^\.include nodesets\.spice$", "", dut))
+    deck = DECK.format(root=ROOT, nodesets=nodesets, vdd=corner["vdd"] if vdd is None else vdd,
+                       temp=corner["temp"], analysis=analysis, tcode=tcode, ccode=ccode)
     (folder / "deck.sp").write_text(deck)
     (folder / "state.ic").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "deck.log").write_text(log)
+    fell_back = ("Transient op" in log or "stepping failed" in log or "aborted" in log
+                 or "no convergence" in log.lower())
     if result.returncode != 0 or not (folder / "state.ic").exists():
+        if fell_back:
+            return {}, True
         raise RuntimeError(f"ngspice failed, see {folder / 'deck.log'}")
-    fell_back = "Transient op" in log or "source stepping failed" in log or "aborted" in log
     state = {}
     for line in (folder / "state.ic").read_text().splitlines():
         match = NODE.match(line.strip())
         if match:
             state[match.group(1)] = float(match.group(2))
-    return state, fell_back, log
+    return state, fell_back
 
 
 def channel_nodes(state):
     """Keep the nodes inside the channel and on its pins, which every bench shares."""
-    pins = {"inp", "inn", "spike", "iref"}
-    return {name: value for name, value in state.items() if name.startswith("xdut.") or name in pins}
+    return {name: value for name, value in state.items() if name.startswith("xdut.") or name in PINS}
+
+
+def settle(folder, start_state, start, target, tcode=NOMINAL_CODE, ccode=NOMINAL_CODE):
+    """Settle the channel at target from a settled state at start.
+
+    Newton's method first starts from that state. Where it does not converge, the supply source and
+    then the temperature are swept from the start's to the target's with the start's models, each
+    point starting from the last, and Newton's method then settles at the target's models."""
+    label = f"{target['name']} ({target['process']} {target['vdd']} V {target['temp']:g} C {target['res']})"
+    print(f"nodesets: Newton's method at {label} from {start['name']}", file=sys.stderr)
+    end, fell_back = run(folder, plain(start_state), target, tcode=tcode, ccode=ccode)
+    if not fell_back:
+        check_electrode(end, label)
+        return channel_nodes(end)
+    print(f"nodesets: sweeps of the supply and the temperature from {start['name']} to {label}", file=sys.stderr)
+    state = start_state
+    if target["vdd"] != start["vdd"]:
+        step = 0.02 if target["vdd"] > start["vdd"] else -0.02
+        end, fell_back = run(folder, plain(state), start, f"op\ndc vsup {start['vdd']} {target['vdd']} {step}",
+                             tcode=tcode, ccode=ccode)
+        if fell_back:
+            raise RuntimeError(f"the supply sweep to {label} did not converge")
+        state = channel_nodes(end)
+    if target["temp"] != start["temp"]:
+        step = 5 if target["temp"] > start["temp"] else -5
+        moved = dict(start, vdd=target["vdd"])
+        end, fell_back = run(folder, plain(state), moved, f"op\ndc temp {start['temp']:g} {target['temp']:g} {step}",
+                             tcode=tcode, ccode=ccode)
+        if fell_back:
+            raise RuntimeError(f"the temperature sweep to {label} did not converge")
+        state = channel_nodes(end)
+    end, fell_back = run(folder, plain(state), target, tcode=tcode, ccode=ccode)
+    if fell_back:
+        raise RuntimeError(f"Newton's method did not converge at {label}")
+    check_electrode(end, label)
+    return channel_nodes(end)
+
+
+def check_electrode(state, label):
+    electrode = abs(state["inp"] - state["el_rec"])
+    if electrode > 1e-6:
+        raise RuntimeError(f"at {label} the electrode is {electrode * 1e3:.3f} mV off its DC level, so the state is not settled")
+
+
+def flip_bits(folder, state, known, corner):
+    """Each bit's step at one corner: the change of every node when that bit flips from the nominal code.
+
+    Newton's method starts from the state plus the step known from tt. Where it does not converge,
+    the pin's source is swept from one level to the other, each point starting from the last."""
+    bits = {}
+    vdd = corner["vdd"]
+    for code, pins in ("tcode", "vth"), ("ccode", "vcs"):
+        for index, weight in enumerate(WEIGHTS):
+            flipped = NOMINAL_CODE ^ weight
+            step = 1 if flipped & weight else -1
+            change = known.get((code, weight), {})
+            guess = "\n".join(f".nodeset v({name})={value + change.get(name, 0.0) * step:.6g}"
+                              for name, value in state.items())
+            print(f"nodesets: Newton's method at {code} {flipped}, {corner['name']}", file=sys.stderr)
+            end, fell_back = run(folder, guess, corner, **{code: flipped})
+            if fell_back:
+                print(f"nodesets: Newton's method along {pins}{index} to {code} {flipped}", file=sys.stderr)
+                levels = (0, vdd) if step > 0 else (vdd, 0)
+                sweep = f"op\ndc {pins}{index} {levels[0]} {levels[1]} {0.01 * step}"
+                end, fell_back = run(folder, plain(state), corner, sweep)
+            if fell_back:
+                raise RuntimeError(f"Newton's method did not converge along {pins}{index} at {corner['name']}")
+            end = channel_nodes(end)
+            bits[code, weight] = {name: (end[name] - state[name]) * step for name in state}
+    return bits
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting, for the fit's normal equations."""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda row: abs(rows[row][col]))
+        rows[col], rows[pivot] = rows[pivot], rows[col]
+        if abs(rows[col][col]) < 1e-12:
+            raise RuntimeError("the corners do not determine the fit")
+        for row in range(col + 1, size):
+            factor = rows[row][col] / rows[col][col]
+            for k in range(col, size + 1):
+                rows[row][k] -= factor * rows[col][k]
+    result = [0.0] * size
+    for col in reversed(range(size)):
+        result[col] = (rows[col][size] - sum(rows[col][k] * result[k] for k in range(col + 1, size))) / rows[col][col]
+    return result
+
+
+def fit(points, weights):
+    """Weighted least squares of each node over [1, vdd - 3.3, (vdd - 3.3)^2, process, passives]."""
+    names = points[0][1].keys()
+    xs = [coordinates(corner) for corner, _ in points]
+    normal = [[sum(w * x[i] * x[j] for x, w in zip(xs, weights)) for j in range(5)] for i in range(5)]
+    fits, largest = {}, {}
+    for name in names:
+        ys = [state[name] for _, state in points]
+        right = [sum(w * x[i] * y for x, y, w in zip(xs, ys, weights)) for i in range(5)]
+        coefficients = solve(normal, right)
+        fits[name] = coefficients
+        for (corner, _), x, y in zip(points, xs, ys):
+            error = abs(sum(c * v for c, v in zip(coefficients, x)) - y)
+            largest[corner["name"]] = max(largest.get(corner["name"], (0.0, "")), (error, name))
+    for corner, (error, name) in largest.items():
+        print(f"nodesets: largest fit error at {corner}: {error * 1e3:.2f} mV, {name}", file=sys.stderr)
+    return fits
+
+
+def parabola(low, middle, high, name):
+    """Offset, slope and bend in the supply through the steps at 3.0, 3.3 and 3.6 V."""
+    return (middle[name], (high[name] - low[name]) / 0.6, (high[name] + low[name] - 2 * middle[name]) / 0.18)
+
+
+def expression(coefficients, steps):
+    """A node's nodeset: the fit plus, for each bit of both codes, a step that is a parabola in the supply."""
+    variables = ("", "*(vdd - 3.3)", "*(vdd - 3.3)^2", "*nodeset_process", "*nodeset_passives")
+    terms = [f"{coefficients[0]:.6g}"]
+    terms += [f"{c:.6g}{v}" for c, v in zip(coefficients[1:], variables[1:]) if abs(c) >= 1e-9]
+    for (code, weight), (change, slope, bend) in steps.items():
+        if max(abs(change), abs(slope) * 0.3, abs(bend) * 0.09) > 1e-3:
+            nominal = 1 if NOMINAL_CODE & weight else 0
+            step = f"{change:.6g} + {slope:.6g}*(vdd - 3.3) + {bend:.6g}*(vdd - 3.3)^2"
+            terms.append(f"({step})*(bit({code}, {weight}) - {nominal})")
+    return "{" + " + ".join(terms) + "}"
+
+
+def write(path, fits, steps):
+    """Write one nodeset file."""
+    lines = ["* Channel nodesets, written by tools/make_nodesets.py; do not edit",
+             "* Each node is a parabola in the supply plus a term in the process and one in the passives, fitted",
+             "* by weighted least squares to its levels at the locked corners and at tt 0.1 V either side of 3.3 V,",
+             "* which it holds within 2 mV, and at the crossings, whose temperatures it leaves out. For each bit of",
+             "* the code pins it adds a step that is a parabola in the supply through the steps at ss_cold, tt and",
+             "* ff_hot. The drawn preamplifier's nets follow it under their extracted",
+             "* names, and stand as plain numbers under their schematic names, because ngspice ignores a plain",
+             "* nodeset on a missing node. Nodes inside its devices have no extracted name.",
+             HEADER]
+    for name in sorted(fits):
+        inner = name.partition(".xcore.")[2] if name.startswith(("xdut.xpre.", "xpre.")) else ""
+        if inner:
+            lines.append(f".nodeset v({name})={fits[name][0]:.6g}")
+            if "." not in inner:
+                lines.append(f".nodeset v({name.replace('.xcore.', '.xcore_')})={expression(fits[name], steps[name])}")
+        else:
+            lines.append(f".nodeset v({name})={expression(fits[name], steps[name])}")
+    path.write_text("\n".join(lines) + "\n")
+    print(f"nodesets: wrote {len(fits)} nodes to {path.relative_to(ROOT)}", file=sys.stderr)
 
 
 def stability_nodes(nodes):
@@ -85,167 +268,211 @@ def stability_nodes(nodes):
     return renamed
 
 
-def tracking(name, value, slopes, bends, bits):
-    """A node's nodeset as a parabola in the supply, plus a parabola in the supply for each bit of both codes."""
-    terms = [f"{value:.6g}", f"{slopes[name]:.6g}*(vdd - 3.3)", f"{bends[name]:.6g}*(vdd - 3.3)^2"]
-    for (code, weight), (change, change_slope, change_bend) in bits.items():
-        if max(abs(change[name]), abs(change_slope[name]) * 0.3, abs(change_bend[name]) * 0.09) > 1e-3:
-            nominal = 1 if NOMINAL_CODE & weight else 0
-            step = f"{change[name]:.6g} + {change_slope[name]:.6g}*(vdd - 3.3) + {change_bend[name]:.6g}*(vdd - 3.3)^2"
-            terms.append(f"({step})*(bit({code}, {weight}) - {nominal})")
-    return "{" + " + ".join(terms) + "}"
+def generate(folder):
+    """Settle every corner and crossing, fit, write both files and check Newton's method from them."""
+    corners = load_corners()
+    last = LAST.findall(OUTPUT.read_text()) if OUTPUT.exists() else []
+    previous = {name: float(value) for name, value in last}
+
+    # tt from the last nodesets, else from ngspice's own start
+    print("nodesets: Newton's method at tt from the last nodesets", file=sys.stderr)
+    state, fell_back = run(folder, plain(previous), TYPICAL)
+    if fell_back:
+        print("nodesets: Newton's method at tt from scratch", file=sys.stderr)
+        state, fell_back = run(folder, "", TYPICAL)
+    if fell_back:
+        raise RuntimeError("Newton's method did not converge at tt")
+    check_electrode(state, "tt")
+    typical = channel_nodes(state)
+    settled = {"tt": (TYPICAL, typical)}
+
+    # a little either side of 3.3 V, then each locked corner from tt, then each crossing from its process
+    points = [(TYPICAL, typical)]
+    for offset in -NEAR_STEP, NEAR_STEP:
+        near = dict(TYPICAL, name=f"tt {3.3 + offset:.1f} V", vdd=round(3.3 + offset, 3))
+        points.append((near, settle(folder, typical, TYPICAL, near)))
+    for corner in corners:
+        if corner["name"] == "tt":
+            continue
+        start = min(settled.values(), key=lambda known: (known[0]["process"] != corner["process"],
+                                                        abs(known[0]["vdd"] - corner["vdd"])
+                                                        + abs(known[0]["temp"] - corner["temp"]) / 100))
+        nodes = settle(folder, start[1], start[0], corner)
+        settled[corner["name"]] = (corner, nodes)
+        points.append((corner, nodes))
+    # The benches run at the locked corners, so the fit holds those and tt's neighbours almost exactly,
+    # and the crossings, where the temperature that the fit leaves out differs, as well as it can.
+    weights = [1.0 if corner.get("crossing") else 1e4 for corner, _ in points]
+    fits = fit(points, weights)
+
+    # flip each bit of both codes at tt, ss_cold and ff_hot, so that the nodesets also follow the code pins
+    locked = [corner for corner in corners if corner["name"] in ("ss_cold", "ff_hot")]
+    low, high = sorted(locked, key=lambda corner: corner["vdd"])
+    bits_tt = flip_bits(folder, typical, {}, TYPICAL)
+    bits_low = flip_bits(folder, settled[low["name"]][1], bits_tt, low)
+    bits_high = flip_bits(folder, settled[high["name"]][1], bits_tt, high)
+    steps = {name: {key: parabola(bits_low[key], bits_tt[key], bits_high[key], name) for key in bits_tt}
+             for name in typical}
+
+    write(OUTPUT, fits, steps)
+    stability_steps = {}
+    for name, node_steps in steps.items():
+        for alias in stability_nodes({name: 0}):
+            stability_steps[alias] = node_steps
+    write(STABILITY, stability_nodes(fits), stability_steps)
+
+    # every corner and crossing must converge by Newton's method from the written file alone
+    # The check runs the schematic preamplifier, so its nets take their expressions under their schematic names.
+    written = schematic_names(OUTPUT.read_text())
+    print("nodesets: check of the written file at each corner, on the schematic", file=sys.stderr)
+    failed = []
+    for corner in [TYPICAL] + [c for c in corners if c["name"] != "tt"]:
+        state, fell_back = run(folder, written, corner)
+        if fell_back:
+            failed.append(corner["name"])
+            print(f"nodesets: Newton's method did not converge from the written nodesets at {corner['name']}",
+                  file=sys.stderr)
+            continue
+        check_electrode(state, corner["name"])
+        print(f"nodesets: Newton's method converged from the written nodesets at {corner['name']}", file=sys.stderr)
+    if failed:
+        raise RuntimeError(f"Newton's method did not converge from the written nodesets at {', '.join(failed)}")
 
 
-def write(path, nodes, slopes, bends, bits):
-    """Write one nodeset file."""
-    lines = ["* Channel nodesets, written by tools/make_nodesets.py; do not edit"]
-    lines.append("* Each node is a parabola in the supply through its levels at ss 3.0 V 0 C, tt 3.3 V 27 C and")
-    lines.append("* ff 3.6 V 70 C, plus for each bit of the code pins a step that is a parabola in the supply too. The drawn preamplifier's nets follow")
-    lines.append("* it under their extracted names, and stand as plain numbers under their schematic names, because ngspice")
-    lines.append("* ignores a plain nodeset on a missing node. Nodes inside its devices have no extracted name.")
-    for name in sorted(nodes):
-        value = nodes[name]
-        inner = name.partition(".xcore.")[2] if name.startswith(("xdut.xpre.", "xpre.")) else ""
-        if inner:
-            lines.append(f".nodeset v({name})={value:.6g}")
-            if "." not in inner:
-                lines.append(f".nodeset v({name.replace('.xcore.', '.xcore_')})={tracking(name, value, slopes, bends, bits)}")
-        else:
-            lines.append(f".nodeset v({name})={tracking(name, value, slopes, bends, bits)}")
-    path.write_text("\n".join(lines) + "\n")
-    print(f"nodesets: wrote {len(nodes)} nodes to {path.relative_to(ROOT)}", file=sys.stderr)
+def numeric_codes(text, tcode, ccode):
+    """Replace each code bit in the expressions by its value at the given codes."""
+    def value(match):
+        code = tcode if match.group(1) == "tcode" else ccode
+        return str((code // int(match.group(2))) % 2)
+    return re.sub(r"bit\((tcode|ccode), (\d+)\)", value, text)
 
 
-def flip_bits(folder, state, known, vdd):
-    """Each bit's step at one corner: the change of every node when that bit flips from the nominal code.
+def schematic_names(text):
+    """For a netlist with the schematic preamplifier: its nets' expressions under their schematic names.
 
-    Newton's method starts from the state plus the step known from tt. Where it does not converge,
-    the pin's source is swept from one level to the other, each point starting from the last."""
-    corner = min(CORNERS, key=lambda level: abs(level - vdd))
-    bits = {}
-    for code, pins in ("tcode", "vth"), ("ccode", "vcs"):
-        for index, weight in enumerate(WEIGHTS):
-            flipped = NOMINAL_CODE ^ weight
-            step = 1 if flipped & weight else -1
-            change = known.get((code, weight), {})
-            guess = "\n".join(f".nodeset v({name})={value + change.get(name, 0.0) * step:.6g}"
-                              for name, value in state.items())
-            levels = (0, vdd) if step > 0 else (vdd, 0)
-            sweep = f"op\ndc {pins}{index} {levels[0]} {levels[1]} {0.01 * step}"
-            print(f"nodesets: Newton's method at {code} {flipped}, {vdd} V", file=sys.stderr)
-            end, fell_back, _ = run(folder, guess, "", vdd, corner=corner, **{code: flipped})
-            if fell_back:
-                print(f"nodesets: Newton's method along {pins}{index} to {code} {flipped}", file=sys.stderr)
-                start = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in state.items())
-                end, fell_back, _ = run(folder, start, "", vdd, analysis=sweep, corner=corner)
-            if fell_back:
-                raise RuntimeError(f"Newton's method did not converge along {pins}{index} at {vdd} V")
-            end = channel_nodes(end)
-            bits[code, weight] = {name: (end[name] - state[name]) * step for name in state}
-    return bits
+    ngspice stops on an expression nodeset on a missing node, so the extracted names go."""
+    extracted = re.findall(r"(?m)^\.nodeset v\(([^)]*)\.xcore_([^)]*)\)=(\{.*\})$", text)
+    expressions = {(prefix, inner): value for prefix, inner, value in extracted}
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.nodeset v\(([^)]*)\.xcore\.([^)]*)\)=", line)
+        if ".xcore_" in line and line.startswith(".nodeset"):
+            continue
+        if match and (match.group(1), match.group(2)) in expressions:
+            line = f".nodeset v({match.group(1)}.xcore.{match.group(2)})={expressions[match.group(1), match.group(2)]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def rename(text, instance, pins):
+    """The benches' nodesets under another instance path, with only the mapped pins."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.nodeset v\(([^)]+)\)=(.*)$", line)
+        if not match:
+            lines.append(line)
+            continue
+        name, value = match.groups()
+        if name.startswith("xdut."):
+            lines.append(f".nodeset v({instance}.{name.removeprefix('xdut.')})={value}")
+        elif name in pins:
+            lines.append(f".nodeset v({pins[name]})={value}")
+    return "\n".join(lines) + "\n"
+
+
+def instance_file(folder, args, pins):
+    """Write the nodesets for an instance path, renamed from the benches' file or settled at one corner."""
+    text = OUTPUT.read_text()
+    if not args.corner:
+        body = numeric_codes(text, args.tcode, args.ccode)
+        if args.schematic:
+            body = schematic_names(body)
+        body = body.replace("written by tools/make_nodesets.py; do not edit",
+                            f"written by tools/make_nodesets.py for instance {args.instance}; do not edit")
+        body += (f"* The codes are fixed at tcode {args.tcode} and ccode {args.ccode}; the supply comes from "
+                 "the parameter vdd.\n")
+        args.out.write_text(rename(body, args.instance, pins))
+        print(f"nodesets: wrote {args.out}", file=sys.stderr)
+        return
+    # the settling runs use the schematic preamplifier, whose nets take the fit under their schematic names
+    text = schematic_names(text)
+    process, vdd, temp, passives = args.corner.split(",")
+    corner = {"name": args.corner, "process": process, "vdd": float(vdd), "temp": float(temp),
+              "res": passives, "cap": passives}
+    if process not in PROCESS or passives not in PASSIVES:
+        raise RuntimeError(f"unknown corner {args.corner}: give process,vdd,temp,passives, e.g. ss,3.15,-20,wcs")
+    state, fell_back = run(folder, text, corner, tcode=args.tcode, ccode=args.ccode)
+    if fell_back:
+        nearest = min(load_corners(), key=lambda known: (known["process"] != process,
+                                                         abs(known["vdd"] - corner["vdd"])
+                                                         + abs(known["temp"] - corner["temp"]) / 100))
+        start, fell_back = run(folder, text, nearest, tcode=args.tcode, ccode=args.ccode)
+        if fell_back:
+            raise RuntimeError(f"Newton's method did not converge at {nearest['name']}")
+        state = settle(folder, channel_nodes(start), nearest, corner, args.tcode, args.ccode)
+    else:
+        check_electrode(state, args.corner)
+        state = channel_nodes(state)
+    lines = [f"* Channel nodesets for instance {args.instance}, written by tools/make_nodesets.py; do not edit",
+             f"* Settled by Newton's method at {process}, {vdd} V, {temp} C, passives {passives}, "
+             f"tcode {args.tcode}, ccode {args.ccode}. The drawn preamplifier's nets stand under their",
+             "* extracted and their schematic names; ngspice ignores a nodeset on a missing node."]
+    for name in sorted(state):
+        value = state[name]
+        if name.startswith("xdut."):
+            inner = name.removeprefix("xdut.")
+            lines.append(f".nodeset v({args.instance}.{inner})={value:.6g}")
+            if inner.startswith("xpre.xcore.") and "." not in inner.removeprefix("xpre.xcore.") and not args.schematic:
+                lines.append(f".nodeset v({args.instance}.{inner.replace('.xcore.', '.xcore_')})={value:.6g}")
+        elif name in pins:
+            lines.append(f".nodeset v({pins[name]})={value:.6g}")
+    args.out.write_text("\n".join(lines) + "\n")
+    print(f"nodesets: wrote {args.out}", file=sys.stderr)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write benches/nodesets.spice from a settled operating point at tt.")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--instance", help="instance path of the channel, e.g. xsoc.xchannel")
+    parser.add_argument("--pin", action="append", default=[], metavar="PORT=NET",
+                        help="net on one of the ports inp, inn, iref and spike; other ports get no nodeset")
+    parser.add_argument("--corner", help="settle at process,vdd,temp,passives, e.g. ss,3.15,-20,wcs")
+    parser.add_argument("--tcode", type=int, default=NOMINAL_CODE, help="threshold code for --instance")
+    parser.add_argument("--ccode", type=int, default=NOMINAL_CODE, help="cutoff code for --instance")
+    parser.add_argument("--out", type=Path, help="output file for --instance")
+    parser.add_argument("--schematic", action="store_true",
+                        help="for --instance: the netlist holds the schematic preamplifier, not the extracted one")
     parser.add_argument("--keep", action="store_true", help="keep the scratch folder")
     args = parser.parse_args()
+    pins = {}
+    for item in args.pin:
+        port, _, net = item.partition("=")
+        if port not in PINS or not net:
+            parser.error(f"--pin {item}: give PORT=NET with PORT one of {', '.join(PINS)}")
+        pins[port] = net
+    if args.instance and not args.out:
+        parser.error("--instance needs --out")
+    if (args.corner or args.pin or args.schematic) and not args.instance:
+        parser.error("--corner, --pin and --schematic need --instance")
 
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     folder = Path(tempfile.mkdtemp(prefix="nodesets."))
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     os.environ["PDK_ROOT"] = pdk_root
     os.environ["PDK"] = "ihp-sg13g2"
 
-    # keep the last nodesets as a first guess, as plain numbers that ngspice ignores on a missing node
     kept = {path: path.read_text() for path in (OUTPUT, STABILITY) if path.exists()}
-    last = LAST.findall(kept.get(OUTPUT, ""))
-    previous = "\n".join(f".nodeset v({name})={value}" for name, value in last)
-    for path in (OUTPUT, STABILITY):
-        path.write_text("* Channel nodesets, being written by tools/make_nodesets.py\n")
-
     try:
-        if previous:
-            print("nodesets: Newton's method from the last nodesets", file=sys.stderr)
-            state, fell_back, _ = run(folder, previous, "")
+        if args.instance:
+            instance_file(folder, args, pins)
         else:
-            fell_back = True
-        if fell_back:
-            # try Newton's method from scratch, else settle a ramped pseudo-transient's state by Newton
-            # The electrode takes about 17 ms to settle, so its pins start from their DC levels.
-            print("nodesets: Newton's method from scratch", file=sys.stderr)
-            state, fell_back, _ = run(folder, "", "")
-            if fell_back:
-                print("nodesets: pseudo-transient from a 1 ms supply ramp", file=sys.stderr)
-                state, _, _ = run(folder, "", "optran 0 0 0 10u 30m 1m")
-                nodes = channel_nodes(state)
-                nodes["inp"], nodes["inn"] = state["el_rec"], 0.0
-                guess = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in nodes.items())
-                print("nodesets: Newton's method from that state", file=sys.stderr)
-                state, fell_back, _ = run(folder, guess, "")
-        if fell_back:
-            raise RuntimeError("Newton's method did not converge")
-        electrode = abs(state["inp"] - state["el_rec"])
-        if electrode > 1e-6:
-            raise RuntimeError(f"the electrode is {electrode * 1e3:.3f} mV off its DC level, so the state is not settled")
-
-        # follow each node a little either side of 3.3 V, so that the nodesets track the supply of any corner
-        nodes = channel_nodes(state)
-        guess = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in nodes.items())
-        ends = []
-        for vdd in LOW_VDD, HIGH_VDD:
-            print(f"nodesets: Newton's method at {vdd} V", file=sys.stderr)
-            end, fell_back, _ = run(folder, guess, "", vdd)
-            if fell_back:
-                # sweep the supply source there, each point starting from the last, then settle at that supply
-                print(f"nodesets: Newton's method along the supply to {vdd} V", file=sys.stderr)
-                sweep = f"op\ndc vsup 3.3 {vdd} {0.01 if vdd > 3.3 else -0.01}"
-                end, fell_back, _ = run(folder, guess, "", analysis=sweep)
-                if not fell_back:
-                    near = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in channel_nodes(end).items())
-                    end, fell_back, _ = run(folder, near, "", vdd)
-            if fell_back:
-                raise RuntimeError(f"Newton's method did not converge at {vdd} V")
-            ends.append(channel_nodes(end))
-        slopes = {name: (ends[1][name] - ends[0][name]) / (HIGH_VDD - LOW_VDD) for name in nodes}
-
-        # flip each bit of both codes at tt, so that the nodesets also follow the code pins
-        bits_tt = flip_bits(folder, nodes, {}, 3.3)
-
-        # settle the slow and fast corners from there, and put a parabola in the supply through all three
-        corner_bits = {}
-        for vdd in min(CORNERS), max(CORNERS):
-            near = {name: value + slopes[name] * (vdd - 3.3) for name, value in nodes.items()}
-            guess_corner = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in near.items())
-            print(f"nodesets: Newton's method at the {CORNERS[vdd][1]} corner, {vdd} V", file=sys.stderr)
-            end, fell_back, _ = run(folder, guess_corner, "", vdd, corner=vdd)
-            if fell_back:
-                raise RuntimeError(f"Newton's method did not converge at the {CORNERS[vdd][1]} corner")
-            ends[0 if vdd < 3.3 else 1] = channel_nodes(end)
-
-            # A switch node sits near a rail on one side of its bit and near a signal on the other,
-            # so its step does not scale with the supply: flip each bit at this corner as well.
-            corner_bits[vdd] = flip_bits(folder, ends[0 if vdd < 3.3 else 1], bits_tt, vdd)
-        low, high = ends
-        slopes = {name: (high[name] - low[name]) / 0.6 for name in nodes}
-        bends = {name: (high[name] + low[name] - 2 * nodes[name]) / 0.18 for name in nodes}
-        bits = {}
-        for key, middle in bits_tt.items():
-            low, high = corner_bits[min(CORNERS)][key], corner_bits[max(CORNERS)][key]
-            bits[key] = (middle, {name: (high[name] - low[name]) / 0.6 for name in nodes},
-                         {name: (high[name] + low[name] - 2 * middle[name]) / 0.18 for name in nodes})
+            generate(folder)
     except RuntimeError as error:
         for path, text in kept.items():
             path.write_text(text)
-        print(f"make_nodesets: error: {error}", file=sys.stderr)
+        print(f"make_nodesets: error: {error}; the scratch folder {folder} is kept", file=sys.stderr)
         return 1
-    finally:
-        if not args.keep:
-            shutil.rmtree(folder, ignore_errors=True)
-
-    write(OUTPUT, nodes, slopes, bends, bits)
-    stability_bits = {key: tuple(stability_nodes(part) for part in parts) for key, parts in bits.items()}
-    write(STABILITY, stability_nodes(nodes), stability_nodes(slopes), stability_nodes(bends), stability_bits)
+    if not args.keep:
+        shutil.rmtree(folder, ignore_errors=True)
     return 0
 
 

@@ -89,10 +89,13 @@ restart bench took about 26,900 time points instead of 42,300 and startup 13,200
 with the same counts, the same power-on ends (3.117, 3.211 and 2.971 ms after the second power-up,
 2.167, 2.272 and 2.010 ms after the dip) and the same spike peak at startup (11.05 mV at tt). None
 of these transients stopped. Threshold samples 1 to 14 at tt ran through on the circuit with the
-earlier clamp (sigma 14.06 uV over those 14, hysteresis from 1.61 mV). A fine-step run of the 1.6 nF
-bench at tt (0.5 us throughout) was started on the earlier clamp and stopped after 24 CPU-minutes
-when that clamp was replaced, so the agreement of fine and grown steps is not shown yet (see
-`signoff/pending`).
+earlier clamp (sigma 14.06 uV over those 14, hysteresis from 1.61 mV). On the final clamp, the 1.6 nF
+bench at tt with its step held to 0.5 us throughout gave the same counts as with the step grown to
+20 us between its breakpoint windows (3 of 3, no false pulse), the same power-on end (2.1221 ms),
+pre_out 41.40 against 41.46 mV over vcm_pre and the DDA output -0.6962 against -0.6967 mV from
+vcm_out before the first spike, in 247,836 time points and 33 minutes against 37,038 and 6.3
+minutes (`signoff sim` of recovery_large on copies of the working tree of the commit that records
+it, the fine one with only the transient's step changed).
 
 In the detect records of that run the injected noise was 1.012 times the sized value at every corner, the DDA
 output's noise 0.62 mVrms, and the highest DDA output outside the detection windows, averaged over
@@ -107,12 +110,35 @@ with the same circuit and seeds, the trip at code 15 spreads with a sigma of
 1.80 mV at the DDA output, so codes 0 and 15 lie 6.53 and 5.71 mV from code 8 at tt against 5.39 mV.
 The comparator's block bench on commit 2ee7c24, whose circuit is the same (`signoff sim
 signoff/spike_channel.toml comparator`), gives 2.02 mV of hysteresis at the DDA output at code 8 and 5.6 us of delay for an
-8 mV step at tt (1.81 mV and 4.9 us at ff_hot, 2.24 mV and 6.2 us at ss_cold). It still reaches
-some of its operating points only through ngspice's fallback (see `signoff/pending`). The preamplifier alone, extracted, gives 39.84 to 39.89 dB at its
+8 mV step at tt (1.81 mV and 4.9 us at ff_hot, 2.24 mV and 6.2 us at ss_cold). With its own
+nodesets and no fallback it gives 2.04, 2.25 and 1.81 mV and 5.56, 6.24 and 4.90 us at tt, ss_cold
+and ff_hot (`signoff sim` on the working tree of the commit that adds them). The preamplifier alone, extracted, gives 39.84 to 39.89 dB at its
 lowest from 300 Hz to 5 kHz and 1.43 fF across Cf (`signoff run signoff/preamp.toml` on a copy of
 the tree of commit 2ee7c24, SIGNOFF PASS, DRC clean, LVS matched).
 
-The crossings of the corners (`make crossings`) are recorded in `doc/crossings.md`.
+The starts, the code step and the threshold search were then reworked, and run by `signoff sim`,
+one bench at a time, on the working tree of the commit that adds them (schematic blocks with the
+extracted preamplifier):
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup under `xsoc.xchannel`, no nodesets: spike detected, false pulses, power-on end | 1 of 1, 0, 2.122 ms | 1 of 1, 0, 2.212 ms | 1 of 1, 0, 1.974 ms |
+| soc_start: electrode off its level at the operating point | 0.209 uV | 0.209 uV | 0.209 uV |
+| code_step: pulses after 8 to 5 and after 5 to 8 | 0, 0 | 0, 0 | 0, 0 |
+| code_step: settling after 8 to 5 and after 5 to 8 | 75.4, 75.7 us | 78.7, 81.8 us | 72.9, 71.7 us |
+| function: spikes detected, false pulses, DDA peak | 5 of 5, 0, 11.16 mV | | |
+| detect: spikes detected, false pulses, highest excursion outside the windows under the trip | | 10 of 10, 0, 3.349 mV | 10 of 10, 0, 1.906 mV |
+
+soc_start also settled in two mismatch samples at ss_cold (seed 3) and, from a file written with
+`AT=ss,3.15,-20,wcs`, at ss 3.15 V -20 C. The new threshold search gave the same input_uv (61 to
+108 uV) and hysteresis in each of six samples at tt (seed 1) as the bisection it replaces, in 2 to
+4 transients a sample instead of 7. Run side by side on 8 cores, the six samples ended about 25 to
+45 s after their start against about 65 to 85 s for the bisection.
+
+The crossings of the corners are recorded in `doc/crossings.md`, written by
+`tools/crossings_doc.py` from `JOBS=4 make crossings` on the working tree of the commit that adds
+the new nodesets: all 36 runs (six benches at six crossings) met their rows or printed their
+figures, and none fell back on ngspice's pseudo-transient.
 
 ## Getting started
 
@@ -144,11 +170,13 @@ detect records took about 76 and the 40 threshold samples about 41 job-minutes).
 which installs pytest, runs `make test`, draws the preamplifier and then runs `signoff run` on
 every configuration in `signoff/`.
 
-The model's long records and the datasheet are outside CI:
+The model's long records, the datasheet, the crossings and the trim check are outside CI:
 
 ```
 make model-records CORNER=tt          # likewise ss_cold and ff_hot, about 4 minutes each
 make datasheet RUN=build/signoff/spike_channel RUN_NAME="..." RECORDS_NAME="..."
+JOBS=4 make crossings                 # then tools/crossings_doc.py writes doc/crossings.md
+make trim-check RUN=build/signoff/spike_channel
 ```
 
 `make datasheet` draws `doc/plots/` and rewrites the generated tables of `doc/datasheet.md` from
@@ -156,7 +184,46 @@ a whole sign-off run and the records, with the names of the runs that made them;
 matplotlib into `build/venv`.
 
 After any change of a circuit, regenerate the benches' starting points with `make nodesets` and
-commit `benches/nodesets.spice` and `benches/nodesets_stability.spice` with the change.
+commit `benches/nodesets.spice`, `benches/nodesets_stability.spice` and `benches/nodesets_soc.spice`
+with the change. `tools/make_nodesets.py` writes all three, and says so in their first line.
+
+## Simulating the channel in an SoC
+
+An SoC team simulates the channel under its own instance name and at its own corners, where the
+benches' nodesets file, written for the instance `xdut`, does not apply. Two starts work, and CI
+runs a bench for each, with the channel held as `xsoc.xchannel` inside a front-end subcircuit
+(`benches/soc.spice`):
+
+- **Power-up from 0 V.** A transient that ramps vdd and iref from 0 V needs no nodesets: at 0 V the
+  operating point is trivial, and the channel powers up by itself. Spikes are valid from the
+  start-up time, 100 ms after the supply rises (about 3 ms with two equal electrodes). The startup
+  bench runs this way under `xsoc.xchannel` with no nodesets at every corner (rows `startup_*`).
+- **Nodesets for the instance.** For a run that starts from an operating point (AC, `.noise`, a
+  transient from rest), write nodesets for the instance path:
+
+  ```
+  make nodesets INSTANCE=xtop.xafe.xch0 PINS="iref=afe_iref" OUT=ch0_nodesets.spice
+  make nodesets INSTANCE=xtop.xafe.xch0 PINS="iref=afe_iref" AT=ss,3.15,-20,wcs OUT=ch0_ss.spice
+  ```
+
+  Without `AT` the file is the benches' fit, renamed: each node follows the parameter `vdd`, the
+  process and the passives (it reads the kit's corner or mismatch sections, `mos_*` and `res_*`,
+  not the `_stat` ones, which set no corner parameters), at the codes `TCODE` and `CCODE` (8 by
+  default). Its temperature term is left out, so it is written for 0 to 70 C. With
+  `AT=process,vdd,temp,passives` the channel is settled by Newton's method at that corner and the
+  file holds plain numbers. Map iref with `PINS`: from a file written without it, Newton's method failed
+  at ss_cold, nominal and in four mismatch samples, and soc_start stopped without a figure
+  (`signoff sim` of soc_start on a copy of the working tree of the commit that adds this section);
+  with iref mapped, the same runs settled with the electrode 0.21 uV from its level. The electrode pins may be mapped too
+  (`inp=`, `inn=`). A file written for the drawn preamplifier (the default) names its nets as
+  extraction does; add `SCHEMATIC=1` for a netlist with the schematic preamplifier. The soc_start
+  bench finds its operating point this way from `benches/nodesets_soc.spice` (written for
+  `xsoc.xchannel` with iref mapped) and stops without a figure if ngspice falls back or the
+  electrode sits over 1 uV off its level (row `soc_start_settled`).
+
+Whichever start, check that the recording electrode sits at its DC level at the operating point:
+a state from ngspice's pseudo-transient leaves it off by hundreds of microvolts, and the channel
+then needs the electrodes' 17 ms to settle.
 
 ## Ports
 
@@ -169,6 +236,50 @@ commit `benches/nodesets.spice` and `benches/nodesets_stability.spice` with the 
 | cs3..cs0, cf3..cf0 | static digital | Cutoff codes of the slow and fast sections. Each section's tail is (8 + code)/16 of its nominal current (15.7 nA slow, 52 nA fast at code 8). Nominal code 8. Both take the same code. |
 | th3..th0 | static digital | Threshold code. The upper trip is (th + 1) x 0.8 mV above vcm_out at the DDA output (one 20 nA unit is always on), and the lower trip is about 1.6 mV below the upper one. Nominal code 8. |
 | spike | digital out | High while the DDA output is above the trip. Valid from the start-up time, 100 ms after the supply rises (recovery benches); about 3 ms with two equal electrodes (startup bench). |
+
+## Trim procedure
+
+The threshold code is the channel's trim. Before trim the trip at the DDA output spreads with a
+sigma of 1.80 mV (40 threshold samples at code 15, run on commit 2ee7c24), while an 80 uV spike
+peaks about 11.2 mV over the DDA output's rest (function bench at tt, schematic blocks with the
+extracted preamplifier, `signoff sim` on the working tree of the commit that adds this section),
+so the SoC sets the code for each part. It trims with the electrodes in place and no spikes at
+them (in saline at test, or before implant), and with its microcontroller and radio running as
+they will while recording, so that the supply ripple is the one the channel will meet:
+
+1. Wait for the start-up time, 100 ms after the supply rises.
+2. Set the threshold code to 15.
+3. After each change of the code, ignore the spike pin for 100 us, then count its rising edges
+   for 20 ms.
+4. If no edge came, lower the code by one and go back to step 3. Stop at the first code that
+   gives an edge: the firing code. If code 0 gives none, the firing code is -1.
+5. Set the code to the firing code plus 4, at most 15, and wait 100 us before recording.
+
+The whole search takes at most 16 steps of 20.1 ms, about 0.32 s. The 100 us wait comes from the
+code_step bench: after the code steps from 8 to 5 and back, with no spike and a clean supply, the
+DDA output settles to 0.1 mV of its rest within 75.4, 78.7 and 72.9 us, and back from 5 to 8
+within 75.7, 81.8 and 71.7 us, at tt, ss_cold and ff_hot (rows `code_step_settle_*`, at most
+100 us), with no pulse (rows `code_step_*_pulses`). Each threshold unit returns its 20 nA through
+the threshold resistor into vcm_out, so vcm_out moves with the code and the DDA output follows it
+late: after the step from 8 to 5 the DDA output stood up to 0.98 mV (tt), 0.66 mV (ss_cold) and
+1.29 mV (ff_hot) over the new trip for a few microseconds, too briefly for the comparator, but a
+part with offset may give a pulse there. The procedure ignores the pin for that time. (code_step
+runs by `signoff sim` on the working tree of the commit that adds this section, schematic blocks
+with the extracted preamplifier.)
+
+The firing code is the highest code whose trip lies under what the noise and the ripple reach in
+20 ms: in the detect records the DDA output's highest 10 us average outside the spikes' windows
+lay 4.65 and 4.90 mV over its rest at ss_cold and ff_hot (detect runs under Results), and about
+4.6 mV at tt (the trip at code 8 less the margin printed, whole run on a clone of commit c2c412d).
+Four codes more put the trip 3 to 4 codes, 2.4 to 3.3 mV at tt, over that level, and still about 3.3 mV under
+an 80 uV spike's peak. At tt a nominal part fires at code 4 and is set to code 8. By the same
+arithmetic (not a simulation), the procedure gives that placing for a part whose trip above its
+rest at code 15 lies from about 7.9 to 16.8 mV against 13.0 mV nominal, -2.8 to +2.1 sigma; from
+16.8 to about 19.6 mV it sets code 3, with the trip still 7.0 to 9.8 mV over the rest, and under
+7.9 mV the code stays 15 with less than four codes of margin. `make trim-check` runs the detect
+record with ripple and noise on the samples with the highest and the lowest trip of a population,
+each at the code that this procedure gives it, at ss_cold and ff_hot; its runs are recorded under
+Results.
 
 ## Blocks
 
@@ -212,10 +323,12 @@ channel with an hv inverter and 20 fF of wire on the spike pin).
 | band | centre_khz, code_chosen, cutoff_ratio, dog_peak_gain | AC of the whole channel at every common cutoff code, keeping the centre nearest 2.73 kHz; a code whose analysis fails voids the search |
 | detect | detected, false_pulses, noise_in_uvrms, injected_uvrms, dda_noise_mvrms, outside_margin_mv | 20 ms, ten spikes 2 ms apart, 50 mV 100 kHz square ripple with 5 ns edges on vdd, and seeded noise of the channel's own input-referred density from a `.noise` run with the ripple off; no figure if the injected noise is 20% off |
 | function | detected, false_pulses, dda_peak_mv, dda_rest_shift_mv | 10 ms, five spikes, clean supply, no added noise |
-| threshold | input_uv, hysteresis_mv, dda_gain, lowest_low_code | One mismatch sample per run at threshold code 15; bisection of the spike amplitude with the same sample |
+| threshold | input_uv, hysteresis_mv, dda_gain, lowest_low_code | One mismatch sample per run at threshold code 15; a search of the spike amplitude on a 1 uV grid from 50 to 178 uV with the same sample, which aims at the grid point that the comparator's first stage predicts from a miss and ends with a hit one step over a miss, so it gives a bisection's answer in 2 to 4 transients instead of 7 |
 | supply | current_ua | Mean vdd current over 1 ms of an idle transient, with the 1 uA reference current, which the fixture draws from vdd |
 | stability | pm_min_deg, pm_pre_por_deg | Loop gain of the preamplifier (power-on pulse low and high), both sections and the DDA, each loop broken at an amplifier gate by a probe source that keeps the DC point |
-| startup | detected, false_pulses, por_end_ms | vdd and iref rise from 0 V in 100 us, one spike at 8 ms, pulses counted from 3 ms to 10 ms; breakpoints every 2 us through the first 4 ms and 1.4 ms from the spike, the step free to 20 us in between |
+| startup | detected, false_pulses, por_end_ms | The channel under `xsoc.xchannel` with no nodesets; vdd and iref rise from 0 V in 100 us, one spike at 8 ms, pulses counted from 3 ms to 10 ms; breakpoints every 2 us through the first 4 ms and 1.4 ms from the spike, the step free to 20 us in between |
+| soc_start | electrode_uv, dda_rest_mv, trip_mv, pre_out_mv | The channel under `xsoc.xchannel`; operating point by Newton's method from `benches/nodesets_soc.spice`, with ngspice's fallback switched off |
+| code_step | down_pulses, up_pulses, down_settle_us, up_settle_us, down_margin_mv | Threshold code from 8 to 5 at 1 ms and back at 3 ms (20 ns edges), no spike, clean supply; pulses in 2 ms after each step, and the time to the DDA output's last excursion over 0.1 mV from its rest or the last pulse's end; breakpoints every 1 us for 0.5 ms from each step |
 | restart | cycle_detected, dip_detected, their false pulses, por_dip_ms | Power-up, supply cut at 0.9 ms and a second power-up at 1 ms, a spike at 8 ms, a dip to 1.8 V for 100 us at 10 ms, a spike at 18 ms; breakpoints every 2 us through the first 4 ms, 1.4 ms from each spike and 4 ms from the dip, the step free to 20 us in between |
 | clamp | pre_peak_mv, pre_clamped_mv | From the operating point, the recording electrode falls 10 mV at 0.1 ms (5 ns edge); pre_out above vcm_pre 0.5 ms later |
 | recovery | start_, fall_ and rise_ detected and false_pulses, por_end_ms, pre_start_mv, dda_start_mv, pre_fall_mv, dda_fall_mv, pre_rise_mv, dda_rise_mv | Power-up from 0 V with a 176 pF, 100 Mohm reference electrode; spikes every 6 ms from 100 ms; the recording electrode falls 10 mV at 112.9 ms and rises 10 mV at 130.9 ms (5 ns edges); spikes and pulses counted from 100 ms and from 5 ms after each step. Breakpoints every 1 us through the first 5 ms and every 2 us through each spike and 2.5 ms after each step; the step grows to 20 us in between |
@@ -225,9 +338,12 @@ channel with an hv inverter and 20 fF of wire on the spike pin).
 | preamp_layout (in `signoff/preamp.toml`) | gain_min_db, cf_wire_ff | The extracted preamplifier alone, closed loop, with the capacitance across Cf |
 | preamp, lpf, bias, dda, comparator | see each deck | Block benches, each block loaded by its next stage |
 
-Every whole-channel bench finds its operating point by Newton's method from nodesets that
-`tools/make_nodesets.py` generates from a settled operating point (`make nodesets`). Each node's
-nodeset follows the supply through its levels at the three corners and the code pins bit by bit.
+Every whole-channel bench that starts from an operating point finds it by Newton's method from
+nodesets that `tools/make_nodesets.py` generates from settled operating points at the three
+corners, at tt 0.1 V either side of 3.3 V and at the six crossings (`make nodesets`). Each node's
+nodeset follows the supply, the process and the passives, fitted to those states, and the code
+pins bit by bit; the generator checks that Newton's method converges from the written file at all
+nine corners and crossings.
 A nodeset only sets where Newton's method starts, so every figure rests on the circuit's own DC
 solution, with the electrode at its DC level. Each bench prints `electrode_uv`, how far the
 recording electrode sits from its DC level, and stops without figures above 1 uV, which a state
@@ -257,10 +373,7 @@ truncated waveform is an error, never a count of zero.
 ## Open items
 
 `signoff/pending` lists every part of the specification that is not met or not built yet, with
-its best figure: the transient stops whose cause is not understood, the comparator block bench's
-operating point, CI's time, the crossings of the corners, the trim procedure and the code step,
-the datasheet's tables, which predate the output clamp, and the fine-step run of a recovery bench. CI prints
-that list before it signs off.
+its best figure and its reason. CI prints that list before it signs off.
 
 ## Documents
 

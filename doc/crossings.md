@@ -2,8 +2,8 @@
 
 The sign-off corners of the spike channel are tt, ss_cold and ff_hot, which keep process,
 supply, temperature and passives together. The crossings separate them again. Each block's own
-bench and the function bench are run at six corners that no CI run covers, to show whether a
-block depends on a combination that the sign-off corners never reach.
+bench and the function bench run at six corners that no CI run covers, to show whether a block
+depends on a combination that the sign-off corners never reach.
 
 | Crossing | Transistors | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -17,77 +17,65 @@ block depends on a combination that the sign-off corners never reach.
 ## Running the crossings
 
 The crossings need the drawn preamplifier, because the configuration gives preamp a layout.
-Draw it and then start the run:
+Draw it and then start the run, and write this record from the run's logs:
 
 ```
 make layout
-JOBS=3 make crossings
+JOBS=4 make crossings
+python3 tools/crossings_doc.py --run-name "JOBS=4 make crossings on commit ..."
 ```
 
 Every bench runs once at every crossing through `signoff sim benches/crossings.toml BENCH
---corner CROSSING`, three at a time with `JOBS=3`. Each run leaves its log in
-`build/crossings/BENCH.CROSSING.log` and its simulation folders under
-`build/crossings/BENCH.CROSSING/`, and `build/crossings/summary.txt` gathers the figures and exit
-codes. None of these runs is a sign-off.
+--corner CROSSING`. Each run leaves its log in `build/crossings/BENCH.CROSSING.log` and its
+simulation folders under `build/crossings/BENCH.CROSSING/`. None of these runs is a sign-off.
+Every bench that starts from an operating point finds it by Newton's method: the function bench
+from the channel's nodesets, which follow the supply, the process and the passives, and the dda
+and comparator block benches from their own nodesets with ngspice's fallback switched off, so a
+failed operating point ends the run without figures.
 
-The figures below come from `JOBS=3 make crossings` on commit 6aa2075, before the threshold
-resistor was lengthened from 145 um to 155 um, so the comparator's trips at the crossings are about
-7% lower than the current circuit's. The run took 25 min 35 s of wall time and 70 min 41 s of
-user CPU time on an 8-core machine that was shared with other work. Two of the 36 runs exited
-non-zero.
-
-## Netlists
-
-The function bench simulates the extracted preamplifier together with the schematics of the other
-blocks. Its cell netlist gives the preamplifier as "preamp, extracted by Magic", and signoff
-printed "Not a sign-off. Schematic of bias, lpf, dda, comparator" for every crossing. The block
-benches are schematic throughout. signoff printed "Schematic of bias", "Schematic of bias, lpf" and
-"Schematic of dda, comparator" for the bias, lpf, dda and comparator benches. The preamp bench
-breaks the loop inside preamp_core, the schematic core of `cells/preamp.spice`, which the deck
-includes itself. For that bench signoff printed "Not a sign-off. Configured netlists", and its run
-netlist holds no extracted cell.
+This record was written by `tools/crossings_doc.py` from `JOBS=4 make crossings` on the working tree of the commit that adds this record, 2026-12-25. All 36 runs exited 0.
+No run fell back on ngspice's pseudo-transient.
 
 ## Function rows
 
 The function bench alone is judged. Its three rows are set to tt, but `--corner` applies them at
-the crossing. The verdicts are given as signoff printed them.
+the crossing. The function bench simulates the extracted preamplifier with the schematics of the
+other blocks, and the block benches are schematic. The verdicts are given as signoff printed them.
 
-| Row | Limit | ss_hot | ff_low_hot | ff_high_cold | ss_high_cold | ss_best_passives | ff_worst_passives |
-|---|---|---|---|---|---|---|---|
-| function_count | 5 of 5 spikes | 5, met on the schematic | 5, met on the schematic | 5, met on the schematic | not measured | 5, met on the schematic | 5, met on the schematic |
-| function_false | at most 0 pulses | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic | not measured | 0, met on the schematic | 0, met on the schematic |
-| function_rest | at most 0.3 mV | 0.01629, met on the schematic | 0.01331, met on the schematic | 0.01517, met on the schematic | not measured | 0.02356, met on the schematic | 0.03034, met on the schematic |
-
-Every row that was measured is met. No row reads the block benches, so their figures below carry
-no verdict.
+| Row | ss_hot | ff_low_hot | ff_high_cold | ss_high_cold | ss_best_passives | ff_worst_passives |
+|---|---|---|---|---|---|---|
+| function_count | 5, met on the schematic | 5, met on the schematic | 5, met on the schematic | 5, met on the schematic | 5, met on the schematic | 5, met on the schematic |
+| function_false | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic |
+| function_rest | 0.01896784, met on the schematic | 0.002678068, met on the schematic | 0.01081048, met on the schematic | 0.008867101, met on the schematic | 0.01561496, met on the schematic | 0.01305652, met on the schematic |
 
 ## Figures
 
 The figures are copied as the benches printed them, in the units that their names give. A range
 (`644.83..1903.6`) is given where a run printed the same name more than once, and spans the least
-and greatest of those values. A run that failed is marked "no figure".
+and greatest of those values. A run that failed is marked "no figure". No row reads the block
+benches, so their figures carry no verdict.
 
 ### preamp
 
 | Figure | ss_hot | ff_low_hot | ff_high_cold | ss_high_cold | ss_best_passives | ff_worst_passives |
 |---|---|---|---|---|---|---|
-| idd_ua | 11.695 | 11.747 | 12.108 | 12.039 | 12.03 | 11.754 |
-| out_dc_v | 1.4 | 1.4 | 1.4 | 1.4 | 1.4 | 1.4 |
-| gain_min_db | 39.882 | 39.875 | 39.904 | 39.91 | 39.907 | 39.879 |
-| gain_max_db | 39.983 | 39.981 | 39.978 | 39.981 | 39.977 | 39.983 |
-| gain_1k_db | 39.983 | 39.981 | 39.978 | 39.981 | 39.977 | 39.983 |
-| f_low_hz | 31.557 | 36.297 | 29.636 | 26.393 | 32.095 | 29.831 |
-| f_high_hz | 27793 | 27051 | 32519 | 33361 | 32976 | 27390 |
-| psrr_db | 96.391 | 94.986 | 94.755 | 96.784 | 93.737 | 96.015 |
-| noise_uvrms | 3.1503 | 3.0722 | 2.5819 | 2.6597 | 2.7217 | 2.9966 |
-| pseudo_resistor_uvrms | 0.046897 | 0.054796 | 0.043753 | 0.037848 | 0.045524 | 0.045613 |
-| f_unity_hz | 30560 | 29717 | 35689 | 36704 | 36124 | 30187 |
-| loop_unity_deg | -88.308 | -87.687 | -87.676 | -88.278 | -87.821 | -88.174 |
-| pm_deg | 91.692 | 92.313 | 92.324 | 91.722 | 92.179 | 91.826 |
-| ota_gain_db | 106.75 | 106.88 | 106.88 | 106.49 | 106.52 | 106.82 |
-| f_unity_por_hz | 8.035e+05 | 9.1274e+05 | 1.1368e+06 | 1.0012e+06 | 1.1134e+06 | 8.2136e+05 |
-| loop_unity_por_deg | -111.03 | -111.42 | -108.4 | -107.39 | -111.34 | -107.98 |
-| pm_por_deg | 68.974 | 68.575 | 71.604 | 72.614 | 68.663 | 72.016 |
+| idd_ua | 12.059 | 12.104 | 12.468 | 12.4 | 12.391 | 12.112 |
+| out_dc_v | 1.3976 | 1.3883 | 1.3998 | 1.3999 | 1.3999 | 1.3882 |
+| gain_min_db | 39.888 | 39.831 | 39.914 | 39.918 | 39.916 | 39.883 |
+| gain_max_db | 39.99 | 39.99 | 39.988 | 39.988 | 39.987 | 39.991 |
+| gain_1k_db | 39.99 | 39.987 | 39.988 | 39.988 | 39.987 | 39.99 |
+| f_low_hz | 36.01 | 64.93 | 29.961 | 26.519 | 32.266 | 53.568 |
+| f_high_hz | 27502 | 25833 | 32428 | 33292 | 32901 | 26143 |
+| psrr_db | 96.389 | 94.982 | 94.748 | 96.777 | 93.736 | 96.005 |
+| noise_uvrms | 3.1583 | 3.1354 | 2.5825 | 2.6599 | 2.722 | 3.0416 |
+| pseudo_resistor_uvrms | 0.048236 | 0.062756 | 0.043872 | 0.037906 | 0.045584 | 0.052464 |
+| f_unity_hz | 30243 | 28307 | 35583 | 36623 | 36038 | 28779 |
+| loop_unity_deg | 271.6 | 272.19 | 272.2 | 271.63 | 272.07 | 271.73 |
+| pm_deg | 451.6 | 452.19 | 452.2 | 451.62 | 452.07 | 451.73 |
+| ota_gain_db | 106.74 | 106.81 | 106.88 | 106.49 | 106.52 | 106.78 |
+| f_unity_por_hz | 8.0249e+05 | 9.1159e+05 | 1.1355e+06 | 1e+06 | 1.1122e+06 | 8.2038e+05 |
+| loop_unity_por_deg | -110.98 | -111.36 | -108.33 | -107.34 | -111.28 | -107.93 |
+| pm_por_deg | 69.018 | 68.64 | 71.669 | 72.661 | 68.722 | 72.067 |
 
 ### lpf
 
@@ -144,84 +132,51 @@ and greatest of those values. A run that failed is marked "no figure".
 | Figure | ss_hot | ff_low_hot | ff_high_cold | ss_high_cold | ss_best_passives | ff_worst_passives |
 |---|---|---|---|---|---|---|
 | out_dc_v | 1.4414 | 1.4413 | 1.4414 | 1.4414 | 1.4414 | 1.4413 |
-| idd_ua | 3.1371 | 3.2056 | 3.0706 | 3.0731 | 3.0716 | 3.2354 |
-| gain_1k | 3.9765 | 3.9803 | 3.9883 | 3.986 | 3.9878 | 3.9776 |
-| gain_ref | 12.039 | 12.038 | 12.039 | 12.04 | 12.04 | 12.039 |
-| bw | 9206.2 | 10173 | 13279 | 11985 | 12894 | 9475.3 |
-| crossover | 16961 | 20446 | 25297 | 21197 | 24930 | 17230 |
-| phase_cross | -82.635 | -79.041 | -83.447 | -86.172 | -82.395 | -83.595 |
-| ripple_100k | 0.0050614 | 0.0043749 | 0.0039339 | 0.0045036 | 0.0040956 | 0.0048606 |
-| gain | 3.9765 | 3.9803 | 3.9883 | 3.986 | 3.9878 | 3.9776 |
-| dda_bw_hz | 9206.2 | 10173 | 13279 | 11985 | 12894 | 9475.3 |
-| crossover_hz | 16961 | 20446 | 25297 | 21197 | 24930 | 17230 |
-| pm_deg | 97.365 | 100.96 | 96.553 | 93.828 | 97.606 | 96.405 |
-| psr_100k_db | 45.915 | 47.181 | 48.103 | 46.929 | 47.754 | 46.266 |
+| idd_ua | 3.1349 | 3.1348 | 3.0706 | 3.0731 | 3.0716 | 3.1364 |
+| gain_1k | 3.9765 | 3.9805 | 3.9883 | 3.986 | 3.9878 | 3.9778 |
+| gain_ref | 12.039 | 12.039 | 12.039 | 12.04 | 12.04 | 12.039 |
+| bw | 9206.7 | 10175 | 13278 | 11985 | 12894 | 9476.9 |
+| crossover | 16962 | 20449 | 25297 | 21197 | 24930 | 17233 |
+| phase_cross | -82.635 | -79.042 | -83.447 | -86.172 | -82.394 | -83.596 |
+| ripple_100k | 0.0050631 | 0.0043764 | 0.0039354 | 0.0045054 | 0.004097 | 0.0048624 |
+| gain | 3.9765 | 3.9805 | 3.9883 | 3.986 | 3.9878 | 3.9778 |
+| dda_bw_hz | 9206.7 | 10175 | 13278 | 11985 | 12894 | 9476.9 |
+| crossover_hz | 16962 | 20449 | 25297 | 21197 | 24930 | 17233 |
+| pm_deg | 97.365 | 100.96 | 96.553 | 93.828 | 97.606 | 96.404 |
+| psr_100k_db | 45.912 | 47.178 | 48.1 | 46.925 | 47.751 | 46.263 |
 
 ### comparator
 
 | Figure | ss_hot | ff_low_hot | ff_high_cold | ss_high_cold | ss_best_passives | ff_worst_passives |
 |---|---|---|---|---|---|---|
-| time_up | 0.0011558..0.0036391 | 0.001143..0.0031841 | no figure | 0.0011516..0.003612 | 0.0011541..0.0031621 | 0.001156..0.0036304 |
-| time_down | 0.004629..0.0071104 | 0.0049923..0.007033 | no figure | 0.0046423..0.0071022 | 0.0050185..0.0070241 | 0.0046191..0.007093 |
-| up | 0.00016621..0.012583 | 0.00010597..0.010271 | no figure | 0.00016441..0.012423 | 0.00013939..0.010179 | 0.0001262..0.012537 |
-| down | -0.0019957..0.010409 | -0.0016142..0.0085451 | no figure | -0.0019788..0.010281 | -0.0016304..0.0083985 | -0.0019541..0.010464 |
-| trip_up_code0_mv | 0.16621 | 0.10597 | no figure | 0.16441 | 0.13939 | 0.1262 |
-| trip_down_code0_mv | -1.9957 | -1.6142 | no figure | -1.9788 | -1.6304 | -1.9541 |
-| supply_low | -1.5422e-06 | -1.5425e-06 | no figure | -1.5426e-06 | -1.5423e-06 | -1.5434e-06 |
-| supply_high | -2.5447e-06 | -2.5453e-06 | no figure | -2.5474e-06 | -2.5448e-06 | -2.5485e-06 |
-| idd_ua | 1.5422 | 1.5425 | no figure | 1.5426 | 1.5423 | 1.5434 |
-| idd_high_ua | 2.5447 | 2.5453 | no figure | 2.5473 | 2.5448 | 2.5485 |
-| trip_up_code8_mv | 6.7863 | 5.5271 | no figure | 6.7005 | 5.4959 | 6.742 |
-| trip_down_code8_mv | 4.6223 | 3.8085 | no figure | 4.5636 | 3.7176 | 4.6692 |
-| hyst_code8_mv | 2.1639 | 1.7185 | no figure | 2.1369 | 1.7783 | 2.0728 |
-| trip_up_code15_mv | 12.582 | 10.271 | no figure | 12.423 | 10.179 | 12.537 |
-| trip_down_code15_mv | 10.409 | 8.5451 | no figure | 10.281 | 8.3985 | 10.464 |
-| crossing | 1.6313e-05 | 1.4542e-05 | no figure | 1.5882e-05 | 1.5072e-05 | 1.5242e-05 |
-| delay_us | 6.3125 | 4.5425 | no figure | 5.8825 | 5.0725 | 5.2425 |
-| ripple_edges | 2 | 2 | no figure | 2 | 2 | 2 |
+| time_up | 0.0011558..0.0038091 | 0.001143..0.0033141 | 0.0011405..0.0032866 | 0.001152..0.0037735 | 0.0011466..0.0032921 | 0.001147..0.0038017 |
+| time_down | 0.0044823..0.0071347 | 0.0048809..0.0070524 | 0.004902..0.0070471 | 0.0045055..0.007126 | 0.0049079..0.0070525 | 0.0044729..0.007126 |
+| up | 0.00016388..0.013428 | 8.9596e-05..0.01096 | 0.00010925..0.01081 | 0.00013852..0.013261 | 0.00011299..0.010864 | 0.00010862..0.013384 |
+| down | -0.0021151..0.011145 | -0.0017069..0.0091505 | -0.001702..0.0090223 | -0.0020932..0.011009 | -0.0017297..0.0089928 | -0.0020699..0.011194 |
+| trip_up_code0_mv | 0.16388 | 0.089596 | 0.10925 | 0.13852 | 0.11299 | 0.10862 |
+| trip_down_code0_mv | -2.1151 | -1.7069 | -1.702 | -2.0932 | -1.7297 | -2.0699 |
+| supply_low | -1.5422e-06 | -1.5425e-06 | -1.5428e-06 | -1.5426e-06 | -1.542e-06 | -1.5431e-06 |
+| supply_high | -2.5447e-06 | -2.5453e-06 | -2.5479e-06 | -2.5474e-06 | -2.5444e-06 | -2.5481e-06 |
+| idd_ua | 1.5422 | 1.5425 | 1.5429 | 1.5426 | 1.542 | 1.5431 |
+| idd_high_ua | 2.5447 | 2.5453 | 2.5479 | 2.5473 | 2.5444 | 2.548 |
+| trip_up_code8_mv | 7.2068 | 5.8686 | 5.8294 | 7.1475 | 5.8542 | 7.1766 |
+| trip_down_code8_mv | 4.9583 | 4.0804 | 4.0214 | 4.8959 | 3.9858 | 5.0069 |
+| hyst_code8_mv | 2.2485 | 1.7882 | 1.808 | 2.2515 | 1.8683 | 2.1697 |
+| trip_up_code15_mv | 13.428 | 10.96 | 10.81 | 13.261 | 10.864 | 13.384 |
+| trip_down_code15_mv | 11.145 | 9.1505 | 9.0223 | 11.008 | 8.9928 | 11.194 |
+| crossing | 1.6743e-05 | 1.4872e-05 | 1.4602e-05 | 1.6282e-05 | 1.5372e-05 | 1.5692e-05 |
+| delay_us | 6.7425 | 4.8723 | 4.6025 | 6.2825 | 5.3725 | 5.6925 |
+| ripple_edges | 2 | 2 | 2 | 2 | 2 | 2 |
 
 ### function
 
 | Figure | ss_hot | ff_low_hot | ff_high_cold | ss_high_cold | ss_best_passives | ff_worst_passives |
 |---|---|---|---|---|---|---|
-| electrode_uv | 0.20903 | 0.20903 | 0.20903 | no figure | 0.20903 | 0.20903 |
-| dda_peak_mv | 11.4 | 11.204 | 10.67 | no figure | 10.785 | 11.346 |
-| dda_rest_mv | -0.039619 | -0.0039535 | -0.04984 | no figure | -0.032169 | -0.03837 |
-| dda_op_mv | -0.023329 | -0.017266 | -0.065006 | no figure | -0.055725 | -0.0080276 |
-| dda_rest_shift_mv | 0.01629 | 0.013312 | 0.015166 | no figure | 0.023556 | 0.030343 |
-| spikes | 5 | 5 | 5 | no figure | 5 | 5 |
-| detected | 5 | 5 | 5 | no figure | 5 | 5 |
-| false_pulses | 0 | 0 | 0 | no figure | 0 | 0 |
-
-## Failures
-
-Both failures are operating points, not figures out of their limits. They are listed in
-`signoff/pending` under `crossings`.
-
-- comparator at ff_high_cold exited 1 with no figures. The operating point failed in four of the
-  bench's five transients (the trips at codes 0, 8 and 15 and the delay step). In each, gmin and
-  source stepping failed and the pseudo-transient operating point stopped with "Transient op
-  failed, timestep too small", with trouble on node xdda.xcore.tail2 or ibias. The nodes of the
-  DDA and comparator under test (ibias, vcm, in, ith among them) went to NaN, and the measures
-  that followed failed. The slow crossing with ripple did converge (ripple_edges = 2 in its log),
-  but signoff printed none of the run's figures. The log is
-  `build/crossings/comparator.ff_high_cold/spec/comparator/ff_high_cold/run.log`.
-- function at ss_high_cold exited 1 with no figures, and its three rows were not measured.
-  Newton's method from the nodesets failed, and so did gmin stepping (with a singular-matrix
-  warning at node xdut.xbias.rout4) and source stepping. The pseudo-transient operating point
-  finished, but with the electrode 1543 uV off its DC level against the deck's 1 uV, so the deck
-  stopped with "function: error: the electrode is off its DC level, so the operating point is not
-  settled" before the transient. No waveform was written, and `measure/count_spikes.py` exited 2
-  because it could not read `spike_wave.txt`. The logs are
-  `build/crossings/function.ss_high_cold/spec/function/ss_high_cold/run.log` and `post.log` in the
-  same folder.
-
-The channel's nodesets are fitted against the supply alone, because the three sign-off corners
-differ in it (ss at 3.0 V, tt at 3.3 V, ff at 3.6 V). At ss_high_cold they therefore start Newton's
-method from the ff state, which is why the function bench's operating point fails there and not at
-the other crossings. The comparator's block bench has no nodesets and relies on ngspice's
-pseudo-transient fallback, which fails at ff_high_cold here and at code 15 at ss_cold in its own
-runs.
-
-Note that every function run, passing or not, warns of 219 nodesets on nodes of xdut.xpre.xcore,
-which the extracted preamplifier does not have, so ngspice ignores them.
+| electrode_uv | 0.20903 | 0.20903 | 0.20903 | 0.20903 | 0.20903 | 0.20903 |
+| dda_peak_mv | 11.441 | 11.143 | 10.742 | 11.174 | 10.856 | 11.297 |
+| dda_rest_mv | -0.042233 | -0.014529 | -0.054368 | -0.059196 | -0.040155 | -0.022273 |
+| dda_op_mv | -0.023265 | -0.017207 | -0.065179 | -0.068063 | -0.05577 | -0.0092161 |
+| dda_rest_shift_mv | 0.018968 | 0.0026781 | 0.01081 | 0.0088671 | 0.015615 | 0.013057 |
+| spikes | 5 | 5 | 5 | 5 | 5 | 5 |
+| detected | 5 | 5 | 5 | 5 | 5 | 5 |
+| false_pulses | 0 | 0 | 0 | 0 | 0 | 0 |

@@ -92,6 +92,24 @@ The code trims the channel's offset and spread: codes 0 and 15 lie about 6 mV ei
 code 8 at the DDA output (trim bench, 6.53 and 5.71 mV at tt in the whole run on a clone of commit c2c412d,
 schematic blocks with the extracted preamplifier).
 
+### Trimming the threshold
+
+The SoC trims each part once, after the 100 ms start-up, with no spikes at the electrodes and its
+own loads switching as in use. It starts at code 15 and steps down one code at a time; after each
+change it ignores the spike pin for 100 us and then counts rising edges for 20 ms. The first code
+that gives an edge is the firing code (-1 if code 0 gives none), and the part is set to the firing
+code plus 4, at most 15. The search takes at most about 0.32 s.
+
+| Step | Figure | Source |
+|---|---|---|
+| Wait after a code change | 100 us; the DDA output settles to 0.1 mV of its rest within 71.7 to 81.8 us after a step between codes 8 and 5, with no pulse | code_step bench at tt, ss_cold and ff_hot, schematic blocks with the extracted preamplifier, `signoff sim` on the working tree of the commit that adds this section |
+| Count window | 20 ms, in which noise and ripple reach about 4.6 to 4.9 mV over the DDA output's rest | detect records at tt (whole run on a clone of commit c2c412d), ss_cold and ff_hot (`signoff sim` on the working tree of the commit that adds this section) |
+| Margin | 4 codes over the firing code: the trip lands 2.4 to 3.3 mV (tt) over that level and about 3.3 mV under an 80 uV spike's peak | arithmetic from the trim and function benches' figures |
+
+The README's trim procedure gives the range of offsets that it covers and the runs of `make
+trim-check`, which runs the detect record on the samples with the highest and the lowest trip at
+their trimmed codes.
+
 ## Overload and recovery
 
 The preamplifier clamps its output about 0.12 V above vcm_pre (114 to 127 mV from 3 to 5 ms in the 1.6 nF recovery runs named in the README, extracted preamplifier). A window pair on pre_out and vcm
