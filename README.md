@@ -135,6 +135,24 @@ soc_start also settled in two mismatch samples at ss_cold (seed 3) and, from a f
 4 transients a sample instead of 7. Run side by side on 8 cores, the six samples ended about 25 to
 45 s after their start against about 65 to 85 s for the bisection.
 
+`make trim-check` ran on the working tree of commit 330b5d5 (`tools/trim_check.py --seeds 20` at each corner,
+with each corner's excursion from the detect runs above): the threshold bench on 40 samples
+(seeds 1 to 20, two samples each), and the detect record with ripple and noise on the samples with
+the lowest and the highest trip, each at the code that the trim procedure gives it. Every trimmed
+sample detected 10 of 10 spikes with no false pulse:
+
+| Corner | Sample (option seed) | Trip over the rest at code 15 | Firing code | Trimmed code | Detected, false pulses | Excursion outside the windows under the trip |
+|---|---|---|---|---|---|---|
+| ss_cold | lowest trip (170002) | 10.172 mV | 8 | 12 | 10 of 10, 0 | 4.183 mV |
+| ss_cold | highest trip (90002) | 19.919 mV | none | 3 | 10 of 10, 0 | 2.162 mV |
+| ff_hot | lowest trip (170002) | 7.811 mV | 11 | 15 | 10 of 10, 0 | 4.461 mV |
+| ff_hot | highest trip (90002) | 17.690 mV | none | 3 | 10 of 10, 0 | 1.322 mV |
+
+The highest-trip sample fires at no code, so it is set to code 3, and at ff_hot its margin under
+the trip is the smallest of the four. `signoff sim` runs each seed's two samples and the nominal
+part at the sample's code, so the four records took twelve detect runs; with twelve runs sharing 8
+cores the trim check took about an hour of wall time.
+
 The crossings of the corners are recorded in `doc/crossings.md`, written by
 `tools/crossings_doc.py` from `JOBS=4 make crossings` on the working tree of the commit that adds
 the new nodesets: all 36 runs (six benches at six crossings) met their rows or printed their
@@ -278,8 +296,8 @@ rest at code 15 lies from about 7.9 to 16.8 mV against 13.0 mV nominal, -2.8 to 
 16.8 to about 19.6 mV it sets code 3, with the trip still 7.0 to 9.8 mV over the rest, and under
 7.9 mV the code stays 15 with less than four codes of margin. `make trim-check` runs the detect
 record with ripple and noise on the samples with the highest and the lowest trip of a population,
-each at the code that this procedure gives it, at ss_cold and ff_hot; its runs are recorded under
-Results.
+each at the code that this procedure gives it, at ss_cold and ff_hot. In its run, recorded under
+Results, all four trimmed samples detected 10 of 10 spikes with no false pulse.
 
 ## Blocks
 
