@@ -182,11 +182,35 @@ make test
 ```
 
 The whole sign-off over every corner and mismatch sample is `make signoff` after `make layout`
-(28 minutes on 8 cores and 164 CPU-minutes in the CI run on commit 2361a20, of which the three
-detect records took about 76 and the 40 threshold samples about 41 job-minutes). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`.
+(see CI's time below). One bench at one corner is `make sim BENCH=detect CORNER=ff_hot`.
 `signoff run signoff/preamp.toml` signs off the drawn preamplifier on its own. CI runs `.ci/run`,
 which installs pytest, runs `make test`, draws the preamplifier and then runs `signoff run` on
 every configuration in `signoff/`.
+
+`.ci/run` on a clean clone of commit 6ebe8e8 with an empty HOME took 30 minutes on 8 cores and
+191.9 CPU-minutes of user time, which it prints itself, and both configurations ended `SIGNOFF
+PASS`. Each bench's share below is the sum, over its runs, of the time from its deck to its last
+output file in that run's folders; every run is one ngspice thread, so it stands for CPU time:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| detect | 3 | 80.9 |
+| threshold | 40 | 28.0 |
+| recovery | 3 | 25.2 |
+| recovery_large | 3 | 13.5 |
+| restart | 3 | 10.9 |
+| trim | 3 | 6.6 |
+| startup | 3 | 6.4 |
+| planted faults (function twice, clamp three times) | 5 | 5.4 |
+| model | 3 | 4.9 |
+| function | 1 | 3.4 |
+| code_step | 3 | 2.2 |
+| band | 3 | 1.7 |
+| stability, clamp, supply, psrr, preamp_ac, preamp_noise, soc_start | 19 | 2.7 |
+
+The detect record holds 20 ms of 5 ns supply edges every 5 us at reltol=1e-4, and is the larger
+part of CI's time; what was tried to shorten it is in `signoff/pending` under `ci_time`. On two
+cores CI would take about 100 minutes (an estimate from the CPU time).
 
 The model's long records, the datasheet, the crossings and the trim check are outside CI:
 
