@@ -25,7 +25,8 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Regenerate the benches' nodesets from settled operating points at every corner and crossing, and the
-# SoC bench's copy for instance xsoc.xchannel. For an SoC's own instance, e.g.
+# SoC bench's copy for instance xsoc.xchannel, and those of the dda and comparator block benches.
+# For an SoC's own instance, e.g.
 # make nodesets INSTANCE=xtop.xafe.xch0 PINS="iref=afe_iref inp=el0 inn=elref" OUT=ch0.nodesets
 # and AT=ss,3.15,-20,wcs to settle at one corner (process,vdd,temp,passives) as plain numbers.
 INSTANCE ?=
@@ -40,6 +41,8 @@ nodesets:
 ifeq ($(INSTANCE),)
 	$(PYTHON) tools/make_nodesets.py
 	$(PYTHON) tools/make_nodesets.py --instance xsoc.xchannel --pin iref=iref --out benches/nodesets_soc.spice
+	$(PYTHON) tools/make_nodesets.py --bench dda
+	$(PYTHON) tools/make_nodesets.py --bench comparator
 else
 	$(PYTHON) tools/make_nodesets.py --instance $(INSTANCE) $(addprefix --pin ,$(PINS)) \
 		$(if $(AT),--corner $(AT)) $(if $(SCHEMATIC),--schematic) --tcode $(TCODE) --ccode $(CCODE) --out $(OUT)

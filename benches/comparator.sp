@@ -49,40 +49,25 @@ xdelay instep ref ref outd cbiasd dvdd 0 comparator
 XCWD outd 0 cparasitic c=20f
 
 * Start Newton's method at rest
-* From ngspice's own start Newton's method failed in every run, and at tt
-* and ss_cold gmin and source stepping failed in two or three of the five,
-* so ngspice fell back on its pseudo-transient. Every run starts with inp1
-* 1 mV below vin, so the DDA output rests 4 mV below vcm, under the trip
-* at every code, and both comparators rest low. vcm sits above ref by the
-* threshold current less the 40 nA hysteresis sink and the 10 nA into the
-* divider, through 350 kohm. The nodes that follow vcm move with the code:
-* with the DDA's second tail left at its code 0 level, Newton's method
-* failed at ss_cold. Each nodeset only starts Newton's method, which
-* releases it and converges to the circuit's own solution.
-.param dda_start={4*(-1m)}
-.param vcm_start={1.4+350k*(th*20n-40n+dda_start/400k)}
-.nodeset v(vcm)={vcm_start} v(in)={vcm_start+dda_start} v(ith)={vcm_start+th*0.8m}
-.nodeset v(ibias)={vdd-0.85} v(cbias)={vdd-0.95} v(cbiasd)={vdd-0.95}
-.nodeset v(xdda.xcore.tail1)={vin+0.53} v(xdda.xcore.tail2)={vcm_start+0.535}
-.nodeset v(xdda.xcore.x)=0.93 v(xdda.xcore.a)=0.95 v(xdda.xcore.zero)=0.93
-.nodeset v(xcomp.tail)={vcm_start+0.71} v(xcomp.first)=0.12 v(xcomp.diode)=0.73
-.nodeset v(xcomp.href)=0.59 v(xcomp.steer)=0.18 v(xcomp.na)=0.047 v(xcomp.ny)=0.043
-.nodeset v(xcomp.hp1)={vdd-0.019} v(xcomp.hp2)={vdd-0.04} v(xcomp.hp3)={vdd-0.064} v(xcomp.hp4)={vdd-0.094} v(xcomp.hp5)={vdd-0.136}
-.nodeset v(xcomp.gain)={vdd} v(xcomp.high)=0 v(xcomp.low)={vdd} v(out)=0 v(load)={vdd}
-.nodeset v(xdelay.tail)=2.11 v(xdelay.first)=0.14 v(xdelay.diode)=0.73
-.nodeset v(xdelay.href)=0.59 v(xdelay.steer)=0.18 v(xdelay.na)=0.047 v(xdelay.ny)=0.043
-.nodeset v(xdelay.hp1)={vdd-0.019} v(xdelay.hp2)={vdd-0.04} v(xdelay.hp3)={vdd-0.064} v(xdelay.hp4)={vdd-0.094} v(xdelay.hp5)={vdd-0.136}
-.nodeset v(xdelay.gain)={vdd} v(xdelay.high)=0 v(xdelay.low)={vdd} v(outd)=0
+* Every run starts with inp1 1 mV below vin, so the DDA output rests 4 mV
+* below vcm, under the trip at every code, and both comparators rest low.
+* tools/make_nodesets.py --bench comparator settles that state at every
+* corner and crossing and at codes 0 and 15, and writes it with a step per
+* code. Each nodeset only starts Newton's method.
+.include nodesets_comparator.spice
 
 .control
 set num_threads=1
 
 * Stop where Newton's method finds no operating point
-* A step of 0 deselects ngspice's pseudo-transient, which would otherwise
-* stand in for a failed operating point, and strict_errorhandling then ends
-* ngspice with an error and exit code 1 before that run prints a figure.
+* ngspice 45 falls back on a transient operating point by default. An optran
+* step of 0 switches that off (a failed operating point then ends with "could
+* not be simulated" and no "Transient op started"), and strict_errorhandling
+* ends the run with exit code 1 before it prints a figure.
 set strict_errorhandling
 optran 1 1 1 0 10m 0
+setplot const
+let settled_runs = 0
 
 * Ramp at each threshold code
 * Read each trip 1 us before the output edge. The edge kicks in by about
@@ -91,11 +76,20 @@ foreach code 0 8 15
   alterparam th=$code
   reset
   tran 2u 7.6m 0 5u
-  let dda_start_mv = (v(in)[0]-v(vcm)[0]-4*(v(inp1)[0]-v(inn1)[0]))*1e3
-  if abs(dda_start_mv) gt 1 or v(out)[0] gt 0.1 or v(outd)[0] gt 0.1
+
+  * check that both comparators start low and the start holds still until the ramp at 0.3 ms
+  * The first steps kick the nodes for some microseconds, so the start is
+  * compared with 0.2 to 0.25 ms, where a true DC point has stayed. The DDA
+  * output's offset differs from sample to sample and is not checked.
+  let start_shift = abs(v(in)-v(vcm)-v(in)[0]+v(vcm)[0]) + abs(v(vcm)-v(vcm)[0])
+  meas tran start_shift_end avg start_shift from=0.2m to=0.25m
+  let start_shift_uv = start_shift_end*1e6
+  print start_shift_uv
+  if v(out)[0] gt 0.1 or v(outd)[0] gt 0.1 or start_shift_uv gt 10
     echo "comparator: error: the run at code $code did not start at rest, so its operating point is not settled"
     quit 1
   end
+  let const.settled_runs = const.settled_runs + 1
   let half = vecmax(v(vdd))/2
   let input = v(in)-v(vcm)
   meas tran time_up when v(out)=$&half rise=1
@@ -128,11 +122,13 @@ alterparam th=0
 alterparam stepat=10u
 reset
 tran 5n 20u 0 10n
-let dda_start_mv = (v(in)[0]-v(vcm)[0]-4*(v(inp1)[0]-v(inn1)[0]))*1e3
-if abs(dda_start_mv) gt 1 or v(out)[0] gt 0.1 or v(outd)[0] gt 0.1
+* The step comes at 10 us, too soon to watch the start hold; its operating point is that of code 0,
+* and this run checks that both comparators start low.
+if v(out)[0] gt 0.1 or v(outd)[0] gt 0.1
   echo "comparator: error: the delay run did not start at rest, so its operating point is not settled"
   quit 1
 end
+let const.settled_runs = const.settled_runs + 1
 let half = vecmax(v(vdd))/2
 meas tran crossing when v(outd)=$&half rise=1
 let delay = (crossing-10u)*1e6
@@ -145,11 +141,14 @@ alterparam ripple=1
 alterparam ramp=1.5m
 reset
 tran 1u 3.4m 0 5u
-let dda_start_mv = (v(in)[0]-v(vcm)[0]-4*(v(inp1)[0]-v(inn1)[0]))*1e3
-if abs(dda_start_mv) gt 1 or v(out)[0] gt 0.1 or v(outd)[0] gt 0.1
+* The ripple moves every node from the start, so this run checks that both comparators start low.
+if v(out)[0] gt 0.1 or v(outd)[0] gt 0.1
   echo "comparator: error: the ripple run did not start at rest, so its operating point is not settled"
   quit 1
 end
+let const.settled_runs = const.settled_runs + 1
+let settled_runs = const.settled_runs
+print settled_runs
 let half = vecmax(v(vdd))/2
 let high = v(out) gt half
 let points = length(high)

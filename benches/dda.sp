@@ -55,33 +55,19 @@ ithl vddl ithl dc {th*20n} pwl(0 {th*20n} 1 {th*20n})
 XCWOL coutl 0 cparasitic c=20f
 
 * Start Newton's method at rest
-* With equal inputs the DDA output rests at vcm, and vcm sits above ref by the threshold current
-* less the 40 nA hysteresis sink through 350 kohm. The trip lies th x 0.8 mV above vcm, so every
-* comparator rests low. Each nodeset only starts Newton's method, which releases it.
-.param vcm_start={1.4+350k*(th*20n-40n)}
-.nodeset v(vcm)={vcm_start} v(out)={vcm_start} v(ith)={vcm_start+th*0.8m} v(ibias)={vdd-0.85} v(cbias)={vdd-0.95}
-.nodeset v(xdda.xcore.tail1)={vin+0.535} v(xdda.xcore.tail2)={vcm_start+0.535} v(xdda.xcore.x)=0.93 v(xdda.xcore.a)=0.95 v(xdda.xcore.zero)=0.93
-.nodeset v(xcomp.tail)={vcm_start+0.71} v(xcomp.first)=0.13 v(xcomp.diode)=0.73 v(xcomp.href)=0.59 v(xcomp.steer)=0.18
-.nodeset v(xcomp.na)=0.047 v(xcomp.ny)=0.042 v(xcomp.gain)={vdd} v(xcomp.high)=0 v(xcomp.low)={vdd} v(cout)=0
-.nodeset v(xcomp.hp1)={vdd-0.019} v(xcomp.hp2)={vdd-0.04} v(xcomp.hp3)={vdd-0.064} v(xcomp.hp4)={vdd-0.094} v(xcomp.hp5)={vdd-0.136}
-.nodeset v(vcmr)={vcm_start} v(outr)={vcm_start} v(ithr)={vcm_start+th*0.8m} v(ibiasr)={vdd-0.85} v(cbiasr)={vdd-0.95}
-.nodeset v(xddar.xcore.tail1)={vin+0.535} v(xddar.xcore.tail2)={vcm_start+0.535} v(xddar.xcore.x)=0.93 v(xddar.xcore.a)=0.95 v(xddar.xcore.zero)=0.93
-.nodeset v(xcompr.tail)={vcm_start+0.71} v(xcompr.first)=0.13 v(xcompr.diode)=0.73 v(xcompr.href)=0.59 v(xcompr.steer)=0.18
-.nodeset v(xcompr.na)=0.047 v(xcompr.ny)=0.042 v(xcompr.gain)={vdd} v(xcompr.high)=0 v(xcompr.low)={vdd} v(coutr)=0
-.nodeset v(xcompr.hp1)={vdd-0.019} v(xcompr.hp2)={vdd-0.04} v(xcompr.hp3)={vdd-0.064} v(xcompr.hp4)={vdd-0.094} v(xcompr.hp5)={vdd-0.136}
-.nodeset v(outl)=1.4 v(divl)=1.4 v(ithl)={1.4+th*0.8m} v(ibiasl)={vdd-0.85} v(cbiasl)={vdd-0.95}
-.nodeset v(xcore.tail1)={vin+0.535} v(xcore.tail2)=1.935 v(xcore.x)=0.93 v(xcore.a)=0.95 v(xcore.zero)=0.93
-.nodeset v(xcompl.tail)={1.4+0.71} v(xcompl.first)=0.13 v(xcompl.diode)=0.73 v(xcompl.href)=0.59 v(xcompl.steer)=0.18
-.nodeset v(xcompl.na)=0.047 v(xcompl.ny)=0.042 v(xcompl.gain)={vdd} v(xcompl.high)=0 v(xcompl.low)={vdd} v(coutl)=0
-.nodeset v(xcompl.hp1)={vdd-0.019} v(xcompl.hp2)={vdd-0.04} v(xcompl.hp3)={vdd-0.064} v(xcompl.hp4)={vdd-0.094} v(xcompl.hp5)={vdd-0.136}
+* With equal inputs every DDA output rests at its reference and every
+* comparator rests low. tools/make_nodesets.py --bench dda settles that state
+* at every corner and crossing and writes it. Each nodeset only starts
+* Newton's method.
+.include nodesets_dda.spice
 
 .control
 set num_threads=1
 
 * Stop where Newton's method finds no operating point
 * The DDA with vcm through 350 kohm has a false equilibrium, and the comparators' hysteresis lies on
-* the stepping path, so the nodesets above start Newton's method at rest. A step of 0 switches off
-* ngspice's pseudo-transient, and strict_errorhandling ends a run that fails before any figure.
+* the stepping path. ngspice 45 falls back on a transient operating point by default; an optran step
+* of 0 switches that off, and strict_errorhandling ends a run that fails before any figure.
 set strict_errorhandling
 optran 1 1 1 0 10m 0
 
@@ -91,6 +77,7 @@ let out_dc = v(out)
 let idd = -i(vsupply)*1e6
 echo "out_dc_v = $&out_dc"
 echo "idd_ua = $&idd"
+
 
 * Sweep the small-signal responses
 ac dec 40 10 10meg
@@ -116,6 +103,23 @@ echo "dda_bw_hz = $&bw"
 echo "crossover_hz = $&crossover"
 echo "pm_deg = $&pm"
 echo "psr_100k_db = $&psr"
+
+* Check that the start holds still
+* A true DC point is where a transient with every source at its DC value stays. The first steps kick
+* the outputs by up to 0.7 mV (ss_hot), which dies away within about 100 us, so the outputs, their
+* references and the comparator outputs of all three copies are compared with the start at 280 to
+* 300 us. The check runs after the AC analysis, which keeps its operating point from Newton's method.
+tran 1u 300u
+let start_shift = abs(v(out)-v(out)[0]) + abs(v(vcm)-v(vcm)[0]) + abs(v(outr)-v(outr)[0])
+let start_shift = start_shift + abs(v(vcmr)-v(vcmr)[0]) + abs(v(outl)-v(outl)[0])
+let start_shift = start_shift + abs(v(cout)-v(cout)[0]) + abs(v(coutr)-v(coutr)[0]) + abs(v(coutl)-v(coutl)[0])
+meas tran start_shift_end avg start_shift from=280u to=300u
+let start_shift_uv = start_shift_end*1e6
+print start_shift_uv
+if start_shift_uv gt 1 or v(cout)[0] gt 0.1 or v(coutr)[0] gt 0.1 or v(coutl)[0] gt 0.1
+  echo "dda: error: the operating point moves or a comparator rests high, so the start is not settled"
+  quit 1
+end
 .endc
 
 .end

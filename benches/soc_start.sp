@@ -9,7 +9,9 @@ soc_start: operating point of the channel under the SoC's instance path, from no
 .control
 set num_threads=1
 
-* Newton's method from the instance's nodesets; a fallback on the pseudo-transient prints no figure
+* Newton's method from the instance's nodesets, with no fallback
+* ngspice 45 falls back on a transient operating point by default. An optran step of 0 switches that
+* off, so a failed operating point ends the run with an error before any figure.
 set strict_errorhandling
 optran 1 1 1 0 10m 0
 op

@@ -432,9 +432,12 @@ worked on after commit c2087f9. These cases came up on the way, each with its fa
        runs at tt and ss_cold (commit 2ee7c24). The DDA's block bench always took the
        pseudo-transient, whose state at 70 C drew up to 3% more current than the operating point.
      - Block figures from an unsettled start
-     - Nodesets for each bench's rest state, the fallback switched off, and in the comparator's
-       bench a check of the rest before any figure.
-     - ``comparator`` and ``dda`` at tt, ss_cold and ff_hot, and at the six crossings.
+     - Nodesets for each bench's rest state generated over every corner and crossing, the fallback
+       switched off, and a check in each bench that its start holds still before any figure. Hand
+       nodesets held at the corners but not in mismatch samples (failure note on block bench
+       starts in samples).
+     - ``comparator`` and ``dda`` at tt, ss_cold and ff_hot with mismatch samples (seed 7), and
+       at the six crossings; the generator's own check at every corner, crossing and code.
    * - 38
      - An SoC simulates the channel under its own instance path, where the benches' nodesets do
        not apply; with nodesets renamed for the path but none on iref, Newton's method failed at

@@ -1,5 +1,6 @@
 """Tests of the crossings record's reading of run logs with known answers."""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -26,3 +27,12 @@ def test_an_error_line_gives_no_figure(tmp_path):
     figures, rows = crossings_doc.read_run(log)
     assert figures == {}
     assert rows == {"function_count": "not measured"}
+
+
+def test_a_missing_run_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "crossings_doc.py"), "--run", str(tmp_path),
+                           "--run-name", "test", "--out", str(tmp_path / "crossings.md")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "missing" in done.stderr
+    assert not (tmp_path / "crossings.md").exists()

@@ -339,6 +339,129 @@ def generate(folder):
         raise RuntimeError(f"Newton's method did not converge from the written nodesets at {', '.join(failed)}")
 
 
+BLOCKS = {"dda": False, "comparator": True}
+BLOCK_DECK = """{netlist}
+{nodesets}
+.temp {temp}
+.control
+set num_threads=1
+optran 1 1 1 0 10m 0
+op
+wrnodev state.ic
+.endc
+.end
+"""
+
+
+def run_block(folder, name, nodesets, corner, code):
+    """Run the operating point of a block bench's netlist at a corner and code; return it and whether it was direct."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text().split("\n.control", 1)[0]
+    text = text.replace("mos_tt", "mos_" + corner["process"]).replace("res_typ", "res_" + corner["res"])
+    text = text.replace("cap_typ", "cap_" + corner["cap"]).replace(".include ../cells/", f".include {ROOT}/cells/")
+    text = re.sub(rf"(?m)^\.include nodesets_{name}\.spice$", "", text)
+    text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={corner['vdd']}", text)
+    text = re.sub(r"(?m)^\.param th=.*$", f".param th={code}", text)
+    (folder / "block.sp").write_text(BLOCK_DECK.format(netlist=text, nodesets=nodesets, temp=corner["temp"]))
+    (folder / "state.ic").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "block.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "block.log").write_text(log)
+    if result.returncode != 0 or not (folder / "state.ic").exists():
+        return {}, False
+    state = {}
+    for line in (folder / "state.ic").read_text().splitlines():
+        match = NODE.match(line.strip())
+        if match:
+            state[match.group(1)] = float(match.group(2))
+    return state, "stepping" not in log and "Transient op" not in log
+
+
+def generate_block(folder, name):
+    """Settle a block bench at every corner and crossing, fit, write its file and check Newton's method from it."""
+    output = ROOT / "benches" / f"nodesets_{name}.spice"
+    codes = BLOCKS[name]
+    middle = 8
+    previous = output.read_text() if output.exists() else ""
+    corners = load_corners()
+
+    def settle_block(corner, neighbour, code=middle):
+        # from the last file (or the deck's own nodesets), else from the settled neighbour's state
+        for guess in (previous, plain(neighbour) if neighbour else None):
+            if guess is None:
+                continue
+            state, _ = run_block(folder, name, guess, corner, code)
+            if state:
+                return state
+        raise RuntimeError(f"the {name} bench has no operating point at {corner['name']}, code {code}")
+
+    print(f"nodesets: {name} at tt", file=sys.stderr)
+    state = settle_block(TYPICAL, None)
+    settled = {"tt": (TYPICAL, state)}
+    points = [(TYPICAL, state)]
+    others = [dict(TYPICAL, name=f"tt {3.3 + offset:.1f} V", vdd=round(3.3 + offset, 3)) for offset in (-NEAR_STEP, NEAR_STEP)]
+    others += [corner for corner in corners if corner["name"] != "tt"]
+    for corner in others:
+        start = min(settled.values(), key=lambda known: (known[0]["process"] != corner["process"],
+                                                        abs(known[0]["vdd"] - corner["vdd"])
+                                                        + abs(known[0]["temp"] - corner["temp"]) / 100))
+        print(f"nodesets: {name} at {corner['name']}", file=sys.stderr)
+        end = settle_block(corner, start[1])
+        if not corner["name"].startswith("tt "):
+            settled[corner["name"]] = (corner, end)
+        points.append((corner, end))
+    # The DDA's tails sit on current sources, and Newton's method released from a nodeset there stops
+    # within its tolerance but 0.7 mV off (ss_hot), where the AC bandwidth read 1.6% high and a
+    # transient moved away; from the other nodes the tails converge to where a transient stays.
+    common = {node for node in set.intersection(*(set(state) for _, state in points))
+              if not re.search(r"\.tail[12]$", node)}
+    points = [(corner, {node: state[node] for node in common}) for corner, state in points]
+    fits = fit(points, [1.0 if corner.get("crossing") else 1e4 for corner, _ in points])
+
+    # each code's step at ss_cold, tt and ff_hot, from codes 0 and 15
+    steps = {node: {} for node in common}
+    if codes:
+        per_code = []
+        for corner_name in ("ss_cold", "tt", "ff_hot"):
+            corner, state = settled[corner_name]
+            ends = []
+            for code in (0, 15):
+                print(f"nodesets: {name} at {corner_name}, code {code}", file=sys.stderr)
+                ends.append(settle_block(corner, state, code))
+            per_code.append({node: (ends[1][node] - ends[0][node]) / 15 for node in common})
+        for node in common:
+            offset, slope, bend = parabola(per_code[0], per_code[1], per_code[2], node)
+            steps[node] = {("th", middle): (offset, slope, bend)}
+
+    lines = [f"* Nodesets of the {name} bench, written by tools/make_nodesets.py --bench {name}; do not edit",
+             "* Each node is a parabola in the supply plus a term in the process and one in the passives, fitted",
+             "* by weighted least squares to its levels at the locked corners and at tt 0.1 V either side of 3.3 V,",
+             "* and at the crossings, whose temperatures it leaves out."
+             + (" Each threshold code adds a step that is a parabola in the supply." if codes else ""),
+             HEADER]
+    for node in sorted(common):
+        expression_text = expression(fits[node], {})
+        if codes:
+            offset, slope, bend = steps[node][("th", middle)]
+            if max(abs(offset), abs(slope) * 0.3, abs(bend) * 0.09) * 15 > 1e-4:
+                expression_text = (expression_text[:-1] + f" + ({offset:.6g} + {slope:.6g}*(vdd - 3.3)"
+                                   f" + {bend:.6g}*(vdd - 3.3)^2)*(th - {middle})}}")
+        lines.append(f".nodeset v({node})={expression_text}")
+    written = "\n".join(lines) + "\n"
+
+    # every corner and crossing, and every code the bench runs, must converge directly from the file
+    failed = []
+    for corner in [TYPICAL] + [corner for corner in corners if corner["name"] != "tt"]:
+        for code in ((0, 8, 15) if codes else (middle,)):
+            state, direct = run_block(folder, name, written, corner, code)
+            if not state or not direct:
+                failed.append(f"{corner['name']} code {code}")
+    if failed:
+        raise RuntimeError(f"Newton's method did not converge directly from the {name} nodesets at {', '.join(failed)}")
+    output.write_text(written)
+    print(f"nodesets: wrote {len(common)} nodes to {output.relative_to(ROOT)}; Newton's method converged directly "
+          "from it at every corner and crossing", file=sys.stderr)
+
+
 def numeric_codes(text, tcode, ccode):
     """Replace each code bit in the expressions by its value at the given codes."""
     def value(match):
@@ -441,6 +564,7 @@ def main():
     parser.add_argument("--out", type=Path, help="output file for --instance")
     parser.add_argument("--schematic", action="store_true",
                         help="for --instance: the netlist holds the schematic preamplifier, not the extracted one")
+    parser.add_argument("--bench", choices=sorted(BLOCKS), help="write the nodesets of a block bench instead")
     parser.add_argument("--keep", action="store_true", help="keep the scratch folder")
     args = parser.parse_args()
     pins = {}
@@ -462,7 +586,9 @@ def main():
 
     kept = {path: path.read_text() for path in (OUTPUT, STABILITY) if path.exists()}
     try:
-        if args.instance:
+        if args.bench:
+            generate_block(folder, args.bench)
+        elif args.instance:
             instance_file(folder, args, pins)
         else:
             generate(folder)

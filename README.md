@@ -110,9 +110,14 @@ with the same circuit and seeds, the trip at code 15 spreads with a sigma of
 1.80 mV at the DDA output, so codes 0 and 15 lie 6.53 and 5.71 mV from code 8 at tt against 5.39 mV.
 The comparator's block bench on commit 2ee7c24, whose circuit is the same (`signoff sim
 signoff/spike_channel.toml comparator`), gives 2.02 mV of hysteresis at the DDA output at code 8 and 5.6 us of delay for an
-8 mV step at tt (1.81 mV and 4.9 us at ff_hot, 2.24 mV and 6.2 us at ss_cold). With its own
-nodesets and no fallback it gives 2.04, 2.25 and 1.81 mV and 5.56, 6.24 and 4.90 us at tt, ss_cold
-and ff_hot (`signoff sim` on the working tree of the commit that adds them). The preamplifier alone, extracted, gives 39.84 to 39.89 dB at its
+8 mV step at tt (1.81 mV and 4.9 us at ff_hot, 2.24 mV and 6.2 us at ss_cold). The comparator and
+DDA block benches now start from generated nodesets with ngspice's fallback switched off, check
+that the start holds still, and print `settled_runs` and `start_shift_uv` (see the failure note
+on block bench starts in samples). Run by `signoff sim` at tt, ss_cold and ff_hot with mismatch
+(seed 7, four samples of the comparator bench and six of the DDA bench) and at the six crossings,
+on the working tree of the commit that adds their generated nodesets, every run settled: all five
+comparator runs each time, with the start moving by at most 0.12 uV, and the DDA bench's start
+moving by at most 0.45 uV. The preamplifier alone, extracted, gives 39.84 to 39.89 dB at its
 lowest from 300 Hz to 5 kHz and 1.43 fF across Cf (`signoff run signoff/preamp.toml` on a copy of
 the tree of commit 2ee7c24, SIGNOFF PASS, DRC clean, LVS matched).
 
@@ -226,8 +231,9 @@ a whole sign-off run and the records, with the names of the runs that made them;
 matplotlib into `build/venv`.
 
 After any change of a circuit, regenerate the benches' starting points with `make nodesets` and
-commit `benches/nodesets.spice`, `benches/nodesets_stability.spice` and `benches/nodesets_soc.spice`
-with the change. `tools/make_nodesets.py` writes all three, and says so in their first line.
+commit the `benches/nodesets*.spice` files with the change: the channel's, the stability bench's,
+the SoC bench's and those of the dda and comparator block benches. `tools/make_nodesets.py` writes
+all five, and says so in their first line.
 
 ## Simulating the channel in an SoC
 

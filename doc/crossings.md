@@ -33,7 +33,7 @@ from the channel's nodesets, which follow the supply, the process and the passiv
 and comparator block benches from their own nodesets with ngspice's fallback switched off, so a
 failed operating point ends the run without figures.
 
-This record was written by `tools/crossings_doc.py` from `JOBS=4 make crossings` on the working tree of the commit that adds this record, 2026-12-25. All 36 runs exited 0.
+This record was written by `tools/crossings_doc.py` from `JOBS=4 make crossings` on the working tree of commit 330b5d5, with the dda and comparator runs made again by `signoff sim benches/crossings.toml` after their nodesets were generated (working tree of the commit that adds those nodesets). All 36 runs exited 0.
 No run fell back on ngspice's pseudo-transient.
 
 ## Function rows
@@ -135,20 +135,24 @@ benches, so their figures carry no verdict.
 | idd_ua | 3.1349 | 3.1348 | 3.0706 | 3.0731 | 3.0716 | 3.1364 |
 | gain_1k | 3.9765 | 3.9805 | 3.9883 | 3.986 | 3.9878 | 3.9778 |
 | gain_ref | 12.039 | 12.039 | 12.039 | 12.04 | 12.04 | 12.039 |
-| bw | 9206.7 | 10175 | 13278 | 11985 | 12894 | 9476.9 |
-| crossover | 16962 | 20449 | 25297 | 21197 | 24930 | 17233 |
-| phase_cross | -82.635 | -79.042 | -83.447 | -86.172 | -82.394 | -83.596 |
+| bw | 9206.1 | 10173 | 13278 | 11985 | 12894 | 9475.1 |
+| crossover | 16961 | 20446 | 25297 | 21197 | 24930 | 17231 |
+| phase_cross | -82.635 | -79.04 | -83.447 | -86.172 | -82.394 | -83.594 |
 | ripple_100k | 0.0050631 | 0.0043764 | 0.0039354 | 0.0045054 | 0.004097 | 0.0048624 |
 | gain | 3.9765 | 3.9805 | 3.9883 | 3.986 | 3.9878 | 3.9778 |
-| dda_bw_hz | 9206.7 | 10175 | 13278 | 11985 | 12894 | 9476.9 |
-| crossover_hz | 16962 | 20449 | 25297 | 21197 | 24930 | 17233 |
-| pm_deg | 97.365 | 100.96 | 96.553 | 93.828 | 97.606 | 96.404 |
+| dda_bw_hz | 9206.1 | 10173 | 13278 | 11985 | 12894 | 9475.1 |
+| crossover_hz | 16961 | 20446 | 25297 | 21197 | 24930 | 17231 |
+| pm_deg | 97.365 | 100.96 | 96.553 | 93.828 | 97.606 | 96.406 |
 | psr_100k_db | 45.912 | 47.178 | 48.1 | 46.925 | 47.751 | 46.263 |
+| start_shift_end | 3.7566e-08 | 1.2075e-07 | 4.4612e-07 | 4.1399e-08 | 4.7426e-08 | 5.8628e-08 |
+| start_shift_uv | 0.037566 | 0.12075 | 0.44612 | 0.041399 | 0.047426 | 0.058628 |
 
 ### comparator
 
 | Figure | ss_hot | ff_low_hot | ff_high_cold | ss_high_cold | ss_best_passives | ff_worst_passives |
 |---|---|---|---|---|---|---|
+| start_shift_end | 3.76e-09..4.745e-09 | 4.8466e-09..3.2004e-08 | 1.0724e-07..1.1444e-07 | 9.7297e-10..6.0525e-09 | 6.8606e-10..1.9622e-08 | 1.6341e-09..5.3697e-09 |
+| start_shift_uv | 0.00376..0.004745 | 0.0048466..0.032004 | 0.10724..0.11444 | 0.00097297..0.0060525 | 0.00068606..0.019622 | 0.0016341..0.0053697 |
 | time_up | 0.0011558..0.0038091 | 0.001143..0.0033141 | 0.0011405..0.0032866 | 0.001152..0.0037735 | 0.0011466..0.0032921 | 0.001147..0.0038017 |
 | time_down | 0.0044823..0.0071347 | 0.0048809..0.0070524 | 0.004902..0.0070471 | 0.0045055..0.007126 | 0.0049079..0.0070525 | 0.0044729..0.007126 |
 | up | 0.00016388..0.013428 | 8.9596e-05..0.01096 | 0.00010925..0.01081 | 0.00013852..0.013261 | 0.00011299..0.010864 | 0.00010862..0.013384 |
@@ -166,6 +170,7 @@ benches, so their figures carry no verdict.
 | trip_down_code15_mv | 11.145 | 9.1505 | 9.0223 | 11.008 | 8.9928 | 11.194 |
 | crossing | 1.6743e-05 | 1.4872e-05 | 1.4602e-05 | 1.6282e-05 | 1.5372e-05 | 1.5692e-05 |
 | delay_us | 6.7425 | 4.8723 | 4.6025 | 6.2825 | 5.3725 | 5.6925 |
+| settled_runs | 5 | 5 | 5 | 5 | 5 | 5 |
 | ripple_edges | 2 | 2 | 2 | 2 | 2 | 2 |
 
 ### function

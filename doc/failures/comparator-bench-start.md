@@ -16,12 +16,10 @@ the steering pair has more than one solution along the stepping path.
 
 ## Fix
 
-The bench now gives nodesets for its rest state: inp1 lies 1 mV under vin in every run, so the DDA
-output rests 4 mV under vcm, under the trip at every code, and both comparators rest low. vcm sits
-above ref by the threshold current less the hysteresis sink and the divider's current through
-350 kohm, and the nodes that follow vcm move with the code. The fallback is switched off
-(`optran` with a step of 0 and `strict_errorhandling`), so a run whose operating point fails ends
-with an error and prints no figure, and each run checks that its first point is at rest before it
-prints. At tt, ss_cold and ff_hot all five runs reached their operating points from the nodesets without the fallback
-(`signoff sim` on the working tree of the commit that adds them), with 2.04, 2.25 and 1.81 mV of
-hysteresis at code 8 and 5.56, 6.24 and 4.90 us of delay; the crossings are in `doc/crossings.md`.
+The bench now starts from nodesets for its rest state, and ngspice's transient operating point is
+switched off (`optran` with a step of 0, which in ngspice 45 leaves a failed operating point
+failed) with `strict_errorhandling`, so a failed start ends the run before any figure. At tt,
+ss_cold and ff_hot all five runs then reached their operating points without the fallback. The
+hand-written nodesets did not hold in mismatch samples, and the first check of the rest assumed a
+DDA without offset; the note on block bench starts in samples gives the generated nodesets and
+the present check.

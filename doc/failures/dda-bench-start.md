@@ -18,8 +18,9 @@ the gmin and source stepping path, so Newton's method from ngspice's own start c
 
 ## Fix
 
-The bench gives nodesets for its rest state, as the comparator's bench does: the DDA outputs at
-vcm, vcm above ref by the threshold current less the hysteresis sink through 350 kohm, and every
-comparator low. The pseudo-transient is switched off (`optran` with a step of 0 and
-`strict_errorhandling`), so a failed operating point ends the run before any figure. Newton's
-method converged at tt, ss_cold and ff_hot and at the six crossings.
+The bench starts from nodesets for its rest state and the transient operating point is switched
+off (`optran` with a step of 0, which in ngspice 45 leaves a failed operating point failed: the
+log then says "could not be simulated" and never "Transient op started"), with
+`strict_errorhandling`, so a failed start ends the run before any figure. Hand-written nodesets
+held at the corners but not in mismatch samples; the note on block bench starts in samples gives
+the generated nodesets and the check that the start holds still.
