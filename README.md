@@ -192,30 +192,32 @@ The whole sign-off over every corner and mismatch sample is `make signoff` after
 which installs pytest, runs `make test`, draws the preamplifier and then runs `signoff run` on
 every configuration in `signoff/`.
 
-`.ci/run` on a clean clone of commit 6ebe8e8 with an empty HOME took 30 minutes on 8 cores and
-191.9 CPU-minutes of user time, which it prints itself, and both configurations ended `SIGNOFF
-PASS`. Each bench's share below is the sum, over its runs, of the time from its deck to its last
-output file in that run's folders; every run is one ngspice thread, so it stands for CPU time:
+`.ci/run` on a clean clone of commit 8afd76f with an empty HOME took 28 minutes on 8 cores and
+177.7 CPU-minutes of user time, which it prints itself, and both configurations ended `SIGNOFF
+PASS` (on commit 6ebe8e8, with the same benches in CI, 30 minutes and 191.9 CPU-minutes). Each
+bench's share below, from the run on 8afd76f, is the sum over its runs of the time from its deck to
+its last output file in that run's folders; every run is one ngspice thread, so it stands for CPU
+time:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| detect | 3 | 80.9 |
-| threshold | 40 | 28.0 |
-| recovery | 3 | 25.2 |
-| recovery_large | 3 | 13.5 |
-| restart | 3 | 10.9 |
-| trim | 3 | 6.6 |
-| startup | 3 | 6.4 |
-| planted faults (function twice, clamp three times) | 5 | 5.4 |
-| model | 3 | 4.9 |
-| function | 1 | 3.4 |
-| code_step | 3 | 2.2 |
-| band | 3 | 1.7 |
-| stability, clamp, supply, psrr, preamp_ac, preamp_noise, soc_start | 19 | 2.7 |
+| detect | 3 | 76.0 |
+| recovery | 3 | 24.2 |
+| threshold | 40 | 22.6 |
+| recovery_large | 3 | 13.2 |
+| restart | 3 | 10.5 |
+| trim | 3 | 6.8 |
+| startup | 3 | 6.1 |
+| planted faults (function twice, clamp three times) | 5 | 4.8 |
+| model | 3 | 4.5 |
+| function | 1 | 2.9 |
+| code_step | 3 | 1.8 |
+| band | 3 | 1.5 |
+| clamp, stability, supply, psrr, preamp_noise, preamp_ac, soc_start | 19 | 2.3 |
 
-The detect record holds 20 ms of 5 ns supply edges every 5 us at reltol=1e-4, and is the larger
-part of CI's time; what was tried to shorten it is in `signoff/pending` under `ci_time`. On two
-cores CI would take about 100 minutes (an estimate from the CPU time).
+The detect record holds 20 ms of 5 ns supply edges every 5 us at reltol=1e-4, and is the largest
+share of CI's time; what was tried to shorten it is in `signoff/pending` under `ci_time`. On two
+cores CI would take about 90 minutes (an estimate from the CPU time).
 
 The model's long records, the datasheet, the crossings and the trim check are outside CI:
 
