@@ -40,7 +40,7 @@ CCODE ?= 8
 nodesets:
 ifeq ($(INSTANCE),)
 	$(PYTHON) tools/make_nodesets.py
-	$(PYTHON) tools/make_nodesets.py --instance xsoc.xchannel --pin iref=iref --out benches/nodesets_soc.spice
+	$(PYTHON) tools/make_nodesets.py --instance xsoc.xchannel --pin iref=iref --out benches/nodesets/soc.spice
 	$(PYTHON) tools/make_nodesets.py --bench dda
 	$(PYTHON) tools/make_nodesets.py --bench comparator
 else

@@ -54,7 +54,7 @@ XCWD outd 0 cparasitic c=20f
 * tools/make_nodesets.py --bench comparator settles that state at every
 * corner and crossing and at codes 0 and 15, and writes it with a step per
 * code. Each nodeset only starts Newton's method.
-.include nodesets_comparator.spice
+.include nodesets/comparator.spice
 
 .control
 set num_threads=1

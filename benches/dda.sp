@@ -59,7 +59,7 @@ XCWOL coutl 0 cparasitic c=20f
 * comparator rests low. tools/make_nodesets.py --bench dda settles that state
 * at every corner and crossing and writes it. Each nodeset only starts
 * Newton's method.
-.include nodesets_dda.spice
+.include nodesets/dda.spice
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * Channel under test with its digital load
 
 * channel, with the start of Newton's method
-.include nodesets.spice
+.include nodesets/channel.spice
 xdut inp inn iref cs3 cs2 cs1 cs0 cf3 cf2 cf1 cf0 th3 th2 th1 th0 spike vdd 0 spike_channel
 
 * digital load on the spike pin: one hv inverter and its wire

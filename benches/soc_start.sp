@@ -3,7 +3,7 @@ soc_start: operating point of the channel under the SoC's instance path, from no
 .include fixture.spice
 .include soc.spice
 * written by `make nodesets` for instance xsoc.xchannel, with iref mapped to the SoC's net iref
-.include nodesets_soc.spice
+.include nodesets/soc.spice
 .options method=gear reltol=1e-4
 
 .control

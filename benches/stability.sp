@@ -1,7 +1,7 @@
 stability: loop gain of every feedback loop, broken by a probe that keeps the DC point
 .include ../cells/spike_channel.spice
 .include fixture.spice
-.include nodesets_stability.spice
+.include nodesets/stability.spice
 .param actis=0 por_on=0
 .param vi_pre=0 ii_pre=0 vi_slow=0 ii_slow=0 vi_fast=0 ii_fast=0 vi_dda=0 ii_dda=0
 .options method=gear reltol=1e-4

@@ -42,7 +42,7 @@ def channel_netlist(folder):
     fixture = [line for line in (ROOT / "benches" / "fixture.spice").read_text().splitlines()
                if not line.lower().startswith(".lib")]
     dut = (ROOT / "benches" / "dut.spice").read_text().replace(
-        ".include nodesets.spice", f".include {ROOT / 'benches' / 'nodesets.spice'}")
+        ".include nodesets/channel.spice", f".include {ROOT / 'benches' / 'nodesets' / 'channel.spice'}")
     (folder / "top.spice").write_text("\n".join(top) + "\n")
     (folder / "fixture.spice").write_text("\n".join(fixture) + "\n")
     (folder / "dut.spice").write_text(dut)

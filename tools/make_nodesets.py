@@ -12,8 +12,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "benches" / "nodesets.spice"
-STABILITY = ROOT / "benches" / "nodesets_stability.spice"
+OUTPUT = ROOT / "benches" / "nodesets" / "channel.spice"
+STABILITY = ROOT / "benches" / "nodesets" / "stability.spice"
 CORNER_FILES = (ROOT / "signoff" / "spike_channel.limits.toml", ROOT / "benches" / "crossings.toml")
 
 # nets of the stability bench that stand for one net of the channel
@@ -82,7 +82,7 @@ def run(folder, nodesets, corner, analysis="op", tcode=NOMINAL_CODE, ccode=NOMIN
     (folder / "fixture.spice").write_text(fixture)
     # the benches' channel and load without their nodesets file: only the nodesets given here apply
     dut = (ROOT / "benches" / "dut.spice").read_text()
-    (folder / "dut.spice").write_text(re.sub(r"(?m)^\.include nodesets\.spice$", "", dut))
+    (folder / "dut.spice").write_text(re.sub(r"(?m)^\.include nodesets/channel\.spice$", "", dut))
     deck = DECK.format(root=ROOT, nodesets=nodesets, vdd=corner["vdd"] if vdd is None else vdd,
                        temp=corner["temp"], analysis=analysis, tcode=tcode, ccode=ccode)
     (folder / "deck.sp").write_text(deck)
@@ -358,7 +358,7 @@ def run_block(folder, name, nodesets, corner, code):
     text = (ROOT / "benches" / f"{name}.sp").read_text().split("\n.control", 1)[0]
     text = text.replace("mos_tt", "mos_" + corner["process"]).replace("res_typ", "res_" + corner["res"])
     text = text.replace("cap_typ", "cap_" + corner["cap"]).replace(".include ../cells/", f".include {ROOT}/cells/")
-    text = re.sub(rf"(?m)^\.include nodesets_{name}\.spice$", "", text)
+    text = re.sub(rf"(?m)^\.include nodesets/{name}\.spice$", "", text)
     text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={corner['vdd']}", text)
     text = re.sub(r"(?m)^\.param th=.*$", f".param th={code}", text)
     (folder / "block.sp").write_text(BLOCK_DECK.format(netlist=text, nodesets=nodesets, temp=corner["temp"]))
@@ -378,7 +378,7 @@ def run_block(folder, name, nodesets, corner, code):
 
 def generate_block(folder, name):
     """Settle a block bench at every corner and crossing, fit, write its file and check Newton's method from it."""
-    output = ROOT / "benches" / f"nodesets_{name}.spice"
+    output = ROOT / "benches" / "nodesets" / f"{name}.spice"
     codes = BLOCKS[name]
     middle = 8
     previous = output.read_text() if output.exists() else ""

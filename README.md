@@ -267,7 +267,7 @@ runs a bench for each, with the channel held as `xsoc.xchannel` inside a front-e
   with iref mapped, the same runs settled with the electrode 0.21 uV from its level. The electrode pins may be mapped too
   (`inp=`, `inn=`). A file written for the drawn preamplifier (the default) names its nets as
   extraction does; add `SCHEMATIC=1` for a netlist with the schematic preamplifier. The soc_start
-  bench finds its operating point this way from `benches/nodesets_soc.spice` (written for
+  bench finds its operating point this way from `benches/nodesets/soc.spice` (written for
   `xsoc.xchannel` with iref mapped) and stops without a figure if ngspice falls back or the
   electrode sits over 1 uV off its level (row `soc_start_settled`).
 
@@ -377,7 +377,7 @@ channel with an hv inverter and 20 fF of wire on the spike pin).
 | supply | current_ua | Mean vdd current over 1 ms of an idle transient, with the 1 uA reference current, which the fixture draws from vdd |
 | stability | pm_min_deg, pm_pre_por_deg | Loop gain of the preamplifier (power-on pulse low and high), both sections and the DDA, each loop broken at an amplifier gate by a probe source that keeps the DC point |
 | startup | detected, false_pulses, por_end_ms | The channel under `xsoc.xchannel` with no nodesets; vdd and iref rise from 0 V in 100 us, one spike at 8 ms, pulses counted from 3 ms to 10 ms; breakpoints every 2 us through the first 4 ms and 1.4 ms from the spike, the step free to 20 us in between |
-| soc_start | electrode_uv, dda_rest_mv, trip_mv, pre_out_mv | The channel under `xsoc.xchannel`; operating point by Newton's method from `benches/nodesets_soc.spice`, with ngspice's fallback switched off |
+| soc_start | electrode_uv, dda_rest_mv, trip_mv, pre_out_mv | The channel under `xsoc.xchannel`; operating point by Newton's method from `benches/nodesets/soc.spice`, with ngspice's fallback switched off |
 | code_step | down_pulses, up_pulses, down_settle_us, up_settle_us, down_margin_mv | Threshold code from 8 to 5 at 1 ms and back at 3 ms (20 ns edges), no spike, clean supply; pulses in 2 ms after each step, and the time to the DDA output's last excursion over 0.1 mV from its rest or the last pulse's end; breakpoints every 1 us for 0.5 ms from each step |
 | restart | cycle_detected, dip_detected, their false pulses, por_dip_ms | Power-up, supply cut at 0.9 ms and a second power-up at 1 ms, a spike at 8 ms, a dip to 1.8 V for 100 us at 10 ms, a spike at 18 ms; breakpoints every 2 us through the first 4 ms, 1.4 ms from each spike and 4 ms from the dip, the step free to 20 us in between |
 | clamp | pre_peak_mv, pre_clamped_mv | From the operating point, the recording electrode falls 10 mV at 0.1 ms (5 ns edge); pre_out above vcm_pre 0.5 ms later |
