@@ -2,14 +2,15 @@
 
 PYTHON ?= python3
 CONFIG := signoff/spike_channel.toml
+GDS := build/layout/preamp.gds
 CORNER ?= tt
 
 .PHONY: all function test signoff sim cases nodesets crossings trim-check lock clean model-records datasheet
 
 all: function
 
-# Channel detecting five spikes at one corner
-function:
+# Channel detecting five spikes at one corner, on the drawn preamplifier
+function: $(GDS)
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 # Tests of the project's own measurement code
@@ -17,11 +18,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off, every corner and sample
-signoff:
+signoff: $(GDS)
 	signoff run $(CONFIG)
 
 # One bench at one corner, e.g. make sim BENCH=detect CORNER=ff_hot
-sim:
+sim: $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Regenerate the benches' nodesets from settled operating points at every corner and crossing, and the
@@ -71,10 +72,14 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
 layout:
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/preamp.py build/layout/preamp.gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/preamp.py $(GDS)
+
+# Draw it again whenever its script or its schematic changes
+$(GDS): layout/preamp.py cells/preamp.spice
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/preamp.py $(GDS)
 
 layout-png: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/preamp.gds doc/preamp_layout.png
+	$(PYTHON_EXE) layout/picture.py $(GDS) doc/preamp_layout.png
 
 # Model records too long for transistors, at one corner, e.g. make model-records CORNER=ss_cold
 # The model bench runs in its own folder for the corner, emptied first, so that no older parameters are read.

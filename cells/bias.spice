@@ -94,51 +94,23 @@ XRrout6 rout5 rout6 vss rppd w=0.5u l=100u $ 51 kohm unit
 XRrout7 rout6 vss vss rppd w=0.5u l=100u $ 51 kohm unit
 
 * Divide 31 nA to the slow unit
-XMslowdiode0 pslow pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 7.8 nA unit
-XMslowdiode1 pslow pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 7.8 nA unit
-XMslowdiode2 pslow pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 7.8 nA unit
-XMslowdiode3 pslow pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 7.8 nA unit
+XMslowdiode pslow pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four 4/20 units of 7.8 nA
 XMslowcopy nslow pslow vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit of four
-XMslowref0 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
-XMslowref1 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
-XMslowref2 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
-XMslowref3 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
-XMslowref4 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
-XMslowref5 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
-XMslowref6 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
-XMslowref7 nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.98 nA unit
+XMslowref nslow nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ eight 4/20 units of 0.98 nA
 
 * Scale the slow current, 8 units always on
-XMslowon0 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowon1 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowon2 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowon3 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowon4 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowon5 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowon6 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowon7 ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowon ilpfs nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ eight 4/20 units of 80 um2, 2% each in weak inversion
 
 * Switch 8 units on cs3
-XMslowb3u0 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowb3u1 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowb3u2 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowb3u3 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowb3u4 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowb3u5 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowb3u6 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowb3u7 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb3 slow3 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ eight 4/20 units of 80 um2, 2% each in weak inversion
 XMslowsw3 slow3 csb3 ilpfs vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpfs near vdd
 
 * Switch 4 units on cs2
-XMslowb2u0 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowb2u1 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowb2u2 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowb2u3 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb2 slow2 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four 4/20 units of 80 um2, 2% each in weak inversion
 XMslowsw2 slow2 csb2 ilpfs vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpfs near vdd
 
 * Switch 2 units on cs1
-XMslowb1u0 slow1 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMslowb1u1 slow1 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMslowb1 slow1 nslow vss vss sg13_hv_nmos w=4u l=20u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two 4/20 units of 80 um2, 2% each in weak inversion
 XMslowsw1 slow1 csb1 ilpfs vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpfs near vdd
 
 * Switch 1 unit on cs0
@@ -147,49 +119,23 @@ XMslowsw0 slow0 csb0 ilpfs vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=
 XCWilpfs ilpfs vss cparasitic c=5f
 
 * Divide 48 nA to the fast unit
-XMfastdiode0 pfast pfast vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 24 nA unit
-XMfastdiode1 pfast pfast vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 24 nA unit
+XMfastdiode pfast pfast vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two 4/20 units of 24 nA
 XMfastcopy nfast pfast vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit of two
-XMfastref0 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
-XMfastref1 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
-XMfastref2 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
-XMfastref3 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
-XMfastref4 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
-XMfastref5 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
-XMfastref6 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
-XMfastref7 nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.0 nA unit
+XMfastref nfast nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ eight 4/20 units of 3.0 nA
 
 * Scale the fast current, 8 units always on
-XMfaston0 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfaston1 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfaston2 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfaston3 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfaston4 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfaston5 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfaston6 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfaston7 ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfaston ilpff nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ eight 4/20 units of 80 um2, 2% each in weak inversion
 
 * Switch 8 units on cf3
-XMfastb3u0 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastb3u1 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastb3u2 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastb3u3 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastb3u4 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastb3u5 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastb3u6 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastb3u7 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb3 fast3 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ eight 4/20 units of 80 um2, 2% each in weak inversion
 XMfastsw3 fast3 cfb3 ilpff vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpff near vdd
 
 * Switch 4 units on cf2
-XMfastb2u0 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastb2u1 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastb2u2 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastb2u3 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb2 fast2 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four 4/20 units of 80 um2, 2% each in weak inversion
 XMfastsw2 fast2 cfb2 ilpff vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpff near vdd
 
 * Switch 2 units on cf1
-XMfastb1u0 fast1 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
-XMfastb1u1 fast1 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 um2 unit, 2% in weak inversion
+XMfastb1 fast1 nfast vss vss sg13_hv_nmos w=4u l=20u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two 4/20 units of 80 um2, 2% each in weak inversion
 XMfastsw1 fast1 cfb1 ilpff vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, fully on with ilpff near vdd
 
 * Switch 1 unit on cf0
@@ -228,32 +174,18 @@ XMthinvn0 thb0 th0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.
 XMthinvp0 thb0 th0 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ static logic
 
 * Source 20 nA units into ith
-XMthdiode0 pth pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthdiode1 pth pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthdiode2 pth pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthdiode3 pth pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthdiode pth pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four 4/20 units of 20 nA, 80 um2 for 1.3% each
 
 * Switch 8 units on th3
-XMthb3u0 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthb3u1 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthb3u2 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthb3u3 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthb3u4 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthb3u5 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthb3u6 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthb3u7 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb3 thd3 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ eight 4/20 units of 20 nA, 80 um2 for 1.3% each
 XMthsw3 ith thb3 thd3 vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while th is high
 
 * Switch 4 units on th2
-XMthb2u0 thd2 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthb2u1 thd2 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthb2u2 thd2 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthb2u3 thd2 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb2 thd2 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four 4/20 units of 20 nA, 80 um2 for 1.3% each
 XMthsw2 ith thb2 thd2 vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while th is high
 
 * Switch 2 units on th1
-XMthb1u0 thd1 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
-XMthb1u1 thd1 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 nA unit, 80 um2 for 1.3%
+XMthb1 thd1 pth vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two 4/20 units of 20 nA, 80 um2 for 1.3% each
 XMthsw1 ith thb1 thd1 vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, on while th is high
 
 * Switch 1 unit on th0

@@ -3,16 +3,9 @@
 .subckt comparator in ith vcm out ibias vdd vss
 
 * Bias diode and mirrors
-XMB1 ibias ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit, 0.25 uA at 1 uA in
-XMB2 ibias ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit, 0.25 uA at 1 uA in
-XMB3 ibias ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit, 0.25 uA at 1 uA in
-XMB4 ibias ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit, 0.25 uA at 1 uA in
-XMT1 tail ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units, 0.5 uA tail
-XMT2 tail ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units, 0.5 uA tail
-XML1 gain ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units, 1 uA second stage
-XML2 gain ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units, 1 uA second stage
-XML3 gain ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units, 1 uA second stage
-XML4 gain ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units, 1 uA second stage
+XMB ibias ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four 2/10 units of 0.25 uA at 1 uA in
+XMT tail ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two 2/10 units, 0.5 uA tail
+XML gain ibias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four 2/10 units, 1 uA second stage
 
 * Hysteresis current
 * Six units in series give one sixth of a unit, about 42 nA, which an NMOS
@@ -41,10 +34,8 @@ XRTH ith vcm vss rppd w=1u l=155u $ 40 kohm, 0.8 mV per 20 nA code step, so code
 * Input pair
 * in drives the diode side, so the second stage inverts and three inverters
 * follow. Place the four units ABBA.
-XMPA1 diode in tail tail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset 0.45 mV for the pair, weak inversion
-XMPY1 first ith tail tail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset 0.45 mV for the pair, weak inversion
-XMPY2 first ith tail tail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset 0.45 mV for the pair, weak inversion
-XMPA2 diode in tail tail sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ offset 0.45 mV for the pair, weak inversion
+XMPA diode in tail tail sg13_hv_pmos w=10u l=10u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ two 10/10 units, offset 0.45 mV for the pair, weak inversion
+XMPY first ith tail tail sg13_hv_pmos w=10u l=10u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ two 10/10 units, offset 0.45 mV for the pair, weak inversion
 
 * Mirror load
 XMNA1 diode diode na vss sg13_hv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stacked pair, gm/ID near 10, offset 0.37 mV

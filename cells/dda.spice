@@ -5,42 +5,21 @@
 * Bias diode and tail mirror
 * Place the units in one row, eight diode units on each side of the
 * tails in the order T1 T2 T2 T1, so that both tails share one centroid.
-XMB1 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB2 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB3 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB4 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB5 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB6 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB7 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB8 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB9 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB10 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB11 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB12 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB13 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB14 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB15 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMB16 ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 62.5 nA at 1 uA in, long L for matching
-XMT1A tail1 ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units per tail, 125 nA, sets gain 4 gm1/gm2
-XMT2A tail2 ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units per tail, 125 nA, sets gain 4 gm1/gm2
-XMT2B tail2 ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units per tail, 125 nA, sets gain 4 gm1/gm2
-XMT1B tail1 ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units per tail, 125 nA, sets gain 4 gm1/gm2
+XMB ibias ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sixteen 1/10 units of 62.5 nA at 1 uA in, long L for matching
+XMT1 tail1 ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two 1/10 units, 125 nA, sets gain 4 gm1/gm2
+XMT2 tail2 ibias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two 1/10 units, 125 nA, sets gain 4 gm1/gm2
 
 * Input pairs
 * Each side is two units of 100u x 10u (2000 um2) to hold the pair offset
 * near 0.14 mV. Place each pair ABBA. Deep weak inversion, bulk on source.
-* Keep to two units a side. Every instance brings its own internal model
+* Keep each side one instance. Every instance brings its own internal model
 * nodes onto the 125 nA tails, and with 20 units a side gmin stepping starved
 * the tails and folded, so the whole channel's operating point failed.
 * inp1 and vcm drive the x side, so the tap on the diode side closes the loop.
-XMP1X1 x inp1 tail1 tail1 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
-XMP1X2 x inp1 tail1 tail1 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
-XMP1A1 a inn1 tail1 tail1 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
-XMP1A2 a inn1 tail1 tail1 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
-XMP2X1 x vcm tail2 tail2 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
-XMP2X2 x vcm tail2 tail2 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
-XMP2A1 a tap tail2 tail2 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
-XMP2A2 a tap tail2 tail2 sg13_hv_pmos w=100u l=10u ng=1 as=34p ad=34p ps=200.68u pd=200.68u $ 1000 um2 unit, two per side for offset
+XMP1X x inp1 tail1 tail1 sg13_hv_pmos w=100u l=10u ng=1 m=2 as=34p ad=34p ps=200.68u pd=200.68u $ two 100/10 units, 2000 um2 for offset
+XMP1A a inn1 tail1 tail1 sg13_hv_pmos w=100u l=10u ng=1 m=2 as=34p ad=34p ps=200.68u pd=200.68u $ two 100/10 units, 2000 um2 for offset
+XMP2X x vcm tail2 tail2 sg13_hv_pmos w=100u l=10u ng=1 m=2 as=34p ad=34p ps=200.68u pd=200.68u $ two 100/10 units, 2000 um2 for offset
+XMP2A a tap tail2 tail2 sg13_hv_pmos w=100u l=10u ng=1 m=2 as=34p ad=34p ps=200.68u pd=200.68u $ two 100/10 units, 2000 um2 for offset
 
 * Summing mirror
 * Each side is 15 stacked units (W/L 0.02, 450 um2), so gm/ID near 5 at
@@ -87,10 +66,7 @@ XMOB1 out x mob1 vss sg13_hv_nmos w=6.4u l=10u ng=1 as=2.176p ad=2.176p ps=13.48
 XMOB2 mob1 x mob2 vss sg13_hv_nmos w=6.4u l=10u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 1 uA, current density of the mirror
 XMOB3 mob2 x mob3 vss sg13_hv_nmos w=6.4u l=10u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 1 uA, current density of the mirror
 XMOB4 mob3 x vss vss sg13_hv_nmos w=6.4u l=10u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 1 uA, current density of the mirror
-XML1 out ibias vdd vdd sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 0.5 uA, gate on the diode so vdd steps cancel
-XML2 out ibias vdd vdd sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 0.5 uA, gate on the diode so vdd steps cancel
-XML3 out ibias vdd vdd sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 0.5 uA, gate on the diode so vdd steps cancel
-XML4 out ibias vdd vdd sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 0.5 uA, gate on the diode so vdd steps cancel
+XML out ibias vdd vdd sg13_hv_pmos w=8u l=10u ng=1 m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ four 8/10 units, 0.5 uA, gate on the diode so vdd steps cancel
 
 * Compensation
 XRZ x zero vss rppd w=1u l=577u $ 150 kohm, above 1/gm of the driver
