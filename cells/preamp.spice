@@ -45,22 +45,7 @@ XMprs1 prs1 ibias vdd vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.
 XMprs2 prs2 ibias prs1 vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four in series, 1/64 of the 1 uA diode
 XMprs3 prs3 ibias prs2 vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four in series, 1/64 of the 1 uA diode
 XMprs4 prgate ibias prs3 vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four in series, about 16 nA
-XMprr1 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica, 16 units of W/L 25, weak inversion
-XMprr2 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr3 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr4 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr5 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr6 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr7 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr8 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr9 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr10 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr11 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr12 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr13 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr14 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr15 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
-XMprr16 prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u $ replica unit
+XMprr prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 m=16 as=17p ad=17p ps=100.68u pd=100.68u $ replica, sixteen 50/2 units, W/L 400 in weak inversion
 XCprgate prgate vss cap_cmim w=26u l=26u $ 1 pF, holds the gates against coupling from out
 
 * short the pseudo-resistors while por is high

@@ -153,9 +153,8 @@ class Row:
         self.height = max(self.height, l)
         self.x = x0 + w + 0.6 + 1.5
 
-    def taps(self, net):
-        """Tap strip along the row, 1.2 um under the gate contacts."""
-        top_edge = self.y - 1.3
+    def strip(self, top_edge):
+        """One tap strip from the row's left end to its right end."""
         left, right = 1.0, self.x
         box("activ", left, top_edge - 0.5, right, top_edge)
         if self.kind == "n":
@@ -165,22 +164,43 @@ class Row:
             box("cont", x, top_edge - 0.33, x + 0.16, top_edge - 0.17)
             x += 0.4
         box("metal1", left, top_edge - 0.5, right, top_edge)
+
+    def taps(self, net):
+        """Tap strip along the row, 1.2 um under the gate contacts."""
+        top_edge = self.y - 1.3
+        left = 1.0
+        self.strip(top_edge)
         cut("via1", left + 0.3, top_edge - 0.25, 0.19)
         box("metal2", left + 0.15, top_edge - 0.4, left + 0.45, top_edge - 0.1)
         self.pins.append((left + 0.3, top_edge - 0.1, net))
+
+        # tie tall PMOS rows along their top edge too
+        # No P+ active may lie more than 20 um from an NWell tie (LU.a), so fingers over 18 um
+        # get a second strip above them, joined to the first by a Metal1 strap at the row's left end.
+        well_top = self.y + self.height + 1.0
+        if self.kind == "p" and self.height > 18:
+            upper = self.y + self.height + 1.8
+            self.strip(upper)
+            box("metal1", left, top_edge - 0.5, left + 0.4, upper)
+            well_top = upper + 1.0
+            self.height += 1.8
         if self.kind == "p":
-            box("nwell", left - 1.0, top_edge - 1.5, right + 1.0, self.y + self.height + 1.0)
+            box("nwell", left - 1.0, top_edge - 1.5, self.x + 1.0, well_top)
 
 
 # Floorplan, bottom to top
 # NMOS rows sit on the substrate (vss). PMOS rows each have an NWell tied to vdd, and the input
 # pair its own well on tail, so its bulk follows its sources. The pair sits next to the capacitor
 # array because vn and vp are the most sensitive nets.
-def pair_units(pattern):
-    """One row of the pair: 12 units a side of 10/1.2 in two fingers, a dummy at each end."""
-    nets = {"A": ("fold_out", "vn"), "B": ("fold_ref", "vp"), "D": ("tail", "tail")}
-    return [("mos", 10, 1.2, 2) + nets[unit] + ("tail",) for unit in "D" + pattern * 6 + "D"]
+PAIR_FINGER = 30
 
+
+def pair_units(pattern):
+    """One row of the pair: a unit of 60/1.2 in two fingers per letter, a one-finger dummy at each end."""
+    nets = {"A": ("fold_out", "vn"), "B": ("fold_ref", "vp")}
+    dummy = ("mos", PAIR_FINGER, 1.2, 1, "tail", "tail", "tail")
+    units = [("mos", 2 * PAIR_FINGER, 1.2, 2) + nets[unit] + ("tail",) for unit in pattern]
+    return [dummy] + units + [dummy]
 
 ROWS = {
     # overload window
@@ -189,7 +209,7 @@ ROWS = {
         ("mos", 0.5, 4, 1, "wa", "out", "wtail"),
         ("mos", 0.5, 4, 1, "wb", "vcm", "wtail"),
         ("mos", 0.48, 15, 1, "ovl", "nbias", "vss"),
-        ("mos", 10, 1, 2, "ovl", "ovl", "vss"),
+        ("mos", 10, 1, 1, "ovl", "ovl", "vss"),
     ]),
     "window_loads": ("p", "vdd", [
         ("mos", 1, 8, 1, "wa", "wa", "vdd"),
@@ -197,25 +217,18 @@ ROWS = {
         ("mos", 1, 8, 1, "ovl", "wa", "vdd"),
     ]),
     "replica": ("n", "vss",
-                [("mos", 50, 2, 4, "prgate", "prgate", "vcm")] * 16
-                + [("cap", 26, 26, "prgate", "vss")]),
+                [("mos", 800, 2, 16, "prgate", "prgate", "vcm"),
+                 ("cap", 26, 26, "prgate", "vss")]),
     "nmos": ("n", "vss", [
         ("mos", 1.2, 15, 1, "nbias", "nbias", "vss"),
         ("mos", 0.5, 15, 1, "pcasc", "nbias", "vss"),
         ("mos", 1, 4, 1, "nstack", "nstack", "vss"),
         ("mos", 2, 4, 1, "ncasc", "ncasc", "nstack"),
-        # folding sinks and their cascodes, split in halves and interdigitated ABBA between
-        # shorted dummies
-        ("mos", 5, 15, 1, "vss", "vss", "vss"),
-        ("mos", 5, 15, 1, "fold_ref", "nbias", "vss"),
-        ("mos", 5, 15, 1, "fold_out", "nbias", "vss"),
-        ("mos", 5, 15, 1, "fold_out", "nbias", "vss"),
-        ("mos", 5, 15, 1, "fold_ref", "nbias", "vss"),
-        ("mos", 2, 2, 1, "mirror", "ncasc", "fold_ref"),
-        ("mos", 2, 2, 1, "out", "ncasc", "fold_out"),
-        ("mos", 2, 2, 1, "out", "ncasc", "fold_out"),
-        ("mos", 2, 2, 1, "mirror", "ncasc", "fold_ref"),
-        ("mos", 2, 2, 1, "vss", "vss", "vss"),
+        # folding sinks and their cascodes, whole and side by side
+        ("mos", 10, 15, 1, "fold_ref", "nbias", "vss"),
+        ("mos", 10, 15, 1, "fold_out", "nbias", "vss"),
+        ("mos", 4, 2, 1, "mirror", "ncasc", "fold_ref"),
+        ("mos", 4, 2, 1, "out", "ncasc", "fold_out"),
         # clamp, pseudo-resistors and fast-settle switches, vp side first and out at the far end
         ("mos", 0.3, 15, 1, "vp", "ovl", "vss"),
         ("mos", 1, 0.5, 1, "vp", "por", "vcm"),
@@ -231,23 +244,16 @@ ROWS = {
     ]),
     "pmos": ("p", "vdd", [
         ("mos", 2, 8, 1, "ibias", "ibias", "vdd"),
-        ("mos", 17.6, 8, 2, "tail", "ibias", "vdd"),
+        ("mos", 17.6, 8, 1, "tail", "ibias", "vdd"),
         ("mos", 1, 8, 1, "nbias", "ibias", "vdd"),
         ("mos", 0.5, 8, 1, "ncasc", "ibias", "vdd"),
         ("mos", 1, 4, 1, "pstack", "pstack", "vdd"),
         ("mos", 4, 2, 1, "pcasc", "pcasc", "pstack"),
-        # mirror loads and their cascodes, split in halves and interdigitated ABBA between
-        # shorted dummies
-        ("mos", 1.5, 12, 1, "vdd", "vdd", "vdd"),
-        ("mos", 1.5, 12, 1, "load_ref", "mirror", "vdd"),
-        ("mos", 1.5, 12, 1, "load_out", "mirror", "vdd"),
-        ("mos", 1.5, 12, 1, "load_out", "mirror", "vdd"),
-        ("mos", 1.5, 12, 1, "load_ref", "mirror", "vdd"),
-        ("mos", 2, 2, 1, "mirror", "pcasc", "load_ref"),
-        ("mos", 2, 2, 1, "out", "pcasc", "load_out"),
-        ("mos", 2, 2, 1, "out", "pcasc", "load_out"),
-        ("mos", 2, 2, 1, "mirror", "pcasc", "load_ref"),
-        ("mos", 2, 2, 1, "vdd", "vdd", "vdd"),
+        # mirror loads and their cascodes, whole and side by side
+        ("mos", 3, 12, 1, "load_ref", "mirror", "vdd"),
+        ("mos", 3, 12, 1, "load_out", "mirror", "vdd"),
+        ("mos", 4, 2, 1, "mirror", "pcasc", "load_ref"),
+        ("mos", 4, 2, 1, "out", "pcasc", "load_out"),
     ]),
     # the pair in two rows, ABBA over BAAB, for a common centroid in both directions
     "pair_lower": ("p", "tail", pair_units("BAAB")),
@@ -285,7 +291,8 @@ for name, (kind, tap_net, specs) in ROWS.items():
         else:
             row.cap(*spec[1:])
     row.taps(tap_net)
-    print(f"preamp: placed row {name}, {len(specs)} devices, {len(nets)} tracks")
+    print(f"preamp: placed row {name}, {len(specs)} devices, {len(nets)} tracks, "
+          f"{row.x:.1f} x {row.height:.1f} um")
     channels.append((row, {net: top_track - index * TRACK for index, net in enumerate(nets)}))
     cursor = row.y + row.height + (3.0 if kind == "p" else 2.0)
 ota_top = cursor
