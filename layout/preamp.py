@@ -175,8 +175,8 @@ class Row:
         self.pins.append((left + 0.3, top_edge - 0.1, net))
 
         # tie tall PMOS rows along their top edge too
-        # No P+ active may lie more than 20 um from an NWell tie (LU.a), so fingers over 18 um
-        # get a second strip above them, joined to the first by a Metal1 strap at the row's left end.
+        # No P+ active may lie more than 20 um from an NWell tie (LU.a), so fingers over 18 um get
+        # a second strip above them, joined to the first by a Metal1 strap at the row's left end.
         well_top = self.y + self.height + 1.0
         if self.kind == "p" and self.height > 18:
             upper = self.y + self.height + 1.8
@@ -192,33 +192,29 @@ class Row:
 # NMOS rows sit on the substrate (vss). PMOS rows each have an NWell tied to vdd, and the input
 # pair its own well on tail, so its bulk follows its sources. The pair sits next to the capacitor
 # array because vn and vp are the most sensitive nets.
+# finger of the input pair, um
 PAIR_FINGER = 30
 
 
 def pair_units(pattern):
-    """One row of the pair: a unit of 60/1.2 in two fingers per letter, a one-finger dummy at each end."""
+    """One row of the pair: units of 60/1.2 in two fingers, a one-finger dummy at each end."""
     nets = {"A": ("fold_out", "vn"), "B": ("fold_ref", "vp")}
     dummy = ("mos", PAIR_FINGER, 1.2, 1, "tail", "tail", "tail")
     units = [("mos", 2 * PAIR_FINGER, 1.2, 2) + nets[unit] + ("tail",) for unit in pattern]
     return [dummy] + units + [dummy]
 
+
 ROWS = {
-    # overload window
+    # overload window, then the pseudo-resistor replica and its gate capacitor
     "window": ("n", "vss", [
         ("mos", 0.6, 15, 1, "wtail", "nbias", "vss"),
         ("mos", 0.5, 4, 1, "wa", "out", "wtail"),
         ("mos", 0.5, 4, 1, "wb", "vcm", "wtail"),
         ("mos", 0.48, 15, 1, "ovl", "nbias", "vss"),
         ("mos", 10, 1, 1, "ovl", "ovl", "vss"),
+        ("mos", 800, 2, 16, "prgate", "prgate", "vcm"),
+        ("cap", 26, 26, "prgate", "vss"),
     ]),
-    "window_loads": ("p", "vdd", [
-        ("mos", 1, 8, 1, "wa", "wa", "vdd"),
-        ("mos", 1, 8, 1, "wb", "wb", "vdd"),
-        ("mos", 1, 8, 1, "ovl", "wa", "vdd"),
-    ]),
-    "replica": ("n", "vss",
-                [("mos", 800, 2, 16, "prgate", "prgate", "vcm"),
-                 ("cap", 26, 26, "prgate", "vss")]),
     "nmos": ("n", "vss", [
         ("mos", 1.2, 15, 1, "nbias", "nbias", "vss"),
         ("mos", 0.5, 15, 1, "pcasc", "nbias", "vss"),
@@ -236,7 +232,11 @@ ROWS = {
         ("mos", 0.3, 42, 1, "vn", "prgate", "out"),
         ("mos", 1, 0.5, 1, "vn", "por", "out"),
     ]),
+    # window loads, then the replica's current chain
     "chain": ("p", "vdd", [
+        ("mos", 1, 8, 1, "wa", "wa", "vdd"),
+        ("mos", 1, 8, 1, "wb", "wb", "vdd"),
+        ("mos", 1, 8, 1, "ovl", "wa", "vdd"),
         ("mos", 0.5, 32, 1, "prs1", "ibias", "vdd"),
         ("mos", 0.5, 32, 1, "prs2", "ibias", "prs1"),
         ("mos", 0.5, 32, 1, "prs3", "ibias", "prs2"),
