@@ -221,6 +221,8 @@ ROWS = {
         ("mos", 1, 4, 1, "nstack", "nstack", "vss"),
         ("mos", 2, 4, 1, "ncasc", "ncasc", "nstack"),
         # folding sinks and their cascodes, whole and side by side
+        # The OTA's offset reaches out at unity gain through the pseudo-resistors, a few millivolts
+        # on its DC level, so these and the mirror loads are neither split nor flanked by dummies.
         ("mos", 10, 15, 1, "fold_ref", "nbias", "vss"),
         ("mos", 10, 15, 1, "fold_out", "nbias", "vss"),
         ("mos", 4, 2, 1, "mirror", "ncasc", "fold_ref"),
