@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block figures from ngspice, the real-number model's band centre against the channel's."""
+"""Model bench: block figures from ngspice, the real-number model's band centre and output clamp against the channel's."""
 
 import cmath
 import math
@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 NOMINAL_CENTRE_HZ = 2.73e3
 SWEEP = (1e3, 10e3, 100)
+CLAMP_FALL_V = 10e-3
+CLAMP_HOLD_S = 0.5e-3
 
 
 class BenchError(Exception):
@@ -197,6 +199,81 @@ def block_figures(columns):
     return frequencies, channel, figures
 
 
+def feedback_capacitor(netlist):
+    """Netlist lines that copy the preamplifier's capacitor from out to vn onto the node probe."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices, wires = [], []
+    cell = None
+    for line in lines:
+        words = line.split("$", 1)[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            cell = words[1].lower()
+        elif words[0].lower() == ".ends":
+            cell = None
+        elif cell in ("preamp", "preamp_core") and len(words) >= 4 and \
+                sorted(word.lower() for word in words[1:3]) == ["out", "vn"]:
+            if words[0][0] in "xX" and words[3].lower() == "cap_cmim":
+                devices.append(words[4:])
+            elif words[0][0] in "cC":
+                wires.append(words[3])
+    if len(devices) != 1:
+        raise BenchError(f"the netlist holds {len(devices)} cap_cmim devices from out to vn in the preamplifier, not one")
+    probe = [f"xcprobe probe 0 cap_cmim {' '.join(devices[0])}"]
+    probe += [f"cprobe{index} probe 0 {wire}" for index, wire in enumerate(wires)]
+    return probe
+
+
+def read_window(path):
+    """pre_out above vcm_pre and the clamp's sink from vp over its value at vcm_pre, from the window deck's wrdata file."""
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or len(lines[0].split()) != 2:
+        raise BenchError(f"{path.name} does not hold a sweep of two columns")
+    levels, sinks = [], []
+    for row, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != 2:
+            raise BenchError(f"{path.name} line {row} has {len(words)} fields, not 2")
+        try:
+            level, sink = float(words[0]), float(words[1])
+        except ValueError:
+            raise BenchError(f"{path.name} line {row} is not numeric") from None
+        if not (math.isfinite(level) and math.isfinite(sink)):
+            raise BenchError(f"{path.name} line {row} is not finite")
+        if levels and level <= levels[-1]:
+            raise BenchError(f"{path.name} line {row} does not rise in pre_out")
+        levels.append(level)
+        sinks.append(sink)
+    if abs(levels[0]) > 1e-9:
+        raise BenchError(f"{path.name} does not start at vcm_pre")
+    return levels, [sink - sinks[0] for sink in sinks]
+
+
+def clamp_line(levels, sinks):
+    """The clamp's edge, slope and full scale: the line through the sink's 10% and 90% points of its value at the sweep's top."""
+    full = sinks[-1]
+    if not full > 0:
+        raise BenchError("the clamp sinks nothing at the top of the window sweep")
+
+    def level_at(share):
+        for index in range(1, len(levels)):
+            if sinks[index] >= share * full:
+                part = (share * full - sinks[index - 1]) / (sinks[index] - sinks[index - 1])
+                return levels[index - 1] + part * (levels[index] - levels[index - 1])
+        raise BenchError(f"the clamp's sink never reaches {100 * share:g}% of its full scale")
+
+    low, high = level_at(0.1), level_at(0.9)
+    slope = 0.8 * full / (high - low)
+    return low - 0.1 * full / slope, slope, full
+
+
 def comparator_figures(log):
     """Threshold law, trips, hysteresis, delay and power-on pulse from the block deck."""
     codes, nodes = [], []
@@ -232,20 +309,26 @@ def write_parameters(path, corner, figures):
     """The model's parameter file, one name and value a line."""
     names = ["vdd_on_v", "por_s", "iref_a", "vcm_pre_v", "vcm_out_v", "pre_gain", "pre_f_low_hz",
              "pre_f_high_hz", "code", "slow_fc_hz", "fast_fc_hz", "dda_gain", "dda_f_hz", "dda_offset_v",
-             "trip_zero_v", "trip_step_v", "hysteresis_v", "cmp_delay_s", "noise_v_rthz", "electrode_gain"]
+             "trip_zero_v", "trip_step_v", "hysteresis_v", "cmp_delay_s", "noise_v_rthz", "electrode_gain",
+             "clamp_edge_v", "clamp_tau_s", "clamp_slew_v_s"]
     lines = [f"# spike_channel model parameters at {corner}, written by model/characterise.py"]
     lines += [f"{name} {figures[name]:.9g}" for name in names]
     path.write_text("\n".join(lines) + "\n")
 
 
-def model_sweep(folder, parameters, code):
-    """The model's gain from the pins to the comparator input over the sweep grid, run in Icarus."""
+def compile_model(folder):
+    """The model and its sweep bench, compiled by Icarus."""
     program = folder / "sweep.vvp"
     sources = [str(ROOT / "model" / "spike_channel.sv"), str(ROOT / "model" / "sweep_tb.sv")]
     print("model: compiling the model", file=sys.stderr, flush=True)
     done = subprocess.run(["iverilog", "-g2012", "-o", str(program), *sources], capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed: {done.stderr.strip()}")
+    return program
+
+
+def model_sweep(folder, program, parameters, code):
+    """The model's gain from the pins to the comparator input over the sweep grid, run in Icarus."""
     start, stop, per_decade = SWEEP
     print("model: sweeping the model", file=sys.stderr, flush=True)
     done = subprocess.run(["vvp", "-n", str(program), f"+spike_channel_params={parameters}",
@@ -268,13 +351,35 @@ def model_sweep(folder, parameters, code):
     return frequencies, gains
 
 
+def model_clamp(folder, program, parameters, step_v):
+    """The model's pre_out above vcm_pre a hold time after a step at the pins, run in Icarus."""
+    print("model: stepping the model", file=sys.stderr, flush=True)
+    done = subprocess.run(["vvp", "-n", str(program), f"+spike_channel_params={parameters}",
+                           f"+step_v={step_v:.9g}", f"+hold_s={CLAMP_HOLD_S:g}"],
+                          cwd=folder, capture_output=True, text=True)
+    (folder / "model_clamp.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the model's step stopped with exit {done.returncode}; see model_clamp.log")
+    found = re.findall(r"^step pre_mv=(\S+)$", done.stdout, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the model's step printed {len(found)} levels, not one")
+    try:
+        level = float(found[0])
+    except ValueError:
+        raise BenchError(f"the model's step level is not a number: {found[0]!r}") from None
+    if not math.isfinite(level):
+        raise BenchError("the model's step level is not finite")
+    return level
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     corner = environment("SIGNOFF_CORNER")
     print(f"model: corner {corner} in {folder}", file=sys.stderr)
     try:
         # simulate the channel and the blocks
-        log = run_deck(folder, "channel", "model channel", channel_netlist(folder), "channel.sp")
+        netlist = channel_netlist(folder)
+        log = run_deck(folder, "channel", "model channel", netlist, "channel.sp")
         frequencies, channel, figures = block_figures(read_transfers(folder / "transfers.txt"))
         for name in ("vcm_pre_v", "vcm_out_v", "dda_offset_v", "noise_out_mvrms", "code_chosen"):
             figures[name] = value(log, name)
@@ -286,6 +391,24 @@ def main():
         figures.update(comparator)
         (folder / "trips.txt").write_text(
             "code trip_mv\n" + "".join(f"{int(code)} {node:.6g}\n" for code, node in zip(codes, nodes)))
+
+        # measure the clamp's sink and the feedback capacitor
+        probe = feedback_capacitor(Path(environment("SIGNOFF_NETLIST")).read_text())
+        log = run_deck(folder, "window", "model window",
+                       [f".param vcm_level={figures['vcm_pre_v']:.9g}", "vprobe probe 0 dc 0 ac 1", *probe], "window.sp")
+        feedback_f = value(log, "feedback_ff") * 1e-15
+        if not feedback_f > 0:
+            raise BenchError("the feedback capacitor's copy measured no capacitance")
+        edge, slope, full = clamp_line(*read_window(folder / "window.txt"))
+        figures["clamp_edge_v"] = edge
+        figures["clamp_tau_s"] = feedback_f / slope
+        figures["clamp_slew_v_s"] = full / feedback_f
+
+        # record the transistors' clamp after the electrode's fall
+        log = run_deck(folder, "clamp", "model clamp", netlist, "clamp.sp")
+        clamp_transistor_mv = value(log, "clamp_transistor_mv")
+        if not clamp_transistor_mv > 0:
+            raise BenchError(f"pre_out sits {clamp_transistor_mv:.4g} mV from vcm_pre after the fall, not above it")
 
         # write the parameters
         code = int(figures["code_chosen"])
@@ -305,8 +428,12 @@ def main():
                 raise BenchError(f"the channel's sweep has no point at {target:.6g} Hz")
             inside.append(index)
         channel_centre = peak([frequencies[index] for index in inside], [channel[index] for index in inside])
-        model_frequencies, model_gains = model_sweep(folder, parameters, code)
+        program = compile_model(folder)
+        model_frequencies, model_gains = model_sweep(folder, program, parameters, code)
         model_centre = peak(model_frequencies, model_gains)
+
+        # step the model as the electrode fell
+        clamp_model_mv = model_clamp(folder, program, parameters, -CLAMP_FALL_V * figures["electrode_gain"])
     except (BenchError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
@@ -335,6 +462,14 @@ def main():
         "channel_centre_khz": channel_centre / 1e3,
         "model_centre_khz": model_centre / 1e3,
         "centre_error_pct": 100 * abs(model_centre - channel_centre) / channel_centre,
+        "clamp_edge_mv": figures["clamp_edge_v"] * 1e3,
+        "clamp_full_pa": full * 1e12,
+        "feedback_ff": feedback_f * 1e15,
+        "clamp_tau_us": figures["clamp_tau_s"] * 1e6,
+        "clamp_slew_v_ms": figures["clamp_slew_v_s"] * 1e-3,
+        "clamp_model_mv": clamp_model_mv,
+        "clamp_transistor_mv": clamp_transistor_mv,
+        "clamp_error_pct": 100 * abs(clamp_model_mv - clamp_transistor_mv) / abs(clamp_transistor_mv),
     }
     for name, number in printed.items():
         print(f"{name} = {number:.6g}")

@@ -15,7 +15,7 @@ endpackage
 // Parameter file
 
 module spike_channel_params #(parameter PATH = "spike_channel.params");
-  localparam int COUNT = 20;
+  localparam int COUNT = 23;
 
   // Icarus reads "\r" as a plain r, so name the white space by code
   localparam int TAB = 9, NEWLINE = 10, RETURN = 13, SPACE = 32;
@@ -26,6 +26,7 @@ module spike_channel_params #(parameter PATH = "spike_channel.params");
   real dda_gain, dda_f_hz, dda_offset_v;
   real trip_zero_v, trip_step_v, hysteresis_v, cmp_delay_s;
   real noise_v_rthz, electrode_gain;
+  real clamp_edge_v, clamp_tau_s, clamp_slew_v_s;
 
   string path;
   bit ready = 0;
@@ -54,6 +55,9 @@ module spike_channel_params #(parameter PATH = "spike_channel.params");
       17: return "cmp_delay_s";
       18: return "noise_v_rthz";
       19: return "electrode_gain";
+      20: return "clamp_edge_v";
+      21: return "clamp_tau_s";
+      22: return "clamp_slew_v_s";
       default: return "";
     endcase
   endfunction
@@ -190,6 +194,9 @@ module spike_channel_params #(parameter PATH = "spike_channel.params");
     cmp_delay_s = values[17];
     noise_v_rthz = values[18];
     electrode_gain = values[19];
+    clamp_edge_v = values[20];
+    clamp_tau_s = values[21];
+    clamp_slew_v_s = values[22];
     ready = 1;
   end
 endmodule
@@ -241,12 +248,13 @@ module spike_channel_preamp #(
   input logic tick, powered, por,
   input real inp, inn, vcm, vdd, vss,
   input real gain, f_low_hz, f_high_hz, noise_v_rthz,
+  input real clamp_edge_v, clamp_tau_s, clamp_slew_v_s,
   output real out
 );
   import spike_channel_math::*;
 
   int seed_state = SEED;
-  real x, base, y, sigma, step_low, step_high;
+  real x, base, y, sigma, step_low, step_high, step_clamp, pull;
 
   // Spread a one-sided white density over the band to the Nyquist frequency
   assign sigma = noise_v_rthz * $sqrt(1.0 / (2.0 * STEP));
@@ -254,6 +262,7 @@ module spike_channel_preamp #(
   // Update the step gains only when a cutoff changes
   assign step_low = pole(f_low_hz, STEP);
   assign step_high = pole(f_high_hz, STEP);
+  assign step_clamp = 1.0 - $exp(-STEP / clamp_tau_s);
 
   always @(posedge tick) begin
     x = inp - inn;
@@ -268,8 +277,20 @@ module spike_channel_preamp #(
       // Settle the pseudo-resistors while por is high
       if (por) base = x;
 
-      // Amplify the high-passed input and limit at the rails
+      // Amplify the high-passed input
       y += (gain * (x - base) - y) * step_high;
+
+      // Pull the output back towards the clamp's edge
+      // The clamp's sink grows with the excess up to its full scale, which sets the slew. The sink
+      // takes charge off the feedback capacitor, so the high-pass base moves with the output.
+      if (y > clamp_edge_v) begin
+        pull = (y - clamp_edge_v) * step_clamp;
+        if (pull > clamp_slew_v_s * STEP) pull = clamp_slew_v_s * STEP;
+        y -= pull;
+        base += pull / gain;
+      end
+
+      // Limit at the rails
       if (y < vss - vcm) y = vss - vcm;
       if (y > vdd - vcm) y = vdd - vcm;
 
@@ -401,7 +422,8 @@ module spike_channel #(
     .tick(tick), .powered(powered), .por(por),
     .inp(inp), .inn(inn), .vcm(vcm_pre), .vdd(vdd), .vss(vss),
     .gain(p.pre_gain), .f_low_hz(p.pre_f_low_hz), .f_high_hz(p.pre_f_high_hz),
-    .noise_v_rthz(p.noise_v_rthz), .out(pre_out));
+    .noise_v_rthz(p.noise_v_rthz), .clamp_edge_v(p.clamp_edge_v), .clamp_tau_s(p.clamp_tau_s),
+    .clamp_slew_v_s(p.clamp_slew_v_s), .out(pre_out));
 
   spike_channel_lpf #(.STEP(STEP)) lpf_slow (
     .tick(tick), .powered(powered), .in(pre_out), .rest(vcm_pre), .k(k),

@@ -16,6 +16,7 @@ module spike_channel_tb;
   localparam int SPIKES = 5;
   localparam real COUNT_FROM_S = 3e-3;
   localparam real TRAIN_END_S = 14e-3;
+  localparam real HELD_F_LOW_HZ = 1e-3;
 
   spike_channel_params reader();
 
@@ -64,6 +65,17 @@ module spike_channel_tb;
     .tick(comparator_tick), .powered(1'b1), .in(comparator_in), .vcm(comparator_vcm), .k(unit),
     .th(threshold), .trip_zero_v(reader.trip_zero_v), .trip_step_v(reader.trip_step_v),
     .hysteresis_v(reader.hysteresis_v), .delay_s(reader.cmp_delay_s), .out(comparator_out));
+
+  // Stand-alone preamplifier, its high-pass slowed so that a clamped level holds still
+  logic preamp_por = 1;
+  real preamp_in = 0.0, preamp_vcm = 0.0, preamp_rail = VDD, preamp_out;
+
+  spike_channel_preamp #(.STEP(STEP)) preamp (
+    .tick(comparator_tick), .powered(1'b1), .por(preamp_por),
+    .inp(preamp_in), .inn(zero), .vcm(preamp_vcm), .vdd(preamp_rail), .vss(zero),
+    .gain(reader.pre_gain), .f_low_hz(HELD_F_LOW_HZ), .f_high_hz(reader.pre_f_high_hz), .noise_v_rthz(zero),
+    .clamp_edge_v(reader.clamp_edge_v), .clamp_tau_s(reader.clamp_tau_s),
+    .clamp_slew_v_s(reader.clamp_slew_v_s), .out(preamp_out));
 
   function automatic real now_s();
     return $realtime * 1e-9;
@@ -196,6 +208,53 @@ module spike_channel_tb;
       record("comparator_release", 0, $sformatf("code %0d, never falls on the ramp down", THRESHOLD));
   endtask
 
+  // Check that the clamp passes a small step, slews a large one down and holds it at the edge
+  task automatic check_clamp();
+    real edge_v, slew, tau, target, passed, start, rate, held;
+    int rise_steps, rate_steps, hold_steps;
+
+    edge_v = reader.clamp_edge_v;
+    slew = reader.clamp_slew_v_s;
+    tau = reader.clamp_tau_s;
+    preamp_vcm = reader.vcm_pre_v;
+    rise_steps = $rtoi($ceil(20.0 / (2.0 * PI * reader.pre_f_high_hz * STEP)));
+    rate_steps = 40;
+
+    // Release the power-on pulse at rest
+    repeat (10) @(negedge comparator_tick);
+    preamp_por = 0;
+    repeat (10) @(negedge comparator_tick);
+
+    // Step to half the edge_v
+    preamp_in = 0.5 * edge_v / reader.pre_gain;
+    repeat (rise_steps) @(negedge comparator_tick);
+    passed = preamp_out - preamp_vcm;
+    record("clamp_small", absolute(passed / (0.5 * edge_v) - 1.0) <= 1e-4,
+           $sformatf("%.4f mV at the output, expected %.4f mV", 1e3 * passed, 0.5e3 * edge_v));
+
+    // Return to rest, then step far enough over the edge_v to slew through the rate window
+    preamp_in = 0.0;
+    repeat (rise_steps) @(negedge comparator_tick);
+    target = edge_v + slew * (tau + (rise_steps + rate_steps + 20) * STEP);
+    preamp_in = target / reader.pre_gain;
+    repeat (rise_steps) @(negedge comparator_tick);
+    start = preamp_out;
+    repeat (rate_steps) @(negedge comparator_tick);
+    rate = (start - preamp_out) / (rate_steps * STEP);
+    record("clamp_slew", absolute(rate / slew - 1.0) <= 1e-3,
+           $sformatf("falls at %.4f V/ms from %.4f mV, expected %.4f V/ms",
+                     1e-3 * rate, 1e3 * (start - preamp_vcm), 1e-3 * slew));
+
+    // Wait out the slew and thirty clamp time constants
+    hold_steps = $rtoi($ceil((preamp_out - preamp_vcm - edge_v) / (slew * STEP) + 30.0 * tau / STEP));
+    repeat (hold_steps) @(negedge comparator_tick);
+    held = preamp_out - preamp_vcm;
+    record("clamp_hold", absolute(held / edge_v - 1.0) <= 1e-3,
+           $sformatf("%.4f mV at the output for a %.4f mV step, expected the edge %.4f mV",
+                     1e3 * held, 1e3 * target, 1e3 * edge_v));
+    preamp_in = 0.0;
+  endtask
+
   // Count the train's pulses in their windows
   int detected = 0, false_pulses = 0;
   bit used [0:SPIKES-1];
@@ -248,6 +307,7 @@ module spike_channel_tb;
       check_band_centre();
       check_comparator();
       check_train();
+      check_clamp();
     join
 
     if (failures > 0) $fatal(1, "spike_channel_tb: %0d check(s) FAIL", failures);

@@ -68,9 +68,32 @@ module sweep_tb;
     gain = $sqrt(in_phase ** 2 + quadrature ** 2) / AMPLITUDE_V;
   endtask
 
+  // Step the pins after the power-on pulse and report pre_out a hold time later
+  task automatic step_response(real step_v, real hold_s);
+    int hold_steps;
+
+    hold_steps = $rtoi(hold_s / STEP + 0.5);
+    repeat ($rtoi(SETTLE_S / STEP)) @(negedge dut.tick);
+    $display("sweep_tb: step %g s, %g V at the pins, pre_out after %0d steps", STEP, step_v, hold_steps);
+    inp = step_v;
+    repeat (hold_steps) @(negedge dut.tick);
+    $display("step pre_mv=%.6e", 1e3 * (dut.pre_out - dut.vcm_pre));
+  endtask
+
   initial begin
-    real fstart, fstop, f, gain, code;
+    real fstart, fstop, f, gain, code, step_v, hold_s;
     int per_decade, points;
+
+    // Step instead of sweeping when asked
+    if ($value$plusargs("step_v=%f", step_v)) begin
+      if (!$value$plusargs("hold_s=%f", hold_s)) $fatal(1, "sweep_tb needs +hold_s=S with +step_v");
+      if (!(hold_s > 0.0)) $fatal(1, "sweep_tb: hold time %g s is not positive", hold_s);
+      wait (dut.p.ready);
+      iref = dut.p.iref_a;
+      @(negedge dut.por);
+      step_response(step_v, hold_s);
+      $finish;
+    end
 
     // Read the sweep's plusargs
     if (!$value$plusargs("fstart=%f", fstart)) $fatal(1, "sweep_tb needs +fstart=HZ");
