@@ -118,3 +118,22 @@ def test_records_tables_zero_pulses_are_bounds():
     assert "Not run at ff_hot." in lines
     assert "| 80 | 200 of 200, 0 false | 187 of 200, 1 false |" in lines
     assert "| 8 | 0 in 10 s (under 0.1/s) | 3 in 10 s (0.3/s) |" in lines
+
+
+def test_summary_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "SUMMARY", (("gain", "Gain (dB)"), ("spread", "Spread (uV)")))
+    tables = {"rows": ROWS, "values": datasheet.read_values(write(tmp_path, "values.csv", VALUES))}
+    lines = datasheet.summary_table(tables, "run X")
+    assert "run X" in lines[0]
+    assert table_line(lines, "Gain")[1:5] == ["39 to 41 dB", "40.2", "39.5", "40.9"]
+    assert table_line(lines, "Spread (uV) (sigma of 3 samples)")[2:5] == ["13.4", "\u2014", "\u2014"]
+
+
+def test_summary_table_needs_every_row(tmp_path, monkeypatch):
+    tables = {"rows": ROWS, "values": datasheet.read_values(write(tmp_path, "values.csv", VALUES))}
+    monkeypatch.setattr(datasheet, "SUMMARY", (("missing", "Missing"),))
+    with pytest.raises(datasheet.DataError, match="no row missing"):
+        datasheet.summary_table(tables, "run X")
+    monkeypatch.setattr(datasheet, "SUMMARY", (("current", "Current"),))
+    with pytest.raises(datasheet.DataError, match="no figure"):
+        datasheet.summary_table(tables, "run X")

@@ -75,9 +75,33 @@ MODEL_FIGURES = (
     ("channel_centre_khz", "band centre of the channel (kHz)"),
     ("model_centre_khz", "band centre of the model (kHz)"),
     ("centre_error_pct", "centre error (%)"),
+    ("clamp_edge_mv", "clamp edge above vcm_pre (mV)"),
+    ("clamp_tau_us", "clamp time constant on the feedback capacitor (us)"),
+    ("clamp_slew_v_ms", "clamp's largest pull (V/ms)"),
+    ("clamp_transistor_mv", "pre_out above vcm_pre 0.5 ms after a 10 mV fall, transistors (mV)"),
+    ("clamp_model_mv", "the same, model (mV)"),
+    ("clamp_error_pct", "clamp error (%)"),
 )
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 VALUES_HEADER = ("row", "where", "value", "unit", "netlist")
+
+# Rows of the README's results table, with their short labels
+SUMMARY = (
+    ("preamp_gain_min", "Preamplifier gain, lowest from 300 Hz to 5 kHz (dB)"),
+    ("preamp_gain_max", "Preamplifier gain, highest from 300 Hz to 5 kHz (dB)"),
+    ("noise", "Input-referred noise, 300 Hz to 5 kHz (uVrms)"),
+    ("psrr", "Supply rejection at 1 kHz, input-referred (dB)"),
+    ("band_centre", "Spike-band centre at the chosen code (kHz)"),
+    ("detect_count", "Spikes detected with supply ripple and noise, of 10"),
+    ("detect_false", "False pulses in that record"),
+    ("threshold_spread", "Threshold spread before trim (uV)"),
+    ("supply_current", "Supply current (uA)"),
+    ("stability", "Lowest phase margin (deg), schematic cores"),
+    ("recovery_fall_count", "Spikes from 5 ms after a 10 mV electrode fall, of 3"),
+    ("recovery_large_count", "Spikes after power-up with a 1.6 nF reference, of 3"),
+    ("model_centre", "Model band centre against the transistors (%)"),
+    ("model_clamp", "Model clamp level against the transistors (%)"),
+)
 
 
 class DataError(Exception):
@@ -337,6 +361,35 @@ def margin(row, value):
     return min(distances)
 
 
+def row_cells(row, values):
+    """A row's figure at each corner, its margins, and notes on the samples behind them."""
+    name = row["name"]
+    cells, margins, notes = [], [], set()
+    for corner in CORNERS:
+        here = [value for value in values or [] if value[0] == corner]
+        if not here:
+            # mismatch samples run at the typical corner
+            corners = ("tt",) if row.get("samples") else row.get("corners", CORNERS)
+            cells.append("not run" if corner in corners else "\u2014")
+            continue
+        summaries = [value for value in here if isinstance(value[1], str)]
+        samples = [value for value in here if isinstance(value[1], int)]
+        if summaries:
+            # the statistic that the run took over the samples, which the limit holds
+            figure = summaries[0][2]
+            notes.add(summaries[0][1])
+        elif samples:
+            figure = worst_sample(row, [value[2] for value in samples])
+            notes.add(f"worst of {len(samples)} samples")
+        elif len(here) > 1:
+            raise DataError(f"{name}: {len(here)} figures at {corner}, none of them a sample")
+        else:
+            figure = here[0][2]
+        margins.append(margin(row, figure))
+        cells.append(figure_text(figure))
+    return cells, margins, notes
+
+
 def rows_table(tables, run_name):
     """One line for each row of the specification: limit, figure at each corner, margin and source."""
     lines = [
@@ -355,29 +408,7 @@ def rows_table(tables, run_name):
         bench = row["figure"].split(".")[0]
         values = tables["values"].get(name)
         label = f"{name}{' (stretch)' if row.get('stretch') else ''}: {row.get('about', '')}"
-        cells, margins, notes = [], [], set()
-        for corner in CORNERS:
-            here = [value for value in values or [] if value[0] == corner]
-            if not here:
-                # mismatch samples run at the typical corner
-                corners = ("tt",) if row.get("samples") else row.get("corners", CORNERS)
-                cells.append("not run" if corner in corners else "\u2014")
-                continue
-            summaries = [value for value in here if isinstance(value[1], str)]
-            samples = [value for value in here if isinstance(value[1], int)]
-            if summaries:
-                # the statistic that the run took over the samples, which the limit holds
-                figure = summaries[0][2]
-                notes.add(summaries[0][1])
-            elif samples:
-                figure = worst_sample(row, [value[2] for value in samples])
-                notes.add(f"worst of {len(samples)} samples")
-            elif len(here) > 1:
-                raise DataError(f"{name}: {len(here)} figures at {corner}, none of them a sample")
-            else:
-                figure = here[0][2]
-            margins.append(margin(row, figure))
-            cells.append(figure_text(figure))
+        cells, margins, notes = row_cells(row, values)
         if values is None:
             least = "no figure in this run"
         elif not margins:
@@ -388,6 +419,30 @@ def rows_table(tables, run_name):
         if notes:
             source += f"; {', '.join(sorted(notes))}"
         lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | {least} | {source} |")
+    return lines
+
+
+def summary_table(tables, run_name):
+    """The main rows for the README, from the same run and in the same form as the datasheet's."""
+    rows = {row["name"]: row for row in tables["rows"]}
+    lines = [
+        f"From {run_name}; schematic blocks with the extracted preamplifier, except where a row says "
+        "otherwise. Every row of the sign-off is in `doc/datasheet.md`.",
+        "",
+        "| Row | Limit | tt | ss_cold | ff_hot |",
+        "|---|---|---|---|---|",
+    ]
+    for name, label in SUMMARY:
+        if name not in rows:
+            raise DataError(f"README summary: no row {name} in the configuration")
+        row = rows[name]
+        values = tables["values"].get(name)
+        if values is None:
+            raise DataError(f"README summary: row {name} has no figure in this run")
+        cells, _, notes = row_cells(row, values)
+        if notes:
+            label += f" ({', '.join(sorted(notes))})"
+        lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} |")
     return lines
 
 
@@ -617,6 +672,8 @@ def main(argv=None):
                         help="configuration of the run, for the rows' limits")
     parser.add_argument("--sheet", type=Path, default=Path("doc/datasheet.md"),
                         help="datasheet whose generated sections are rewritten")
+    parser.add_argument("--readme", type=Path, default=Path("README.md"),
+                        help="README whose results table is rewritten")
     parser.add_argument("--run-name", required=True,
                         help="the run that made --run, as the tables and plots name it")
     parser.add_argument("--records-name", required=True,
@@ -638,6 +695,7 @@ def main(argv=None):
         data = read_inputs(args.run, args.model)
         tables = read_tables(args.run, args.config, args.model)
         sheet = args.sheet.read_text()
+        readme = fill(args.readme.read_text(), "results", summary_table(tables, args.run_name), args.readme)
         sheet = fill(sheet, "rows", rows_table(tables, args.run_name), args.sheet)
         sheet = fill(sheet, "model", model_table(tables, args.run_name), args.sheet)
         sheet = fill(sheet, "records", records_tables(data["detection"], data["false_rate"], args.records_name),
@@ -655,7 +713,9 @@ def main(argv=None):
         draw_detection(pyplot, data["detection"], args.out / "detection.png")
         draw_false_rate(pyplot, data["false_rate"], args.out / "false_rate.png")
         args.sheet.write_text(sheet)
+        args.readme.write_text(readme)
         print(args.sheet)
+        print(args.readme)
     except DataError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 2
