@@ -14,8 +14,10 @@ Comparator testbench: trips, hysteresis, delay and supply ripple
 .param stepat=1m
 
 * Supplies with optional 50 mV square ripple
-vsupply vdd 0 dc {vdd} pulse({vdd-0.025*ripple} {vdd+0.025*ripple} 0 5n 5n 4.995u 10u)
-vcompsupply cvdd 0 dc {vdd} pulse({vdd-0.025*ripple} {vdd+0.025*ripple} 0 5n 5n 4.995u 10u)
+* Without ripple the period is 1 s, so a flat pulse sets no breakpoint every 5 us in the ramps.
+.param period={ripple > 0 ? 10u : 1}
+vsupply vdd 0 dc {vdd} pulse({vdd-0.025*ripple} {vdd+0.025*ripple} 0 5n 5n {period/2-5n} {period})
+vcompsupply cvdd 0 dc {vdd} pulse({vdd-0.025*ripple} {vdd+0.025*ripple} 0 5n 5n {period/2-5n} {period})
 
 * DDA driver, ramping in from 4 mV below vcm to 14 mV above and back
 * The ramp is 5 mV/ms at in, so the delay moves a trip by under 0.05 mV.
