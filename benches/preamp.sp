@@ -95,7 +95,9 @@ let loop_db = db(-v(vn) / v(vg))
 let loop_deg = 180 / pi * cph(-v(vn) / v(vg))
 meas ac f_unity_hz when loop_db=0 fall=1
 meas ac loop_unity_deg find loop_deg at=f_unity_hz
+* Wrap the margin into -180 to 180 deg, because cph unwraps from 1 Hz and ends a whole turn away here
 let pm_deg = 180 + loop_unity_deg
+let pm_deg = pm_deg - 360*floor((pm_deg + 180)/360)
 echo "pm_deg = $&pm_deg"
 
 * repeat with por high, where the loop is a follower and T at 1 Hz is the OTA gain
@@ -107,6 +109,7 @@ meas ac ota_gain_db find loop_db at=1
 meas ac f_unity_por_hz when loop_db=0 fall=1
 meas ac loop_unity_por_deg find loop_deg at=f_unity_por_hz
 let pm_por_deg = 180 + loop_unity_por_deg
+let pm_por_deg = pm_por_deg - 360*floor((pm_por_deg + 180)/360)
 echo "pm_por_deg = $&pm_por_deg"
 .endc
 
