@@ -59,8 +59,8 @@ other blocks, and the block benches are schematic. The verdicts are given as sig
 
 The figures are copied as the benches printed them, in the units that their names give. A range
 (`644.83..1903.6`) is given where a run printed the same name more than once, and spans the least
-and greatest of those values. A run that failed is marked "no figure". No row reads the block
-benches, so their figures carry no verdict.
+and greatest of those values. A run that failed is marked "no figure". The block benches' own
+rows are judged at the crossings as at the locked corners.
 """
 
 
