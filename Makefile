@@ -86,7 +86,7 @@ layout-png: layout
 MODEL_SIM = build/model/$(CORNER).sim
 
 # Its channel netlist takes the extracted preamplifier, so the layout comes first.
-model-records: layout
+model-records: $(GDS)
 	rm -rf $(MODEL_SIM) build/model/$(CORNER)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_SIM)
 	$(PYTHON) model/records.py --params $(MODEL_SIM)/spec/model/$(CORNER)/spike_channel.params --out build/model/$(CORNER)

@@ -463,3 +463,83 @@ worked on after commit c2087f9. These cases came up on the way, each with its fa
      - Six samples at tt, old and new search, the same input_uv and hysteresis in each; the
        whole CI run's CPU time is in ``signoff/pending`` (``ci_time``).
 
+
+Sixth round
+-----------
+
+The plan beyond the specification (room in the simulation, a 50 Hz notch mode, four channels on
+one bias, the rest drawn) was read against the netlists, the kit's mismatch library and the
+measured figures, and each case that a whole-channel run could show was run on commit ede5703
+with the project's fixture, nodesets start and counter. Cases 42 to 46 belong to the notch mode
+and the array, which are not built yet. Until they are, they stand in ``signoff/pending`` under
+``notch`` and ``array``, and their tests are the rows that those parts bring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 41
+     - A channel transient evaluates about 490 PSP devices (217 in the extracted preamplifier,
+       104 of them the input pair's 5 um fingers and dummies, 157 in bias, 70 in the DDA, 36 in
+       the comparator, 12 in the sections), so CI took 158 to 178 CPU-minutes, about 90 minutes
+       on two cores. Merging the schematic blocks' parallel units alone removes only about 100.
+     - No room in CI for a mode
+     - Identical units on the same four nets become one kit device with ``m``, whose mismatch
+       sigma the kit divides by sqrt(m W L). The preamplifier is redrawn with fewer, wider
+       fingers. Each block's simulated device count stands in the README.
+     - The whole ``signoff run`` on a clone of commit 9fcdb2b: SIGNOFF PASS in 62 CPU-minutes,
+       with the extracted preamplifier at 71 transistors; ``.ci/run`` prints its own CPU time,
+       and the README gives each bench's share, each block's device count and every row's
+       figure before and after.
+   * - 42
+     - The NMOS pseudo-resistor saturates near 0.5 pA above vn and conducts exponentially below
+       it, so 50 Hz hum rectifies: pre_out's mean rose 27.6, 29.3 and -2.3 mV with 2 mVpp at tt,
+       ss_cold and ff_hot, and the crests reached the clamp's edge. 20 spikes in 40 ms gave 10, 8
+       and 17 detections with 4 false pulses at each corner.
+     - The notch mode's hum limit would be about 1.5 mVpp
+     - Open: a pseudo-resistor that does not rectify, a higher window edge, or the notch inside
+       the preamplifier's loop, chosen by simulation when the notch is built.
+     - Open (``notch``): a hum-plus-spike record with 2 mVpp at every corner, and a row on
+       pre_out's highest excursion against the clamp's edge.
+   * - 43
+     - Each DDA's 400 kohm feedback divider returns into vcm_out. An artefact that rails one
+       channel's DDA of an array drives up to about 2 uA into a shared vcm_out of 357 kohm, and
+       every other channel's trip moves ahead of its DDA output.
+     - One artefact fires four channels
+     - Open: each slice returns its divider and threshold resistor to a reference of its own.
+     - Open (``array``): a row with a 10 mV artefact on one channel and spikes on the others, at
+       every corner.
+   * - 44
+     - A slice draws 18.3 uA at tt and the core 6.6 uA with iref, 19.95 uA a channel for four,
+       before any per-slice reference; a copy of today's vcm_out source in each slice makes it
+       22.9 uA.
+     - The array's current goal fails with its own fixes
+     - Open: a per-slice reference of at most 1 uA and a smaller core vcm_out divider.
+     - Open (``array``): the array's supply row at tt, at most 21 uA a channel.
+   * - 45
+     - Switching notch_en while recording steps the sections' input by up to about 73 mV with
+       2 mVpp of hum, about 117 mV at the DDA output; enabling a notch whose tails were off lets
+       its capacitors slew and settle over 6 to 13 ms.
+     - False pulses at every mode change
+     - Open: the notch stays biased while bypassed, and a wait after any change of notch_en or its
+       code is stated from a bench.
+     - Open (``notch``): a mode-change bench with hum at every corner.
+   * - 46
+     - At the ss hot crossing the notch's centre falls about 21%, so 60 Hz has no code within 8%.
+     - Minor, 60 Hz mains at a crossing
+     - Open: sixteen codes of about 5%, so 50 and 60 Hz each lie within 3% of a code at every
+       corner and crossing.
+     - Open (``notch``): the notch's code search at the corners and the crossings.
+
+Not shown in this round: a reference electrode shared by four channels takes four power-up kicks
+(about 0.30 V against 88 mV on each recording electrode), but the difference drives pre_out below
+vcm_pre, where the pseudo-resistors conduct strongly. One channel with three more channels' Cin on
+inn (30.6 pF to vcm_pre) detected 3 of 3 spikes from 100 ms with no false pulse at tt, ss_cold
+and ff_hot. 20 mVpp of 50 Hz on the body gave 10 of 10 with no false pulse on one channel, with
+matched electrodes and with a 176 pF reference (tt and ss_cold), because the non-inverting side is
+bootstrapped through Cin.

@@ -47,11 +47,12 @@ failed operating point ends the run without figures.
 This record was written by `tools/crossings_doc.py` from {run_name}. {exits}
 {fallbacks}
 
-## Function rows
+## Rows
 
-The function bench alone is judged. Its three rows are set to tt, but `--corner` applies them at
-the crossing. The function bench simulates the extracted preamplifier with the schematics of the
-other blocks, and the block benches are schematic. The verdicts are given as signoff printed them.
+Each bench's rows are judged at the crossing: the block benches' own rows and the function
+bench's three rows, which are set to tt but which `--corner` applies at the crossing. The
+function bench simulates the extracted preamplifier with the schematics of the other blocks,
+and the block benches are schematic. The verdicts are given as signoff printed them.
 
 {rows}
 
@@ -114,10 +115,15 @@ def main():
     fallbacks = (f"ngspice's pseudo-transient ran in {', '.join(fell_back)}." if fell_back
                  else "No run fell back on ngspice's pseudo-transient.")
     header = "| Row | " + " | ".join(names) + " |\n|---|" + "---|" * len(names)
-    row_names = sorted({row for name in names for row in runs["function", name][1]})
-    rows = header + "\n" + "\n".join(
-        f"| {row} | " + " | ".join(runs["function", name][1].get(row, "no verdict") for name in names) + " |"
-        for row in row_names)
+    lines = []
+    for bench in BENCHES:
+        verdicts = {}
+        for name in names:
+            for row, verdict in runs[bench, name][1].items():
+                verdicts.setdefault(row, {})[name] = verdict
+        lines += [f"| {row} | " + " | ".join(verdicts[row].get(name, "no verdict") for name in names) + " |"
+                  for row in sorted(verdicts)]
+    rows = header + "\n" + "\n".join(lines)
     text = INTRO.format(crossings=crossings, run_name=args.run_name, exits=exits, fallbacks=fallbacks, rows=rows)
 
     for bench in BENCHES:
