@@ -493,8 +493,8 @@ and the array, which are not built yet. Until they are, they stand in ``signoff/
        sigma the kit divides by sqrt(m W L). The preamplifier is redrawn with fewer, wider
        fingers. Each block's simulated device count stands in the README.
      - The whole ``signoff run`` on a clone of commit 9fcdb2b: SIGNOFF PASS in 62 CPU-minutes,
-       with the extracted preamplifier at 71 transistors; ``.ci/run`` prints its own CPU time,
-       and the README gives each bench's share, each block's device count and every row's
+       with the extracted preamplifier at 71 transistors; ``.ci/run`` on a clean clone of commit
+       db319dc, SIGNOFF PASS in 58.8 CPU-minutes against 177.7 before; the README gives each bench's share, each block's device count and every row's
        figure before and after.
    * - 42
      - The NMOS pseudo-resistor saturates near 0.5 pA above vn and conducts exponentially below

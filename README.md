@@ -1,16 +1,13 @@
 # spike_channel
 
 spike_channel is the spike-detection channel of a wearable neural-recording SoC on IHP SG13G2.
-It takes one electrode pair and gives one clean digital pulse for each extracellular spike of
-80 uV, while a microcontroller and a radio switch on the same 3.0 to 3.6 V supply. A
-capacitive-feedback preamplifier gives 40 dB. Two first-order gm-C low-pass sections follow it
-in parallel, and a differential difference amplifier (DDA) takes both sections at its gates and
-gives 4 times their difference. That difference of low-pass filters is a band-pass centred near
-2.7 kHz, and because it is formed at the DDA's gates, the high-impedance gm-C outputs see only
-gate capacitance. A continuous-time comparator with hysteresis turns the DDA output into the
-spike pulse. The whole channel is transistor level on the kit's thick-oxide devices
-(sg13_hv_nmos, sg13_hv_pmos), cap_cmim capacitors and rppd resistors, for 0 to 70 C, and every
-block is a hand-written SPICE subcircuit in `cells/`.
+It gives one clean digital pulse for each 80 uV extracellular spike at its electrode pair, while a
+microcontroller and a radio switch on the same 3.0 to 3.6 V supply. A capacitive-feedback
+preamplifier gives 40 dB, two gm-C low-pass sections follow it in parallel, and a differential
+difference amplifier (DDA) takes both at its gates and gives 4 times their difference, a
+band-pass near 2.7 kHz that loads the gm-C outputs with gate capacitance only. A comparator with
+hysteresis makes the pulse. Every block is a hand-written SPICE subcircuit in `cells/` on the
+kit's sg13_hv devices, cap_cmim and rppd, for 0 to 70 C.
 
 ```
  tissue - electrode - inp -+                   +- lpf slow (1.68 kHz) -+
@@ -115,7 +112,7 @@ the pseudo-resistors. Every channel bench simulates the extracted preamplifier.
 Every bench is a plain ngspice deck in `benches/` (`doc/benches.md`), run at tt (3.3 V, 27 C),
 ss_cold (3.0 V, 0 C, worst-case passives) and ff_hot (3.6 V, 70 C, best-case passives). With the
 parallel units merged and the preamplifier redrawn, a channel transient evaluates about 250
-transistors instead of 490. `.ci/run` prints its own CPU time with bash's `times`. Each bench's share is from the run named under Results, the
+transistors instead of 490. `.ci/run` on a clean clone of commit db319dc with an empty HOME ended SIGNOFF PASS for both configurations in 9 minutes on 8 cores and 58.8 CPU-minutes of user time, which it prints itself (177.7 on commit 8afd76f), so two cores would need about 30 minutes (an estimate from the CPU time). Each bench's share is from the run named under Results, the
 time from each run's deck to its last output file, which stands for CPU time.
 
 | Bench | Runs | Minutes before | Minutes now |
@@ -149,11 +146,9 @@ tail, 1.879 and 1.755 nA for the fast tail and 2.157 and 2.726 mV for the DDA's 
 | The overload window's reference transistor takes its gate from the preamplifier's output in place of vcm (netlist and layout), so the clamp never acts | `tests/faults/window_reference.patch` | clamp_level |
 | The shield under Cf links one column early and shorts vp to vss | `tests/faults/shield_on_cfp.patch` | LVS in `signoff/preamp.toml` |
 
-## Open items
+## Documents
 
 `signoff/pending` lists every part not met or not built yet, with its best figure and reason.
-
-## Documents
 
 - `doc/datasheet.md`: conditions, codes, every row with its margin, curves and the model.
 - `doc/integration.md`: simulating the channel under an SoC's instance path, and the trim procedure.
