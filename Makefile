@@ -49,14 +49,13 @@ else
 		$(if $(AT),--corner $(AT)) $(if $(SCHEMATIC),--schematic) --tcode $(TCODE) --ccode $(CCODE) --out $(OUT)
 endif
 
-# Trim check, outside CI: the detect record on the samples with the highest and the lowest trip,
-# each at the code that the trim procedure gives it, at ss_cold and ff_hot. It reads each corner's
-# noise excursion from a whole sign-off run (RUN), so `make signoff` comes first.
+# Trim check, outside CI: the trim search and the detect record at the code that it gives, on the
+# samples with the highest and the lowest trip of 40 and on the nominal part, at tt, ss_cold and ff_hot
 SEEDS ?= 20
 JOBS ?= 4
 
-trim-check:
-	$(PYTHON) tools/trim_check.py --seeds $(SEEDS) --jobs $(JOBS) --run $(RUN)
+trim-check: $(GDS)
+	$(PYTHON) tools/trim_check.py --seeds $(SEEDS) --jobs $(JOBS)
 
 # Each block's shortest bench and the function bench at the crossings of the corners
 crossings:

@@ -1,4 +1,4 @@
-"""Tests of the trim check's code choice and readings with known answers."""
+"""Tests of the trim check's readings and choices with known answers."""
 
 import sys
 from pathlib import Path
@@ -10,37 +10,23 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import trim_check  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
+
+def sample(trip_mv, seed):
+    return {"trip_effective_mv": trip_mv, "seed": seed}
 
 
-def sample(trip_mv):
-    # 13.04 mV at code 15 puts the trip 0.815 mV a code over the rest, as at tt
-    return {"trip15_mv": 13.04, "trip_effective_mv": trip_mv}
-
-
-def test_nominal_part_fires_at_code_4_and_is_set_to_8():
-    assert trim_check.trimmed_code(sample(13.04), 4.6) == (8, 4)
-
-
-def test_low_trip_part_is_set_higher_than_high_trip_part():
-    low, _ = trim_check.trimmed_code(sample(9.0), 4.6)
-    high, _ = trim_check.trimmed_code(sample(16.0), 4.6)
-    assert (low, high) == (13, 5)
+def write_run(folder, run_log, post_log):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(run_log)
+    if post_log is not None:
+        (folder / "post.log").write_text(post_log)
 
 
 def test_extremes_in_either_order():
-    population = [dict(sample(12.0), seed=1), dict(sample(15.5), seed=2), dict(sample(9.5), seed=3)]
+    population = [sample(12.0, 1), sample(15.5, 2), sample(9.5, 3)]
     for order in (population, population[::-1]):
         chosen = trim_check.extremes(order)
         assert (chosen["lowest"]["seed"], chosen["highest"]["seed"]) == (3, 2)
-
-
-def test_code_stays_at_15_when_code_15_fires():
-    assert trim_check.trimmed_code(sample(4.0), 4.6) == (15, 15)
-
-
-def test_no_firing_code_sets_code_3():
-    assert trim_check.trimmed_code(sample(20.0), 4.6) == (3, -1)
 
 
 def test_figures_take_numbers_and_skip_words(tmp_path):
@@ -49,34 +35,35 @@ def test_figures_take_numbers_and_skip_words(tmp_path):
     assert trim_check.figures(log) == {"detected": 10.0, "false_pulses": 0.0, "trip15_mv": 13.0}
 
 
-def test_excursion_needs_both_figures(tmp_path):
-    record = tmp_path / "spec" / "detect" / "ss_cold"
-    record.mkdir(parents=True)
-    (record / "run.log").write_text("outside_max_mv = 4.55\ndda_rest_mv = -0.05\n")
-    limit, _ = trim_check.excursion(tmp_path, "ss_cold")
-    assert limit == pytest.approx(4.60)
-    (record / "run.log").write_text("outside_max_mv = 4.55\n")
-    with pytest.raises(SystemExit):
-        trim_check.excursion(tmp_path, "ss_cold")
-
-
-def test_excursion_fails_without_a_record(tmp_path):
-    with pytest.raises(SystemExit):
-        trim_check.excursion(tmp_path, "ff_hot")
-
-
 def test_figures_read_a_measure_line(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("dda_rest_mv         =  -7.302035e-02 from=  2.000000e-04 to=  9.500000e-04\n")
     assert trim_check.figures(log) == {"dda_rest_mv": pytest.approx(-0.07302035)}
 
 
-def test_counts_read_the_chosen_sample_of_a_call_with_a_code(tmp_path):
-    for index, detected in (1, 9), (2, 10):
-        folder = tmp_path / "spec" / "detect" / f"ss_cold_tcode_12.0_sample_17000{index}"
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text("trip_mv = 7.9\n")
-        (folder / "post.log").write_text(f"spikes = 10\ndetected = {detected}\nfalse_pulses = 0\n")
-    assert trim_check.counts(tmp_path, "ss_cold", 2)["detected"] == 10
-    assert trim_check.counts(tmp_path, "ss_cold", 1)["detected"] == 9
-    assert trim_check.counts(tmp_path, "ff_hot", 1) == {}
+def test_trimmed_reads_the_codes_and_the_counts(tmp_path):
+    folder = tmp_path / "ff_hot_sample_90002"
+    write_run(folder, "firing_code = 2.0\ntrimmed_code = 9.0\n", "spikes = 10\ndetected = 9\nfalse_pulses = 1\n")
+    assert trim_check.trimmed(folder) == {"firing_code": 2.0, "trimmed_code": 9.0, "detected": 9.0, "false_pulses": 1.0}
+
+
+def test_trimmed_is_empty_without_the_counter_or_a_code(tmp_path):
+    write_run(tmp_path / "a", "firing_code = 2.0\ntrimmed_code = 9.0\n", None)
+    write_run(tmp_path / "b", "firing_code = 2.0\n", "detected = 10\nfalse_pulses = 0\n")
+    assert trim_check.trimmed(tmp_path / "a") == {}
+    assert trim_check.trimmed(tmp_path / "b") == {}
+
+
+def test_verdict_counts_a_miss_a_false_pulse_and_a_missing_figure():
+    clean = {"firing_code": -1.0, "trimmed_code": 5.0, "detected": 10.0, "false_pulses": 0.0}
+    assert trim_check.verdict(clean) == (("-1", "5", "10 of 10", "0"), False)
+    assert trim_check.verdict(dict(clean, detected=9.0))[1]
+    assert trim_check.verdict(dict(clean, false_pulses=2.0))[1]
+    assert trim_check.verdict({}) == (("no figure",) * 4, True)
+
+
+def test_sample_logs_keep_the_sample_order_and_leave_out_the_nominal_part(tmp_path):
+    for name in ("ss_cold", "ss_cold_sample_90002", "ss_cold_sample_90001", "ff_hot_sample_90001"):
+        write_run(tmp_path / "spec" / "trim_search" / name, "firing_code = 1\n", None)
+    logs = trim_check.sample_logs(tmp_path, "trim_search", "ss_cold")
+    assert [log.parent.name for log in logs] == ["ss_cold_sample_90001", "ss_cold_sample_90002"]

@@ -155,27 +155,34 @@ def flip_bits(folder, state, known, corner):
     """Each bit's step at one corner: the change of every node when that bit flips from the nominal code.
 
     Newton's method starts from the state plus the step known from tt. Where it does not converge,
-    the pin's source is swept from one level to the other, each point starting from the last."""
+    the pin's source is swept from one level to the other, each point starting from the last.
+    The threshold code's top bit is flipped from code 9 to code 1, not from 8 to 0: at code 0 the
+    comparator's hysteresis window holds the DDA output's rest, so its operating point has a high and
+    a low solution, and a step taken there puts every lower code's comparator in the high state."""
     bits = {}
+    ends = {("tcode", NOMINAL_CODE): state, ("ccode", NOMINAL_CODE): state}
     vdd = corner["vdd"]
     for code, pins in ("tcode", "vth"), ("ccode", "vcs"):
         for index, weight in enumerate(WEIGHTS):
-            flipped = NOMINAL_CODE ^ weight
+            base = NOMINAL_CODE | 1 if (code, weight) == ("tcode", 8) else NOMINAL_CODE
+            start = ends[code, base]
+            flipped = base ^ weight
             step = 1 if flipped & weight else -1
             change = known.get((code, weight), {})
             guess = "\n".join(f".nodeset v({name})={value + change.get(name, 0.0) * step:.6g}"
-                              for name, value in state.items())
+                              for name, value in start.items())
             print(f"nodesets: Newton's method at {code} {flipped}, {corner['name']}", file=sys.stderr)
             end, fell_back = run(folder, guess, corner, **{code: flipped})
             if fell_back:
                 print(f"nodesets: Newton's method along {pins}{index} to {code} {flipped}", file=sys.stderr)
                 levels = (0, vdd) if step > 0 else (vdd, 0)
                 sweep = f"op\ndc {pins}{index} {levels[0]} {levels[1]} {0.01 * step}"
-                end, fell_back = run(folder, plain(state), corner, sweep)
+                end, fell_back = run(folder, plain(start), corner, sweep, **{code: base})
             if fell_back:
                 raise RuntimeError(f"Newton's method did not converge along {pins}{index} at {corner['name']}")
             end = channel_nodes(end)
-            bits[code, weight] = {name: (end[name] - state[name]) * step for name in state}
+            ends[code, flipped] = end
+            bits[code, weight] = {name: (end[name] - start[name]) * step for name in state}
     return bits
 
 
@@ -335,6 +342,16 @@ def generate(folder):
             continue
         check_electrode(state, corner["name"])
         print(f"nodesets: Newton's method converged from the written nodesets at {corner['name']}", file=sys.stderr)
+
+    # every threshold code at the locked corners, with the spike pin low as after a power-up
+    for corner in [TYPICAL] + locked:
+        for code in range(16):
+            state, fell_back = run(folder, written, corner, tcode=code)
+            if fell_back or state.get("spike", corner["vdd"]) > corner["vdd"] / 2:
+                failed.append(f"{corner['name']} tcode {code}")
+                print(f"nodesets: no direct resting-low operating point at {corner['name']}, tcode {code}",
+                      file=sys.stderr)
+        print(f"nodesets: threshold codes 0 to 15 checked at {corner['name']}", file=sys.stderr)
     if failed:
         raise RuntimeError(f"Newton's method did not converge from the written nodesets at {', '.join(failed)}")
 

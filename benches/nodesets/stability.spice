@@ -11,8 +11,8 @@
 * 0 at typ and -1 at bcs. Both need the kit's corner or mismatch sections, which set these parameters.
 .param nodeset_process = {(2 - sg13g2_hv_nmos_toxo - sg13g2_hv_pmos_toxo)/0.08}
 .param nodeset_passives = {(rsh_rppd - 260)/26}
-.nodeset v(dda_div)={1.44262 + 0.0207017*(vdd - 3.3) + 0.0471999*(vdd - 3.3)^2 + 0.015265*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0145*(vdd - 3.3) + -0.00133333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(dda_out)={1.44262 + 0.0207017*(vdd - 3.3) + 0.0471999*(vdd - 3.3)^2 + 0.015265*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0145*(vdd - 3.3) + -0.00133333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(dda_div)={1.44262 + 0.0207017*(vdd - 3.3) + 0.0471999*(vdd - 3.3)^2 + 0.015265*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(dda_out)={1.44262 + 0.0207017*(vdd - 3.3) + 0.0471999*(vdd - 3.3)^2 + 0.015265*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(fast)={1.46771 + 0.0202517*(vdd - 3.3) + -0.0338303*(vdd - 3.3)^2 + 0.00846071*nodeset_process + 0.146229*nodeset_passives}
 .nodeset v(fast_fb)={1.46771 + 0.0202517*(vdd - 3.3) + -0.0338303*(vdd - 3.3)^2 + 0.00846071*nodeset_process + 0.146229*nodeset_passives}
 .nodeset v(icmp)={2.34564 + 0.9984*(vdd - 3.3) + 0.0682745*(vdd - 3.3)^2 + 0.077163*nodeset_process + 2.11309e-06*nodeset_passives}
@@ -23,7 +23,7 @@
 .nodeset v(inp)={-0.0500002}
 .nodeset v(ipre)={2.09409 + 0.99405*(vdd - 3.3) + 0.0164045*(vdd - 3.3)^2 + 0.0640399*nodeset_process + 2.79208e-07*nodeset_passives}
 .nodeset v(iref)={1.43439 + 0.0014002*(vdd - 3.3) + -0.231013*(vdd - 3.3)^2 + -0.175109*nodeset_process + -6.51845e-06*nodeset_passives}
-.nodeset v(ith)={1.45003 + 0.0209018*(vdd - 3.3) + 0.0471405*(vdd - 3.3)^2 + 0.0153574*nodeset_process + 0.144537*nodeset_passives + (0.00807 + -0.00201667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01613 + -0.00403333*(vdd - 3.3) + 0.000444444*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03227 + -0.00806667*(vdd - 3.3) + 0.000888889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06653 + -0.01615*(vdd - 3.3) + -0.0202778*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(ith)={1.45003 + 0.0209018*(vdd - 3.3) + 0.0471405*(vdd - 3.3)^2 + 0.0153574*nodeset_process + 0.144537*nodeset_passives + (0.00807 + -0.00201667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01613 + -0.00403333*(vdd - 3.3) + 0.000444444*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03227 + -0.00806667*(vdd - 3.3) + 0.000888889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06455 + -0.01615*(vdd - 3.3) + 0.00172222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(por)={-1.64614e-06 + 3.29531e-06*(vdd - 3.3) + 0.000493139*(vdd - 3.3)^2 + 4.19345e-05*nodeset_process + 2.58509e-09*nodeset_passives}
 .nodeset v(por_bias)={-1.64614e-06 + 3.29531e-06*(vdd - 3.3) + 0.000493139*(vdd - 3.3)^2 + 4.19345e-05*nodeset_process + 2.58509e-09*nodeset_passives}
 .nodeset v(pre_out)={1.46782 + 0.0202517*(vdd - 3.3) + -0.0337113*(vdd - 3.3)^2 + 0.0084907*nodeset_process + 0.146239*nodeset_passives}
@@ -31,8 +31,8 @@
 .nodeset v(pre_vn)={1.46778 + 0.0203015*(vdd - 3.3) + -0.0340923*(vdd - 3.3)^2 + 0.00841577*nodeset_process + 0.146234*nodeset_passives}
 .nodeset v(slow)={1.46772 + 0.0203015*(vdd - 3.3) + -0.0339256*(vdd - 3.3)^2 + 0.00844076*nodeset_process + 0.146229*nodeset_passives}
 .nodeset v(slow_fb)={1.46772 + 0.0203015*(vdd - 3.3) + -0.0339256*(vdd - 3.3)^2 + 0.00844076*nodeset_process + 0.146229*nodeset_passives}
-.nodeset v(spike)={-8.35966e-10 + 1.51505e-09*(vdd - 3.3) + 2.50152e-07*(vdd - 3.3)^2 + 2.13152e-08*nodeset_process + (-3.29997 + -2e-16*(vdd - 3.3) + 36.6663*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(vcm_out)={1.44269 + 0.0206519*(vdd - 3.3) + 0.046938*(vdd - 3.3)^2 + 0.0152549*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0145*(vdd - 3.3) + -0.00133333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(spike)={-8.35966e-10 + 1.51505e-09*(vdd - 3.3) + 2.50152e-07*(vdd - 3.3)^2 + 2.13152e-08*nodeset_process}
+.nodeset v(vcm_out)={1.44269 + 0.0206519*(vdd - 3.3) + 0.046938*(vdd - 3.3)^2 + 0.0152549*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(vcm_pre)={1.46772 + 0.0203017*(vdd - 3.3) + 0.0338185*(vdd - 3.3)^2 + 0.0142729*nodeset_process + 0.146117*nodeset_passives}
 .nodeset v(xbias.cfb0)={3.29998 + 1*(vdd - 3.3) + (-3.29998 + -1*(vdd - 3.3) + 2.28151e-07*(vdd - 3.3)^2)*(bit(ccode, 1) - 0)}
 .nodeset v(xbias.cfb1)={3.29998 + 1*(vdd - 3.3) + (-3.29998 + -1*(vdd - 3.3) + 2.28151e-07*(vdd - 3.3)^2)*(bit(ccode, 2) - 0)}
@@ -72,12 +72,12 @@
 .nodeset v(xbias.pslow)={2.65163 + 0.9984*(vdd - 3.3) + 0.139597*(vdd - 3.3)^2 + 0.0968355*nodeset_process + 4.67633e-06*nodeset_passives}
 .nodeset v(xbias.pth)={2.59793 + 0.998199*(vdd - 3.3) + 0.126561*(vdd - 3.3)^2 + 0.0929009*nodeset_process + 4.21417e-06*nodeset_passives}
 .nodeset v(xbias.pvcm)={2.48141 + 0.9989*(vdd - 3.3) + 0.0947631*(vdd - 3.3)^2 + 0.084887*nodeset_process + 3.04914e-06*nodeset_passives}
-.nodeset v(xbias.rout1)={1.2366 + 0.0177514*(vdd - 3.3) + 0.040151*(vdd - 3.3)^2 + 0.0130628*nodeset_process + 0.123257*nodeset_passives + (0.00621 + -0.00156667*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01243 + -0.00311667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02486 + -0.00621667*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.04996 + -0.0124333*(vdd - 3.3) + -0.00122222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.rout2)={1.03049 + 0.0148012*(vdd - 3.3) + 0.0335246*(vdd - 3.3)^2 + 0.0108822*nodeset_process + 0.102714*nodeset_passives + (0.00518 + -0.00129333*(vdd - 3.3) + 0.000133333*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01036 + -0.00258667*(vdd - 3.3) + 0.000266667*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02072 + -0.00517167*(vdd - 3.3) + 0.000538889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.041622 + -0.0103567*(vdd - 3.3) + -0.000877778*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.rout3)={0.824395 + 0.011811*(vdd - 3.3) + 0.0267959*(vdd - 3.3)^2 + 0.00871477*nodeset_process + 0.0821714*nodeset_passives + (0.004144 + -0.001035*(vdd - 3.3) + 0.000105556*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.008288 + -0.00206833*(vdd - 3.3) + 0.000216667*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.016575 + -0.00413667*(vdd - 3.3) + 0.000444444*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.033301 + -0.008285*(vdd - 3.3) + -0.000738889*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.rout4)={0.618296 + 0.00886077*(vdd - 3.3) + 0.0201005*(vdd - 3.3)^2 + 0.0065354*nodeset_process + 0.0616289*nodeset_passives + (0.003108 + -0.000775*(vdd - 3.3) + 8.33333e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.006216 + -0.00155167*(vdd - 3.3) + 0.000161111*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.012431 + -0.00310167*(vdd - 3.3) + 0.000338889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.024976 + -0.006215*(vdd - 3.3) + -0.000561111*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.rout5)={0.412197 + 0.0059105*(vdd - 3.3) + 0.0134039*(vdd - 3.3)^2 + 0.00435577*nodeset_process + 0.0410856*nodeset_passives + (0.002072 + -0.000518333*(vdd - 3.3) + 5e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.004144 + -0.001035*(vdd - 3.3) + 0.000105556*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.008288 + -0.00206833*(vdd - 3.3) + 0.000216667*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.01665 + -0.00414167*(vdd - 3.3) + -0.000361111*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.rout6)={0.206099 + 0.00295027*(vdd - 3.3) + 0.00669659*(vdd - 3.3)^2 + 0.00217938*nodeset_process + 0.020543*nodeset_passives + (0.001036 + -0.000258333*(vdd - 3.3) + 2.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.002072 + -0.000516667*(vdd - 3.3) + 5.55556e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.004143 + -0.00103333*(vdd - 3.3) + 0.000122222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.008326 + -0.00207167*(vdd - 3.3) + -0.000194444*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout1)={1.2366 + 0.0177514*(vdd - 3.3) + 0.040151*(vdd - 3.3)^2 + 0.0130628*nodeset_process + 0.123257*nodeset_passives + (0.00621 + -0.00156667*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01243 + -0.00311667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02486 + -0.00621667*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.04973 + -0.0124333*(vdd - 3.3) + 0.00133333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout2)={1.03049 + 0.0148012*(vdd - 3.3) + 0.0335246*(vdd - 3.3)^2 + 0.0108822*nodeset_process + 0.102714*nodeset_passives + (0.00518 + -0.00129333*(vdd - 3.3) + 0.000133333*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01036 + -0.00258667*(vdd - 3.3) + 0.000266667*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02072 + -0.00517167*(vdd - 3.3) + 0.000538889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.041438 + -0.0103567*(vdd - 3.3) + 0.00116667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout3)={0.824395 + 0.011811*(vdd - 3.3) + 0.0267959*(vdd - 3.3)^2 + 0.00871477*nodeset_process + 0.0821714*nodeset_passives + (0.004144 + -0.001035*(vdd - 3.3) + 0.000105556*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.008288 + -0.00206833*(vdd - 3.3) + 0.000216667*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.016575 + -0.00413667*(vdd - 3.3) + 0.000444444*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.033154 + -0.00828167*(vdd - 3.3) + 0.000883333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout4)={0.618296 + 0.00886077*(vdd - 3.3) + 0.0201005*(vdd - 3.3)^2 + 0.0065354*nodeset_process + 0.0616289*nodeset_passives + (0.003108 + -0.000775*(vdd - 3.3) + 8.33333e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.006216 + -0.00155167*(vdd - 3.3) + 0.000161111*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.012431 + -0.00310167*(vdd - 3.3) + 0.000338889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.024865 + -0.00621167*(vdd - 3.3) + 0.000672222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout5)={0.412197 + 0.0059105*(vdd - 3.3) + 0.0134039*(vdd - 3.3)^2 + 0.00435577*nodeset_process + 0.0410856*nodeset_passives + (0.002072 + -0.000518333*(vdd - 3.3) + 5e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.004144 + -0.001035*(vdd - 3.3) + 0.000105556*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.008288 + -0.00206833*(vdd - 3.3) + 0.000216667*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.016577 + -0.00414333*(vdd - 3.3) + 0.000444444*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.rout6)={0.206099 + 0.00295027*(vdd - 3.3) + 0.00669659*(vdd - 3.3)^2 + 0.00217938*nodeset_process + 0.020543*nodeset_passives + (0.001036 + -0.000258333*(vdd - 3.3) + 2.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.002072 + -0.000516667*(vdd - 3.3) + 5.55556e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.004143 + -0.00103333*(vdd - 3.3) + 0.000122222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.008289 + -0.00207167*(vdd - 3.3) + 0.000216667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xbias.rpre1)={1.4153 + 0.0195517*(vdd - 3.3) + 0.032592*(vdd - 3.3)^2 + 0.0137679*nodeset_process + 0.140897*nodeset_passives}
 .nodeset v(xbias.rpre10)={0.943536 + 0.0130511*(vdd - 3.3) + 0.0217415*(vdd - 3.3)^2 + 0.00917412*nodeset_process + 0.0939306*nodeset_passives}
 .nodeset v(xbias.rpre11)={0.891118 + 0.012326*(vdd - 3.3) + 0.0205305*(vdd - 3.3)^2 + 0.0086652*nodeset_process + 0.088713*nodeset_passives}
@@ -99,7 +99,7 @@
 .nodeset v(xbias.rpre26)={0.104838 + 0.00145012*(vdd - 3.3) + 0.00241374*(vdd - 3.3)^2 + 0.00101927*nodeset_process + 0.0104368*nodeset_passives}
 .nodeset v(xbias.rpre27)={0.0524186 + 0.00072456*(vdd - 3.3) + 0.0012077*(vdd - 3.3)^2 + 0.000509873*nodeset_process + 0.00521841*nodeset_passives}
 .nodeset v(xbias.rpre3)={1.31047 + 0.0181016*(vdd - 3.3) + 0.0301866*(vdd - 3.3)^2 + 0.0127506*nodeset_process + 0.130459*nodeset_passives}
-.nodeset v(xbias.rpre4)={1.25805 + 0.0173516*(vdd - 3.3) + 0.0289601*(vdd - 3.3)^2 + 0.0122481*nodeset_process + 0.125241*nodeset_passives}
+.nodeset v(xbias.rpre4)={1.25805 + 0.0173516*(vdd - 3.3) + 0.0289601*(vdd - 3.3)^2 + 0.0122506*nodeset_process + 0.125244*nodeset_passives}
 .nodeset v(xbias.rpre5)={1.20563 + 0.0167012*(vdd - 3.3) + 0.027805*(vdd - 3.3)^2 + 0.0117158*nodeset_process + 0.120024*nodeset_passives}
 .nodeset v(xbias.rpre6)={1.15321 + 0.0159513*(vdd - 3.3) + 0.0265785*(vdd - 3.3)^2 + 0.0112108*nodeset_process + 0.114804*nodeset_passives}
 .nodeset v(xbias.rpre7)={1.10079 + 0.0152511*(vdd - 3.3) + 0.0253877*(vdd - 3.3)^2 + 0.0106954*nodeset_process + 0.109588*nodeset_passives}
@@ -112,19 +112,19 @@
 .nodeset v(xbias.thb0)={3.29998 + 1*(vdd - 3.3) + (-3.29998 + -1*(vdd - 3.3) + 2.33566e-07*(vdd - 3.3)^2)*(bit(tcode, 1) - 0)}
 .nodeset v(xbias.thb1)={3.29998 + 1*(vdd - 3.3) + (-3.29998 + -1*(vdd - 3.3) + 2.33567e-07*(vdd - 3.3)^2)*(bit(tcode, 2) - 0)}
 .nodeset v(xbias.thb2)={3.29998 + 1*(vdd - 3.3) + (-3.29998 + -1*(vdd - 3.3) + 2.33567e-07*(vdd - 3.3)^2)*(bit(tcode, 4) - 0)}
-.nodeset v(xbias.thb3)={-8.35781e-10 + 1.51461e-09*(vdd - 3.3) + 2.50113e-07*(vdd - 3.3)^2 + 2.1312e-08*nodeset_process + (-3.29997 + -1*(vdd - 3.3) + -0.000110878*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.thd0)={3.29998 + 1*(vdd - 3.3) + -5.95179e-05*(vdd - 3.3)^2 + -4.99975e-06*nodeset_process + (-1.8396 + -1.40042*(vdd - 3.3) + 0.0690556*(vdd - 3.3)^2)*(bit(tcode, 1) - 0)}
+.nodeset v(xbias.thb3)={-8.35781e-10 + 1.51461e-09*(vdd - 3.3) + 2.50113e-07*(vdd - 3.3)^2 + 2.1312e-08*nodeset_process + (-3.29998 + -1*(vdd - 3.3) + 2.33567e-07*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.thd0)={3.29998 + 1*(vdd - 3.3) + -5.95179e-05*(vdd - 3.3)^2 + -4.99975e-06*nodeset_process + (-1.8396 + -1.40042*(vdd - 3.3) + 0.0690556*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.06254 + -0.0412*(vdd - 3.3) + -0.0634444*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xbias.thd1)={3.29998 + 1*(vdd - 3.3) + -5.95179e-05*(vdd - 3.3)^2 + -4.99975e-06*nodeset_process + (-1.82979 + -1.39533*(vdd - 3.3) + 0.0825556*(vdd - 3.3)^2)*(bit(tcode, 2) - 0)}
 .nodeset v(xbias.thd2)={3.29998 + 1*(vdd - 3.3) + -5.95179e-05*(vdd - 3.3)^2 + -4.99975e-06*nodeset_process + (-1.81095 + -1.39063*(vdd - 3.3) + 0.0966667*(vdd - 3.3)^2)*(bit(tcode, 4) - 0)}
-.nodeset v(xbias.thd3)={1.46542 + 0.0502244*(vdd - 3.3) + 0.179807*(vdd - 3.3)^2 + -0.0038755*nodeset_process + 0.113518*nodeset_passives + (0.00708 + -0.00798333*(vdd - 3.3) + -0.0115*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01426 + -0.0154*(vdd - 3.3) + -0.0221111*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02886 + -0.0287833*(vdd - 3.3) + -0.0405*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-1.83366 + -1.34108*(vdd - 3.3) + 0.170389*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.thdon)={1.45201 + 0.0252597*(vdd - 3.3) + 0.076995*(vdd - 3.3)^2 + 0.00843594*nodeset_process + 0.135111*nodeset_passives + (0.00793 + -0.00365*(vdd - 3.3) + -0.00405556*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01587 + -0.00701667*(vdd - 3.3) + -0.00727778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03178 + -0.0131667*(vdd - 3.3) + -0.012*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06403 + -0.04565*(vdd - 3.3) + -0.0951667*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.thd3)={1.46542 + 0.0502244*(vdd - 3.3) + 0.179807*(vdd - 3.3)^2 + -0.0038755*nodeset_process + 0.113518*nodeset_passives + (0.00708 + -0.00798333*(vdd - 3.3) + -0.0115*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01426 + -0.0154*(vdd - 3.3) + -0.0221111*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02886 + -0.0287833*(vdd - 3.3) + -0.0405*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-1.82677 + -1.34907*(vdd - 3.3) + 0.161*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.thdon)={1.45201 + 0.0252597*(vdd - 3.3) + 0.076995*(vdd - 3.3)^2 + 0.00843594*nodeset_process + 0.135111*nodeset_passives + (0.00793 + -0.00365*(vdd - 3.3) + -0.00405556*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01587 + -0.00701667*(vdd - 3.3) + -0.00727778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03178 + -0.0131667*(vdd - 3.3) + -0.012*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06254 + -0.0414*(vdd - 3.3) + -0.0641111*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xbias.vcmcas)={0.606426 + 0.00374006*(vdd - 3.3) + -0.117985*(vdd - 3.3)^2 + -0.0801122*nodeset_process + -3.36785e-06*nodeset_passives}
 .nodeset v(xbias.vddlow)={0.00431253 + -0.00501404*(vdd - 3.3) + 0.0367713*(vdd - 3.3)^2 + -0.00307852*nodeset_process + -1.71473e-07*nodeset_passives}
 .nodeset v(xbias.xcfilt.1)={0.600639 + 0.000580094*(vdd - 3.3) + -0.117055*(vdd - 3.3)^2 + -0.0806112*nodeset_process + -3.36973e-06*nodeset_passives}
 .nodeset v(xbias.xcpor.1)={3.29997 + 1*(vdd - 3.3) + -4.76117e-05*(vdd - 3.3)^2 + -9.99925e-06*nodeset_process}
 .nodeset v(xbias.xcporslow.1)={-1.64614e-06 + 3.29531e-06*(vdd - 3.3) + 0.000493139*(vdd - 3.3)^2 + 4.19345e-05*nodeset_process + 2.58509e-09*nodeset_passives}
-.nodeset v(xbias.xcvcmout1.1)={1.44269 + 0.0206519*(vdd - 3.3) + 0.046938*(vdd - 3.3)^2 + 0.0152549*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0145*(vdd - 3.3) + -0.00133333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xbias.xcvcmout2.1)={1.44269 + 0.0206519*(vdd - 3.3) + 0.046938*(vdd - 3.3)^2 + 0.0152549*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0145*(vdd - 3.3) + -0.00133333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.xcvcmout1.1)={1.44269 + 0.0206519*(vdd - 3.3) + 0.046938*(vdd - 3.3)^2 + 0.0152549*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xbias.xcvcmout2.1)={1.44269 + 0.0206519*(vdd - 3.3) + 0.046938*(vdd - 3.3)^2 + 0.0152549*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xbias.xcvcmpre.1)={1.46772 + 0.0203017*(vdd - 3.3) + 0.0338185*(vdd - 3.3)^2 + 0.0142729*nodeset_process + 0.146117*nodeset_passives}
 .nodeset v(xbias.xrfilt1.dt)={0}
 .nodeset v(xbias.xrfilt10.dt)={0}
@@ -171,27 +171,27 @@
 .nodeset v(xbias.xrrpre7.dt)={0}
 .nodeset v(xbias.xrrpre8.dt)={0}
 .nodeset v(xbias.xrrpre9.dt)={0}
-.nodeset v(xcmp.diode)={0.733476 + 0.00137022*(vdd - 3.3) + -0.0901733*(vdd - 3.3)^2 + -0.0749965*nodeset_process + 0.000496956*nodeset_passives + (0.001168 + -0.000385*(vdd - 3.3) + 2.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.002327 + -0.000763333*(vdd - 3.3) + 4.44444e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.005601 + -0.001625*(vdd - 3.3) + -0.00917222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xcmp.first)={0.122988 + -0.000435138*(vdd - 3.3) + 0.0347151*(vdd - 3.3)^2 + 0.00766103*nodeset_process + -0.00354249*nodeset_passives + (-0.003652 + -0.00045*(vdd - 3.3) + -0.000677778*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.000848333*(vdd - 3.3) + -0.00128333*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012976 + -0.00153167*(vdd - 3.3) + -0.00232778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-1.23375 + -0.0120067*(vdd - 3.3) + 12.7813*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xcmp.gain)={3.29998 + 1*(vdd - 3.3) + -5.95179e-05*(vdd - 3.3)^2 + -4.99975e-06*nodeset_process + (3.28775 + 3.33333e-05*(vdd - 3.3) + -36.5304*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xcmp.high)={-1.14116e-09 + 3.1115e-09*(vdd - 3.3) + 3.89598e-07*(vdd - 3.3)^2 + 3.31215e-08*nodeset_process + (-3.29997 + -3.83367e-12*(vdd - 3.3) + 36.6663*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.diode)={0.733476 + 0.00137022*(vdd - 3.3) + -0.0901733*(vdd - 3.3)^2 + -0.0749965*nodeset_process + 0.000496956*nodeset_passives + (0.001168 + -0.000385*(vdd - 3.3) + 2.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.002327 + -0.000763333*(vdd - 3.3) + 4.44444e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.004748 + -0.00160833*(vdd - 3.3) + 0.000105556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.first)={0.122988 + -0.000435138*(vdd - 3.3) + 0.0347151*(vdd - 3.3)^2 + 0.00766103*nodeset_process + -0.00354249*nodeset_passives + (-0.003652 + -0.00045*(vdd - 3.3) + -0.000677778*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.000848333*(vdd - 3.3) + -0.00128333*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012976 + -0.00153167*(vdd - 3.3) + -0.00232778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.054157 + -0.008505*(vdd - 3.3) + -0.0115278*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.gain)={3.29998 + 1*(vdd - 3.3) + -5.95179e-05*(vdd - 3.3)^2 + -4.99975e-06*nodeset_process}
+.nodeset v(xcmp.high)={-1.14116e-09 + 3.1115e-09*(vdd - 3.3) + 3.89598e-07*(vdd - 3.3)^2 + 3.31215e-08*nodeset_process}
 .nodeset v(xcmp.hp1)={3.28113 + 0.9999*(vdd - 3.3) + -0.00363099*(vdd - 3.3)^2 + -0.00106489*nodeset_process + -1.29726e-07*nodeset_passives}
 .nodeset v(xcmp.hp2)={3.25995 + 0.99985*(vdd - 3.3) + -0.00770244*(vdd - 3.3)^2 + -0.00230468*nodeset_process + -2.7969e-07*nodeset_passives}
 .nodeset v(xcmp.hp3)={3.23536 + 0.99975*(vdd - 3.3) + -0.0125239*(vdd - 3.3)^2 + -0.00375949*nodeset_process + -4.54404e-07*nodeset_passives}
 .nodeset v(xcmp.hp4)={3.20517 + 0.99955*(vdd - 3.3) + -0.0186073*(vdd - 3.3)^2 + -0.00558435*nodeset_process + -6.71868e-07*nodeset_passives}
 .nodeset v(xcmp.hp5)={3.16322 + 0.9994*(vdd - 3.3) + -0.0274407*(vdd - 3.3)^2 + -0.00832399*nodeset_process + -9.90801e-07*nodeset_passives}
 .nodeset v(xcmp.href)={0.596338 + 0.000595146*(vdd - 3.3) + -0.120159*(vdd - 3.3)^2 + -0.0815421*nodeset_process + -3.48786e-06*nodeset_passives}
-.nodeset v(xcmp.low)={3.29998 + 1*(vdd - 3.3) + (3.29998 + 0*(vdd - 3.3) + -36.6664*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.low)={3.29998 + 1*(vdd - 3.3)}
 .nodeset v(xcmp.na)={0.0473919 + 0.000217527*(vdd - 3.3) + 0.00830637*(vdd - 3.3)^2 + 0.00190135*nodeset_process + 7.95408e-05*nodeset_passives}
-.nodeset v(xcmp.ny)={0.0413512 + 4.80051e-05*(vdd - 3.3) + 0.00847508*(vdd - 3.3)^2 + 0.00198802*nodeset_process + -0.000486924*nodeset_passives + (-0.0010472 + 0.000284833*(vdd - 3.3) + -8.33333e-06*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.0020619 + 0.0005475*(vdd - 3.3) + -1.5e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.0054018 + 0.001405*(vdd - 3.3) + 0.00938889*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xcmp.steer)={0.182603 + 0.00110012*(vdd - 3.3) + 0.017631*(vdd - 3.3)^2 + 0.0176061*nodeset_process + 0.0024484*nodeset_passives + (0.001134 + -0.000376667*(vdd - 3.3) + -1.11111e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.00226 + -0.000746667*(vdd - 3.3) + -1.11111e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.505161 + -0.00157167*(vdd - 3.3) + 5.66405*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xcmp.tail)={2.16214 + 0.0216019*(vdd - 3.3) + -0.0791706*(vdd - 3.3)^2 + -0.0771185*nodeset_process + 0.144113*nodeset_passives + (0.00764 + -0.0019*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01528 + -0.00381667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03055 + -0.0076*(vdd - 3.3) + 0.000888889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06225 + -0.01525*(vdd - 3.3) + -0.0100556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xcmp.xcfirst.1)={0.122988 + -0.000435138*(vdd - 3.3) + 0.0347151*(vdd - 3.3)^2 + 0.00766103*nodeset_process + -0.00354249*nodeset_passives + (-0.003652 + -0.00045*(vdd - 3.3) + -0.000677778*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.000848333*(vdd - 3.3) + -0.00128333*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012976 + -0.00153167*(vdd - 3.3) + -0.00232778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-1.23375 + -0.0120067*(vdd - 3.3) + 12.7813*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xcmp.xcgain.1)={3.29998 + 1*(vdd - 3.3) + -5.95179e-05*(vdd - 3.3)^2 + -4.99975e-06*nodeset_process + (3.28775 + 3.33333e-05*(vdd - 3.3) + -36.5304*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.ny)={0.0413512 + 4.80051e-05*(vdd - 3.3) + 0.00847508*(vdd - 3.3)^2 + 0.00198802*nodeset_process + -0.000486924*nodeset_passives + (-0.0010472 + 0.000284833*(vdd - 3.3) + -8.33333e-06*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.0020619 + 0.0005475*(vdd - 3.3) + -1.5e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.0044782 + 0.00134733*(vdd - 3.3) + -3.66667e-05*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.steer)={0.182603 + 0.00110012*(vdd - 3.3) + 0.017631*(vdd - 3.3)^2 + 0.0176061*nodeset_process + 0.0024484*nodeset_passives + (0.001134 + -0.000376667*(vdd - 3.3) + -1.11111e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.00226 + -0.000746667*(vdd - 3.3) + -1.11111e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.004592 + -0.00156*(vdd - 3.3) + -2.22222e-05*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.tail)={2.16214 + 0.0216019*(vdd - 3.3) + -0.0791706*(vdd - 3.3)^2 + -0.0771185*nodeset_process + 0.144113*nodeset_passives + (0.00764 + -0.0019*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01528 + -0.00381667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03055 + -0.0076*(vdd - 3.3) + 0.000888889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06118 + -0.01525*(vdd - 3.3) + 0.00172222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.xcfirst.1)={0.122988 + -0.000435138*(vdd - 3.3) + 0.0347151*(vdd - 3.3)^2 + 0.00766103*nodeset_process + -0.00354249*nodeset_passives + (-0.003652 + -0.00045*(vdd - 3.3) + -0.000677778*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.000848333*(vdd - 3.3) + -0.00128333*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012976 + -0.00153167*(vdd - 3.3) + -0.00232778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.054157 + -0.008505*(vdd - 3.3) + -0.0115278*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.xcgain.1)={3.29998 + 1*(vdd - 3.3) + -5.95179e-05*(vdd - 3.3)^2 + -4.99975e-06*nodeset_process}
 .nodeset v(xcmp.xrth.dt)={0}
 .nodeset v(xdda.a)={0.953035 + 0.00218036*(vdd - 3.3) + -0.0431606*(vdd - 3.3)^2 + -0.0654271*nodeset_process + -4.85121e-05*nodeset_passives}
-.nodeset v(xdda.divider1)={1.44264 + 0.0206519*(vdd - 3.3) + 0.0471166*(vdd - 3.3)^2 + 0.0152724*nodeset_process + 0.143802*nodeset_passives + (0.00725 + -0.0018*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00721667*(vdd - 3.3) + 0.000833333*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0145167*(vdd - 3.3) + -0.00127778*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xdda.divider2)={1.44266 + 0.0206519*(vdd - 3.3) + 0.0470452*(vdd - 3.3)^2 + 0.0152699*nodeset_process + 0.1438*nodeset_passives + (0.00726 + -0.00181667*(vdd - 3.3) + 5.55556e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00363333*(vdd - 3.3) + 0.000333333*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05827 + -0.0145*(vdd - 3.3) + -0.00122222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xdda.divider1)={1.44264 + 0.0206519*(vdd - 3.3) + 0.0471166*(vdd - 3.3)^2 + 0.0152724*nodeset_process + 0.143802*nodeset_passives + (0.00725 + -0.0018*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00721667*(vdd - 3.3) + 0.000833333*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xdda.divider2)={1.44266 + 0.0206519*(vdd - 3.3) + 0.0470452*(vdd - 3.3)^2 + 0.0152699*nodeset_process + 0.1438*nodeset_passives + (0.00726 + -0.00181667*(vdd - 3.3) + 5.55556e-05*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00363333*(vdd - 3.3) + 0.000333333*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0144833*(vdd - 3.3) + 0.0015*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xdda.mna1)={0.241063 + 0.00106015*(vdd - 3.3) + 0.0448755*(vdd - 3.3)^2 + 0.010181*nodeset_process + -2.15371e-05*nodeset_passives}
 .nodeset v(xdda.mna10)={0.0531724 + 0.000249538*(vdd - 3.3) + 0.0102618*(vdd - 3.3)^2 + 0.00234717*nodeset_process + -5.03085e-06*nodeset_passives}
 .nodeset v(xdda.mna11)={0.0414141 + 0.000195029*(vdd - 3.3) + 0.00802212*(vdd - 3.3)^2 + 0.00184005*nodeset_process + -3.95539e-06*nodeset_passives}
@@ -227,8 +227,8 @@
 .nodeset v(xdda.mob2)={0.0819651 + 0.000368553*(vdd - 3.3) + 0.0176201*(vdd - 3.3)^2 + 0.00410056*nodeset_process + 1.76763e-05*nodeset_passives}
 .nodeset v(xdda.mob3)={0.0366921 + 0.000166525*(vdd - 3.3) + 0.00800509*(vdd - 3.3)^2 + 0.00187385*nodeset_process + 5.88827e-06*nodeset_passives}
 .nodeset v(xdda.tail1)={2.00486 + 0.0208016*(vdd - 3.3) + -0.216713*(vdd - 3.3)^2 + -0.101238*nodeset_process + 0.146198*nodeset_passives}
-.nodeset v(xdda.tail2)={1.97983 + 0.0211021*(vdd - 3.3) + -0.135897*(vdd - 3.3)^2 + -0.094409*nodeset_process + 0.143773*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05827 + -0.0145*(vdd - 3.3) + -0.00133333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xdda.tap)={1.44268 + 0.0207017*(vdd - 3.3) + 0.0469618*(vdd - 3.3)^2 + 0.0152475*nodeset_process + 0.143802*nodeset_passives + (0.00725 + -0.0018*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05828 + -0.0145*(vdd - 3.3) + -0.00133333*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xdda.tail2)={1.97983 + 0.0211021*(vdd - 3.3) + -0.135897*(vdd - 3.3)^2 + -0.094409*nodeset_process + 0.143773*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05801 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xdda.tap)={1.44268 + 0.0207017*(vdd - 3.3) + 0.0469618*(vdd - 3.3)^2 + 0.0152475*nodeset_process + 0.143802*nodeset_passives + (0.00725 + -0.0018*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xdda.x)={0.931904 + 0.00202531*(vdd - 3.3) + -0.0359321*(vdd - 3.3)^2 + -0.0631128*nodeset_process + -9.08128e-05*nodeset_passives}
 .nodeset v(xdda.xcc.1)={0.931904 + 0.00202531*(vdd - 3.3) + -0.0359321*(vdd - 3.3)^2 + -0.0631128*nodeset_process + -9.08128e-05*nodeset_passives}
 .nodeset v(xdda.xr1.dt)={0}

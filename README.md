@@ -67,7 +67,7 @@ of a circuit, run `make nodesets` and commit `benches/nodesets/` with it. These 
 make model-records CORNER=tt          # likewise ss_cold and ff_hot
 make datasheet RUN=build/signoff/spike_channel RUN_NAME="..." RECORDS_NAME="..."   # tables, plots
 JOBS=4 make crossings                 # then tools/crossings_doc.py writes doc/crossings.md
-make trim-check RUN=build/signoff/spike_channel
+make trim-check                       # the trim on the highest- and lowest-trip samples of 40
 ```
 
 ## Ports
