@@ -34,18 +34,18 @@ let trip_over_rest_mv = 0
 let edges = 0
 let reach_mv = 0
 
-* start the search at the lowest code whose trip lies 3.5 sigma of the DDA output's noise over its rest
+* start the search at the lowest code whose trip lies 3 sigma of the DDA output's noise over its rest
 * Only an operating point is needed for each code, so this costs seconds. The record at the start
 * code must still show that it does not fire, or the search moves up until a code does not.
-let start = 8
-let code = 8
+let start = 15
+let code = 15
 while code >= 0
   alterparam tcode = $&code
   reset
   op
   let const.gap = (v(xdut.ith) - v(xdut.dda_out))*1e3
   setplot const
-  if gap < 3.5*noise_dda_mv
+  if gap < 3*noise_dda_mv
     break
   end
   let start = code
@@ -66,6 +66,10 @@ while 1
   save v(spike) v(vdd) v(xdut.dda_out) v(xdut.vcm_out)
   tran 1u 20m 0 1u
   set search = $curplot
+  if vecmax(time) < 19.99m
+    echo "trim_search: error: the record at code $&code stopped before 20 ms, so its count is void"
+    quit
+  end
   let half = vecmax(v(vdd))/2
   let high = v(spike) gt half
   let last = length(high) - 1
@@ -109,9 +113,14 @@ while 1
 end
 
 * set the code the procedure gives and record ten spikes with ripple and noise
-let margin = 4
+* Seven codes over the firing code put the trip five to six millivolts over the noise's reach, above the spike's
+* second lobe with noise on it and under its peak. A part that fires at no code has its trip at code
+* 0 somewhere above that reach, and code 5 serves the widest span of such trips.
 let firing_code = highest_firing
-let trimmed_code = firing_code + margin
+let trimmed_code = 5
+if firing_code >= 0
+  let trimmed_code = firing_code + 7
+end
 if trimmed_code > 15
   let trimmed_code = 15
 end

@@ -6,10 +6,10 @@ cases through the plan by hand arithmetic and reported only the faults that they
 second reading of the plan later added two cases (10 and 11), and a review of the first circuits
 added cases 12 to 24, in the second table. A review of the channel with its corners closed added
 cases 25 to 29, in the third table, the work on the recovery scheme added cases 30 to 35, in
-the fourth, and the work on the start, the trim and CI's time added cases 36 to 41, in the fifth. Every fault of the first two tables was fixed in the plan or in the circuits, or is
+the fourth, the work on the start, the trim and CI's time added cases 36 to 40, in the fifth, and the plan beyond the specification and the trim's margin added cases 41 to 47, in the sixth. Every fault of the first two tables was fixed in the plan or in the circuits, or is
 open in ``signoff/pending``, and each one is covered by a bench of the sign-off configuration
 ``signoff/spike_channel.toml``. Cases 25 and 26 are mended by the preamplifier's output clamp and
-covered by the recovery benches. Case 28 has a trim procedure whose check runs outside CI, and
+covered by the recovery benches. Case 28 has a trim procedure that the trim_search bench runs on the nominal part, and
 case 29 a stated wait covered by the code_step bench; what stays open is listed in
 ``signoff/pending``. The figures that these benches print are listed in the README with
 the run that made them. Where a bench gives no figure at a corner, or a figure misses, the row is
@@ -311,11 +311,12 @@ lines. None of these runs is a bench of the sign-off yet.
        excursion outside the windows lies 2.05 mV under it at ff_hot, so an untrimmed part misses
        or fires a few percent of the time.
      - The threshold code is a trim with no procedure
-     - A trim procedure for the SoC in the README and the datasheet: from code 15 down, 100 us of
-       wait and 20 ms of counting at each code, and the firing code plus 4.
-     - ``make trim-check`` (outside CI): detect with ripple and noise on the samples with the
-       highest and the lowest trip, each at its trimmed code, at ss_cold and ff_hot; its runs are
-       named in the README.
+     - A trim procedure for the SoC in the datasheet and the integration guide: from code 15
+       down, 100 us of wait and 20 ms of counting at each code, then the firing code plus 7, or
+       code 5 where no code fires (case 47).
+     - ``trim_search`` runs the procedure and the detect record on the nominal part at every
+       corner; ``make trim-check`` (outside CI) runs it on the samples with the highest and the
+       lowest trip of 40; its run is in ``doc/run_history.md``.
    * - 29
      - Each threshold unit returns its 20 nA through the threshold resistor into vcm_out, which
        moves about 7.25 mV a code with a 7.4 us time constant, while the DDA output follows only to
@@ -535,6 +536,14 @@ and the array, which are not built yet. Until they are, they stand in ``signoff/
      - Open: sixteen codes of about 5%, so 50 and 60 Hz each lie within 3% of a code at every
        corner and crossing.
      - Open (``notch``): the notch's code search at the corners and the crossings.
+   * - 47
+     - The trim margin was sized against detect's excursion outside the windows, which holds the
+       spikes' second lobes. With no spikes noise reaches only about 2 mV, so a trimmed nominal
+       part sat 1 mV over the second lobe: one false pulse at ff_hot.
+     - False pulses at the trimmed code
+     - Seven codes over the firing code, code 5 where none fires (failure note on the trim margin).
+     - ``trim_search`` at every corner (rows ``trimmed_detect_*``); ``make trim-check``. Parts over
+       about +2.2 sigma stay open (``trim_coverage``).
 
 Not shown in this round: a reference electrode shared by four channels takes four power-up kicks
 (about 0.30 V against 88 mV on each recording electrode), but the difference drives pre_out below

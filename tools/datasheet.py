@@ -94,6 +94,8 @@ SUMMARY = (
     ("band_centre", "Spike-band centre at the chosen code (kHz)"),
     ("detect_count", "Spikes detected with supply ripple and noise, of 10"),
     ("detect_false", "False pulses in that record"),
+    ("trimmed_detect_count", "The same after the trim procedure, spikes of 10"),
+    ("trimmed_detect_false", "False pulses in that record"),
     ("threshold_spread", "Threshold spread before trim (uV)"),
     ("supply_current", "Supply current (uA)"),
     ("stability", "Lowest phase margin (deg), schematic cores"),

@@ -109,8 +109,8 @@ def main():
                   f"{sample['trip_effective_mv']:.3f} mV over the rest at code 15", file=sys.stderr)
 
     # the trim search and the record at its code on the lowest and highest trip, every corner at once
-    # signoff runs a seed's nominal part beside its samples, and the nominal part of the first call at
-    # each corner is reported too.
+    # signoff runs a seed's nominal part beside its samples, and the first call at each corner that
+    # gives the nominal part's figures reports it too.
     calls = {}
     for corner in corners:
         for sample in chosen[corner].values():
@@ -118,9 +118,14 @@ def main():
             # signoff takes two samples or more
             calls[key] = max(calls.get(key, 2), sample["index"])
     folders = {key: args.out / key[0] / f"trim_search_{key[1]}" for key in calls}
-    todo = [key for key, samples in calls.items()
-            if len(sample_logs(folders[key], "trim_search", key[0])) != samples
-            or not all(trimmed(log.parent) for log in sample_logs(folders[key], "trim_search", key[0]))]
+
+    def sample_figures(corner, sample):
+        logs = sample_logs(folders[corner, sample["seed"]], "trim_search", corner)
+        return trimmed(logs[sample["index"] - 1].parent) if len(logs) >= sample["index"] else {}
+
+    # A call whose chosen samples gave their figures in an earlier run is not run again.
+    todo = [key for key in calls
+            if not all(sample_figures(key[0], sample) for sample in chosen[key[0]].values() if sample["seed"] == key[1])]
     print(f"trim_check: {len(todo)} trim search calls", file=sys.stderr)
     with ThreadPoolExecutor(args.jobs) as pool:
         # signoff's exit code counts the nominal part and any other sample too, so only the
@@ -128,14 +133,12 @@ def main():
         list(pool.map(lambda key: sim("trim_search", key[0], key[1], folders[key], calls[key]), todo))
 
     for corner in corners:
-        first = min(seed for key_corner, seed in calls if key_corner == corner)
-        cells, missed = verdict(trimmed(folders[corner, first] / "spec" / "trim_search" / corner))
+        nominal = [trimmed(folders[key] / "spec" / "trim_search" / corner) for key in sorted(calls) if key[0] == corner]
+        cells, missed = verdict(next((found for found in nominal if found), {}))
         failed += missed
         lines.append(f"| {corner} | nominal | | {' | '.join(cells)} |")
         for label, sample in chosen[corner].items():
-            logs = sample_logs(folders[corner, sample["seed"]], "trim_search", corner)
-            found = trimmed(logs[sample["index"] - 1].parent) if len(logs) >= sample["index"] else {}
-            cells, missed = verdict(found)
+            cells, missed = verdict(sample_figures(corner, sample))
             failed += missed
             name = f"{label} trip, seed {sample['seed']} sample {sample['index']}"
             lines.append(f"| {corner} | {name} | {sample['trip_effective_mv']:.3f} mV | {' | '.join(cells)} |")

@@ -14,6 +14,7 @@ channel with an hv inverter and 20 fF of wire on the spike pin).
 | psrr | psrr_db, psr_cmp_100k_db | AC on vdd and on the tissue at 1 kHz, preamplifier output and comparator input, each referred to the tissue by its own gain; vdd to the comparator input at 100 kHz. The reference current comes from vdd through 100 Mohm and 20 fF, as from an SoC's reference |
 | band | centre_khz, code_chosen, cutoff_ratio, dog_peak_gain | AC of the whole channel at every common cutoff code, keeping the centre nearest 2.73 kHz; a code whose analysis fails voids the search |
 | detect | detected, false_pulses, noise_in_uvrms, injected_uvrms, dda_noise_mvrms, outside_margin_mv | 20 ms, ten spikes 2 ms apart, 50 mV 100 kHz square ripple with 5 ns edges on vdd, and seeded noise of the channel's own input-referred density from a `.noise` run with the ripple off; no figure if the injected noise is 20% off |
+| trim_search | detected, false_pulses, firing_code, trimmed_code, start, records | The trim procedure of the datasheet on the part, with ripple and noise as in detect and no spikes: from the operating points it takes the lowest code whose trip lies 3 sigma of the DDA output's noise over its rest, then counts the spike pin's rising edges for 20 ms at each code, each from that code's own operating point, stepping down from a code that gives none and up from one that gives some until the firing code is found; then ten spikes as in detect at the code that the procedure gives |
 | function | detected, false_pulses, dda_peak_mv, dda_rest_shift_mv | 10 ms, five spikes, clean supply, no added noise |
 | threshold | input_uv, hysteresis_mv, dda_gain, lowest_low_code | One mismatch sample per run at threshold code 15; a search of the spike amplitude on a 1 uV grid from 50 to 178 uV with the same sample, which aims at the grid point that the comparator's first stage predicts from a miss and ends with a hit one step over a miss, so it gives a bisection's answer in 2 to 4 transients instead of 7 |
 | supply | current_ua | Mean vdd current over 1 ms of an idle transient, with the 1 uA reference current, which the fixture draws from vdd |
@@ -35,7 +36,8 @@ nodesets that `tools/make_nodesets.py` generates from settled operating points a
 corners, at tt 0.1 V either side of 3.3 V and at the six crossings (`make nodesets`). Each node's
 nodeset follows the supply, the process and the passives, fitted to those states, and the code
 pins bit by bit; the generator checks that Newton's method converges from the written file at all
-nine corners and crossings.
+nine corners and crossings, and at every threshold code at tt, ss_cold and ff_hot with the spike
+pin low.
 A nodeset only sets where Newton's method starts, so every figure rests on the circuit's own DC
 solution, with the electrode at its DC level. Each bench prints `electrode_uv`, how far the
 recording electrode sits from its DC level, and stops without figures above 1 uV, which a state
@@ -47,7 +49,7 @@ because the extracted cell has no node where the loop could be broken. Its margi
 preamplifier are therefore schematic figures, and the extracted cell's closed-loop response is
 checked for peaking by `preamp_layout`.
 
-The spike counter, `measure/count_spikes.py`, is the post script of detect, function, startup,
+The spike counter, `measure/count_spikes.py`, is the post script of detect, trim_search, function, startup,
 restart and the recovery benches (several times, with `--name`, for their windows). It reads the spike pin and a marker of the known spike starts from the waveform that the
 deck writes. A pulse counts as a detection when it rises within 0.6 ms of a spike's start, and
 every other pulse, or a second pulse in the same window, is false. A missing, garbled or

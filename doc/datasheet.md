@@ -92,23 +92,40 @@ The code trims the channel's offset and spread: codes 0 and 15 lie about 6 mV ei
 code 8 at the DDA output (trim bench, 6.53 and 5.71 mV at tt in the whole run on a clone of commit c2c412d,
 schematic blocks with the extracted preamplifier).
 
+The detection figures, the rows on them and the trim's margins are for a biphasic spike, a trough
+of 80 uV over 0.25 ms followed by 32 uV over 0.6 ms (`benches/fixture.spice`). At the DDA output it
+peaks 11.22, 11.28 and 11.00 mV over the rest at tt, ss_cold and ff_hot, and 0.88 ms after its
+start it gives a second positive lobe of 3.34, 3.35 and 3.42 mV (a noise-free record of two
+spikes at threshold code 15 from a deck kept outside the repository, run by `signoff sim` on the
+circuits of commit 365d0fe, schematic blocks with the extracted preamplifier). The trip must lie over that lobe and under the peak, each by more than the noise
+reaches. A spike whose second phase is larger gives a larger lobe: a charge-balanced spike with a
+40 uV, 0.5 ms second phase gives 4.58, 4.57 and 4.71 mV (the same kind of record and run), which
+the trimmed trip clears by less.
+
 ### Trimming the threshold
 
 The SoC trims each part once, after the 100 ms start-up, with no spikes at the electrodes and its
 own loads switching as in use. It starts at code 15 and steps down one code at a time; after each
 change it ignores the spike pin for 100 us and then counts rising edges for 20 ms. The first code
-that gives an edge is the firing code (-1 if code 0 gives none), and the part is set to the firing
-code plus 4, at most 15. The search takes at most about 0.32 s.
+that gives an edge is the firing code. The part is set to the firing code plus 7, at most 15, or
+to code 5 if no code fires. The search takes at most about 0.32 s.
 
 | Step | Figure | Source |
 |---|---|---|
-| Wait after a code change | 100 us; the DDA output settles to 0.1 mV of its rest within 71.7 to 81.8 us after a step between codes 8 and 5, with no pulse | code_step bench at tt, ss_cold and ff_hot, schematic blocks with the extracted preamplifier, `signoff sim` on the working tree of the commit that adds this section |
-| Count window | 20 ms, in which noise and ripple reach about 4.6 to 4.9 mV over the DDA output's rest | detect records at tt (whole run on a clone of commit c2c412d), ss_cold and ff_hot (`signoff sim` on the working tree of the commit that adds this section) |
-| Margin | 4 codes over the firing code: the trip lands 2.4 to 3.3 mV (tt) over that level and about 3.3 mV under an 80 uV spike's peak | arithmetic from the trim and function benches' figures |
+| Wait after a code change | 100 us; the DDA output settles to 0.1 mV of its rest within 71.7 to 81.8 us after a step between codes 8 and 5, with no pulse | code_step bench at tt, ss_cold and ff_hot, schematic blocks with the extracted preamplifier, `signoff sim` on the working tree of commit c2c412d |
+| Count window | 20 ms, in which noise and ripple reach 1.87, 1.77 and 1.97 mV over the DDA output's rest at tt, ss_cold and ff_hot (highest 10 us average over the mean, nominal part, no spikes) | `make trim-check` on the working tree of the commit that sets this rule |
+| Firing code of the nominal part | 0, 0 and 1 at tt, ss_cold and ff_hot | the same runs |
+| Margin | 7 codes over the firing code: the nominal part is set to code 7, 7 and 8, with its trip 6.59, 7.11 and 6.82 mV over the rest, between the second lobe plus the noise's reach (5.1 to 5.4 mV) and the peak less that reach (9.0 to 9.5 mV) | the same runs, rows trimmed_detect_count and trimmed_detect_false |
+| No firing code | code 5: a part whose trip at code 0 lies over the noise's reach is placed between the same bounds while that trip lies under about 5.1 to 5.3 mV over the rest | arithmetic from the figures above and the trim bench's step |
 
-The trim procedure in `doc/integration.md` gives the range of offsets that it covers and the runs of `make
-trim-check`, which runs the detect record on the samples with the highest and the lowest trip at
-their trimmed codes.
+The procedure places the trip between those bounds for parts whose trip over the rest at code 15
+lies from about 5.5 mV to about 17.6 mV at tt, against 13.1 mV nominal, about -3.9 to +2.3
+sigma of the trip spread (1.93 mV at tt, 40 samples). A part further up fires at no code, and
+code 5 puts its trip within the noise's reach of the spike's peak, so it misses spikes: the
+highest-trip sample of 40, about +2.4 sigma, detected 8 of 10 at each corner. By a normal
+distribution that is about 1% of parts at each corner, and it stays open in `signoff/pending`
+(`trim_coverage`). `doc/integration.md` gives the procedure step by step and the runs of `make
+trim-check`.
 
 ## Overload and recovery
 

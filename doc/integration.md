@@ -42,21 +42,22 @@ then needs the electrodes' 17 ms to settle.
 
 ## Trim procedure
 
-The threshold code is the channel's trim. Before trim the trip at the DDA output spreads with a
-sigma of 1.80 mV (40 threshold samples at code 15, run on commit 2ee7c24), while an 80 uV spike
-peaks about 11.2 mV over the DDA output's rest (function bench at tt, schematic blocks with the
-extracted preamplifier, `signoff sim` on the working tree of the commit that adds this section),
-so the SoC sets the code for each part. It trims with the electrodes in place and no spikes at
-them (in saline at test, or before implant), and with its microcontroller and radio running as
-they will while recording, so that the supply ripple is the one the channel will meet:
+The threshold code is the channel's trim. Before trim the trip over the DDA output's rest spreads
+with a sigma of 1.93, 1.87 and 1.95 mV at tt, ss_cold and ff_hot (40 threshold samples at code 15
+at each corner, the population of `make trim-check`, run on the circuits of commit 365d0fe), mostly from the DDA
+output's own offset, while an 80 uV spike peaks 11.0 to 11.3 mV over that rest, so the SoC sets
+the code for each part. It trims with the electrodes in place and no spikes at them (in saline at
+test, or before implant), and with its microcontroller and radio running as they will while
+recording, so that the supply ripple is the one the channel will meet:
 
 1. Wait for the start-up time, 100 ms after the supply rises.
 2. Set the threshold code to 15.
 3. After each change of the code, ignore the spike pin for 100 us, then count its rising edges
    for 20 ms.
 4. If no edge came, lower the code by one and go back to step 3. Stop at the first code that
-   gives an edge: the firing code. If code 0 gives none, the firing code is -1.
-5. Set the code to the firing code plus 4, at most 15, and wait 100 us before recording.
+   gives an edge: the firing code.
+5. Set the code to the firing code plus 7, at most 15. If code 0 gives no edge either, set code
+   5. Wait 100 us before recording.
 
 The whole search takes at most 16 steps of 20.1 ms, about 0.32 s. The 100 us wait comes from the
 code_step bench: after the code steps from 8 to 5 and back, with no spike and a clean supply, the
@@ -67,19 +68,27 @@ the threshold resistor into vcm_out, so vcm_out moves with the code and the DDA 
 late: after the step from 8 to 5 the DDA output stood up to 0.98 mV (tt), 0.66 mV (ss_cold) and
 1.29 mV (ff_hot) over the new trip for a few microseconds, too briefly for the comparator, but a
 part with offset may give a pulse there. The procedure ignores the pin for that time. (code_step
-runs by `signoff sim` on the working tree of the commit that adds this section, schematic blocks
-with the extracted preamplifier.)
+runs by `signoff sim` on the working tree of commit c2c412d, schematic blocks with the extracted
+preamplifier.)
 
 The firing code is the highest code whose trip lies under what the noise and the ripple reach in
-20 ms: in the detect records the DDA output's highest 10 us average outside the spikes' windows
-lay 4.65 and 4.90 mV over its rest at ss_cold and ff_hot (detect runs in `doc/run_history.md`), and about
-4.6 mV at tt (the trip at code 8 less the margin printed, whole run on a clone of commit c2c412d).
-Four codes more put the trip 3 to 4 codes, 2.4 to 3.3 mV at tt, over that level, and still about 3.3 mV under
-an 80 uV spike's peak. At tt a nominal part fires at code 4 and is set to code 8. By the same
-arithmetic (not a simulation), the procedure gives that placing for a part whose trip above its
-rest at code 15 lies from about 7.9 to 16.8 mV against 13.0 mV nominal, -2.8 to +2.1 sigma; from
-16.8 to about 19.6 mV it sets code 3, with the trip still 7.0 to 9.8 mV over the rest, and under
-7.9 mV the code stays 15 with less than four codes of margin. `make trim-check` runs the detect
-record with ripple and noise on the samples with the highest and the lowest trip of a population,
-each at the code that this procedure gives it, at ss_cold and ff_hot. In its run, recorded in
-`doc/run_history.md`, all four trimmed samples detected 10 of 10 spikes with no false pulse.
+20 ms with no spikes, 1.87, 1.77 and 1.97 mV over the DDA output's rest at tt, ss_cold and ff_hot for the
+nominal part (trim_search, `make trim-check` on the working tree of the commit that sets this rule). The nominal part fires first at code 0, 0 and 1 and is set
+to code 7, 7 and 8, with its trip 6.59, 7.11 and 6.82 mV over the rest. The spike's second lobe reaches 3.34 to
+3.42 mV there and its peak 11.0 to 11.3 mV, so seven codes put the trip over the lobe and under
+the peak with about the noise's 20 ms reach to spare on each side, and the trim_search rows hold
+the nominal part's record at every corner.
+
+The search sees a part's trip only where the noise reaches. A part whose trip over the rest at
+code 0 lies above about 1 to 2 mV, about a third of parts, fires at no code. Its trip at code 0
+lies anywhere from that reach to about 6 mV for the highest of 40 samples, and no code serves the
+whole span: code 5 clears the second lobe from the bottom of the span and stays under the peak
+less the noise's reach while the trip at code 0 lies under about 5.1 to 5.3 mV, about +2.2 sigma.
+At the other end a part that fires at code 9 or above is set to code 15 with less than seven codes
+of margin, which still clears the second lobe down to a trip at code 15 of about 5.5 mV over the
+rest, about -3.9 sigma. These bounds are arithmetic from the figures above, not a simulation.
+`make trim-check` runs the trim search and the detect record on the samples with the highest
+and the lowest trip of 40 at each corner. In its run (`doc/run_history.md`) the nominal part and
+the lowest-trip sample detected 10 of 10 with no false pulse wherever the record ran through (the
+lowest-trip sample's record at ss_cold stopped at 17.2 ms on 'timestep too small'), and the
+highest-trip sample, which fires at no code, detected 8 of 10 at code 5 at each corner.

@@ -6,6 +6,47 @@ commit or working tree that it was run on. The circuit has changed since most of
 parallel units were merged and the preamplifier was redrawn with fewer fingers), so a figure here
 describes the commit that it names, and the README and `doc/datasheet.md` give the current one.
 
+## Trim search on transistors
+
+The trim_search bench runs the datasheet's trim procedure on the part: no spikes, ripple and
+noise as in detect, 20 ms at each threshold code from that code's operating point, then ten
+spikes at the code that the procedure gives. With the earlier rule, the firing code plus 4, it
+gave at ff_hot no edge at code 2 (2.29 mV over the DDA output's rest) and 12 at code 1 (1.53 mV),
+set code 5 and counted 10 of 10 spikes with 1 false pulse; at tt and ss_cold the search fired
+first at code 0 and set code 4, whose records did not finish within the bench's time while 18
+simulations shared the machine (`signoff sim` on the working tree of commit 365d0fe).
+
+`make trim-check` with the present rule (the firing code plus 7, code 5 where none fires) ran on
+the working tree of the commit that sets it. The population is 40 threshold samples at each
+corner (seeds 1 to 20, two samples each), whose trip over the rest at code 15 spreads with a sigma
+of 1.93, 1.87 and 1.95 mV at tt, ss_cold and ff_hot. The table gives the trim search's codes and
+the record at the trimmed code. To free cores, the runs that the table does not use (seed 2's
+nominal part and second sample, seed 9's first sample) were stopped part way. Seed 9's first
+sample comes from an earlier call with the same rule, in which the search started from code 8 and
+at 3.5 sigma; that call's other runs reached the bench's time-out.
+
+| Corner | Part | Trip over the rest at code 15 | Firing code | Trimmed code | Detected | False pulses |
+|---|---|---|---|---|---|---|
+| tt | nominal | | 0 | 7 | 10 of 10 | 0 |
+| tt | lowest trip, seed 9 sample 2 | 8.237 mV | 8 | 15 | 10 of 10 | 0 |
+| tt | highest trip, seed 2 sample 1 | 18.268 mV | none | 5 | 8 of 10 | 0 |
+| tt | seed 9 sample 1, fires at no code (1.81 mV at code 0) | | none | 5 | 10 of 10 | 0 |
+| ss_cold | nominal | | 0 | 7 | 10 of 10 | 0 |
+| ss_cold | lowest trip, seed 9 sample 2 | 9.747 mV | 6 | 13 | stopped at 17.22 ms ('timestep too small') | |
+| ss_cold | highest trip, seed 2 sample 1 | 19.264 mV | none | 5 | 8 of 10 | 0 |
+| ss_cold | seed 9 sample 1, fires at no code (1.92 mV at code 0) | | none | 5 | 10 of 10 | 0 |
+| ff_hot | nominal | | 1 | 8 | 10 of 10 | 0 |
+| ff_hot | lowest trip, seed 9 sample 2 | 7.238 mV | 9 | 15 | 10 of 10 | 0 |
+| ff_hot | highest trip, seed 2 sample 1 | 17.403 mV | none | 5 | 8 of 10 | 0 |
+| ff_hot | seed 9 sample 1 | | 0 | 7 | 10 of 10 | 0 |
+
+The nominal part's trip at its trimmed code lies 6.59, 7.11 and 6.82 mV over the rest, and noise
+and ripple reach 1.87, 1.77 and 1.97 mV in its 20 ms records at the firing code. Each record took
+about 17 CPU-minutes on this machine. The highest-trip sample lies 5.43, 5.35 and 5.52 mV over its
+rest at code 0; at code 5 its trip stands 9.50, 9.75 and 9.28 mV over the rest, within the
+noise's reach of the spike's peak. The first trim-check table, on commit 330b5d5, took each firing
+code from detect's excursion outside the windows and is replaced by this one.
+
 ## Merged units and redrawn preamplifier
 
 The parallel units of the bias, DDA and comparator were merged into kit devices with `m`, and the
