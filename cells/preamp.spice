@@ -45,7 +45,7 @@ XMprs1 prs1 ibias vdd vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.
 XMprs2 prs2 ibias prs1 vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four in series, 1/64 of the 1 uA diode
 XMprs3 prs3 ibias prs2 vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four in series, 1/64 of the 1 uA diode
 XMprs4 prgate ibias prs3 vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four in series, about 16 nA
-XMprr prgate prgate vcm vss sg13_hv_nmos w=50u l=2u ng=1 m=16 as=17p ad=17p ps=100.68u pd=100.68u $ replica, sixteen 50/2 units, W/L 400 in weak inversion
+XMprr prgate prgate vcm vss sg13_hv_nmos w=25u l=2u ng=1 m=32 as=8.5p ad=8.5p ps=50.68u pd=50.68u $ replica, 32 units of 25/2, W/L 400 in weak inversion
 XCprgate prgate vss cap_cmim w=26u l=26u $ 1 pF, holds the gates against coupling from out
 
 * short the pseudo-resistors while por is high

@@ -174,11 +174,12 @@ class Row:
         box("metal2", left + 0.15, top_edge - 0.4, left + 0.45, top_edge - 0.1)
         self.pins.append((left + 0.3, top_edge - 0.1, net))
 
-        # tie tall PMOS rows along their top edge too
-        # No P+ active may lie more than 20 um from an NWell tie (LU.a), so fingers over 18 um get
-        # a second strip above them, joined to the first by a Metal1 strap at the row's left end.
+        # tie tall rows along their top edge too
+        # No part of a P+ active may lie more than 20 um from an NWell tie (LU.a), nor of an N+
+        # active outside the NWell from a substrate tie (LU.b), so fingers over 18 um get a second
+        # strip above them, joined to the first by a Metal1 strap at the row's left end.
         well_top = self.y + self.height + 1.0
-        if self.kind == "p" and self.height > 18:
+        if self.height > 18:
             upper = self.y + self.height + 1.8
             self.strip(upper)
             box("metal1", left, top_edge - 0.5, left + 0.4, upper)
@@ -212,7 +213,8 @@ ROWS = {
         ("mos", 0.5, 4, 1, "wb", "vcm", "wtail"),
         ("mos", 0.48, 15, 1, "ovl", "nbias", "vss"),
         ("mos", 10, 1, 1, "ovl", "ovl", "vss"),
-        ("mos", 800, 2, 16, "prgate", "prgate", "vcm"),
+        # 25 um fingers, so the tap strips under and over the row reach every part of them (LU.b)
+        ("mos", 800, 2, 32, "prgate", "prgate", "vcm"),
         ("cap", 26, 26, "prgate", "vss"),
     ]),
     "nmos": ("n", "vss", [

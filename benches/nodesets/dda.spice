@@ -54,7 +54,7 @@
 .nodeset v(xcomp.xcgain.1)={3.3 + 1*(vdd - 3.3)}
 .nodeset v(xcomp.xrth.dt)={0}
 .nodeset v(xcompl.diode)={0.730881 + 0.000190058*(vdd - 3.3) + -0.0909042*(vdd - 3.3)^2 + -0.075283*nodeset_process + 0.000458435*nodeset_passives}
-.nodeset v(xcompl.first)={0.127079 + 9.00054e-05*(vdd - 3.3) + 0.0352805*(vdd - 3.3)^2 + 0.00796045*nodeset_process + -0.00344645*nodeset_passives}
+.nodeset v(xcompl.first)={0.127079 + 9.00054e-05*(vdd - 3.3) + 0.0352805*(vdd - 3.3)^2 + 0.0079607*nodeset_process + -0.0034462*nodeset_passives}
 .nodeset v(xcompl.gain)={3.3 + 1*(vdd - 3.3)}
 .nodeset v(xcompl.high)={-1.14115e-09 + 3.11165e-09*(vdd - 3.3) + 3.89609e-07*(vdd - 3.3)^2 + 3.31224e-08*nodeset_process}
 .nodeset v(xcompl.hp1)={3.28131 + 1*(vdd - 3.3) + -0.00357147*(vdd - 3.3)^2 + -0.00104987*nodeset_process + -1.28974e-07*nodeset_passives}
@@ -65,10 +65,10 @@
 .nodeset v(xcompl.href)={0.595267 + 1.50747e-05*(vdd - 3.3) + -0.120852*(vdd - 3.3)^2 + -0.081719*nodeset_process + -3.5008e-06*nodeset_passives}
 .nodeset v(xcompl.low)={3.3 + 1*(vdd - 3.3)}
 .nodeset v(xcompl.na)={0.0469788 + 3.00019e-05*(vdd - 3.3) + 0.00822363*(vdd - 3.3)^2 + 0.00186056*nodeset_process + 7.31878e-05*nodeset_passives}
-.nodeset v(xcompl.ny)={0.0417196 + 2.95012e-05*(vdd - 3.3) + 0.00827201*(vdd - 3.3)^2 + 0.00196648*nodeset_process + -0.000422775*nodeset_passives}
+.nodeset v(xcompl.ny)={0.0417196 + 2.95012e-05*(vdd - 3.3) + 0.00827201*(vdd - 3.3)^2 + 0.0019665*nodeset_process + -0.00042275*nodeset_passives}
 .nodeset v(xcompl.steer)={0.180432 + 0.000144993*(vdd - 3.3) + 0.0169879*(vdd - 3.3)^2 + 0.0172834*nodeset_process + 0.000364616*nodeset_passives}
 .nodeset v(xcompl.tail)={2.11777 + 0.00014999*(vdd - 3.3) + -0.127049*(vdd - 3.3)^2 + -0.0926383*nodeset_process + 0.000303343*nodeset_passives}
-.nodeset v(xcompl.xcfirst.1)={0.127079 + 9.00054e-05*(vdd - 3.3) + 0.0352805*(vdd - 3.3)^2 + 0.00796045*nodeset_process + -0.00344645*nodeset_passives}
+.nodeset v(xcompl.xcfirst.1)={0.127079 + 9.00054e-05*(vdd - 3.3) + 0.0352805*(vdd - 3.3)^2 + 0.0079607*nodeset_process + -0.0034462*nodeset_passives}
 .nodeset v(xcompl.xcgain.1)={3.3 + 1*(vdd - 3.3)}
 .nodeset v(xcompl.xrth.dt)={0}
 .nodeset v(xcompr.diode)={0.730874 + 0.000200058*(vdd - 3.3) + -0.0909149*(vdd - 3.3)^2 + -0.075283*nodeset_process + 0.000457935*nodeset_passives}

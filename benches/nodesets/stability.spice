@@ -13,8 +13,8 @@
 .param nodeset_passives = {(rsh_rppd - 260)/26}
 .nodeset v(dda_div)={1.44262 + 0.0207017*(vdd - 3.3) + 0.0471999*(vdd - 3.3)^2 + 0.015265*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(dda_out)={1.44262 + 0.0207017*(vdd - 3.3) + 0.0471999*(vdd - 3.3)^2 + 0.015265*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01451 + -0.00361667*(vdd - 3.3) + 0.000277778*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00725*(vdd - 3.3) + 0.000722222*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(fast)={1.46771 + 0.0202517*(vdd - 3.3) + -0.0338303*(vdd - 3.3)^2 + 0.00846071*nodeset_process + 0.146229*nodeset_passives}
-.nodeset v(fast_fb)={1.46771 + 0.0202517*(vdd - 3.3) + -0.0338303*(vdd - 3.3)^2 + 0.00846071*nodeset_process + 0.146229*nodeset_passives}
+.nodeset v(fast)={1.4677 + 0.0203014*(vdd - 3.3) + -0.0376039*(vdd - 3.3)^2 + 0.00809579*nodeset_process + 0.146219*nodeset_passives}
+.nodeset v(fast_fb)={1.4677 + 0.0203014*(vdd - 3.3) + -0.0376039*(vdd - 3.3)^2 + 0.00809579*nodeset_process + 0.146219*nodeset_passives}
 .nodeset v(icmp)={2.34564 + 0.9984*(vdd - 3.3) + 0.0682745*(vdd - 3.3)^2 + 0.077163*nodeset_process + 2.11309e-06*nodeset_passives}
 .nodeset v(idda)={2.44806 + 0.9988*(vdd - 3.3) + 0.0862511*(vdd - 3.3)^2 + 0.0816623*nodeset_process + 2.78395e-06*nodeset_passives}
 .nodeset v(ilpff)={2.54491 + 0.996649*(vdd - 3.3) + 0.11005*(vdd - 3.3)^2 + 0.0888566*nodeset_process + 3.70904e-06*nodeset_passives + (-0.00492 + -0.00121667*(vdd - 3.3) + -0.00127778*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (-0.00965 + -0.00238333*(vdd - 3.3) + -0.0025*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (-0.01864 + -0.00455*(vdd - 3.3) + -0.00461111*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (-0.04986 + -0.0129167*(vdd - 3.3) + -0.0127222*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
@@ -23,14 +23,14 @@
 .nodeset v(inp)={-0.0500002}
 .nodeset v(ipre)={2.09409 + 0.99405*(vdd - 3.3) + 0.0164045*(vdd - 3.3)^2 + 0.0640399*nodeset_process + 2.79208e-07*nodeset_passives}
 .nodeset v(iref)={1.43439 + 0.0014002*(vdd - 3.3) + -0.231013*(vdd - 3.3)^2 + -0.175109*nodeset_process + -6.51845e-06*nodeset_passives}
-.nodeset v(ith)={1.45003 + 0.0209018*(vdd - 3.3) + 0.0471405*(vdd - 3.3)^2 + 0.0153574*nodeset_process + 0.144537*nodeset_passives + (0.00807 + -0.00201667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01613 + -0.00403333*(vdd - 3.3) + 0.000444444*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03227 + -0.00806667*(vdd - 3.3) + 0.000888889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06455 + -0.01615*(vdd - 3.3) + 0.00172222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(ith)={1.45003 + 0.0209018*(vdd - 3.3) + 0.0471405*(vdd - 3.3)^2 + 0.0153574*nodeset_process + 0.144537*nodeset_passives + (0.00807 + -0.00201667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01613 + -0.00403333*(vdd - 3.3) + 0.000444444*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03227 + -0.00808333*(vdd - 3.3) + 0.000833333*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06455 + -0.01615*(vdd - 3.3) + 0.00172222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(por)={-1.64614e-06 + 3.29531e-06*(vdd - 3.3) + 0.000493139*(vdd - 3.3)^2 + 4.19345e-05*nodeset_process + 2.58509e-09*nodeset_passives}
 .nodeset v(por_bias)={-1.64614e-06 + 3.29531e-06*(vdd - 3.3) + 0.000493139*(vdd - 3.3)^2 + 4.19345e-05*nodeset_process + 2.58509e-09*nodeset_passives}
-.nodeset v(pre_out)={1.46782 + 0.0202517*(vdd - 3.3) + -0.0337113*(vdd - 3.3)^2 + 0.0084907*nodeset_process + 0.146239*nodeset_passives}
-.nodeset v(pre_vg)={1.46778 + 0.0203015*(vdd - 3.3) + -0.0340923*(vdd - 3.3)^2 + 0.00841577*nodeset_process + 0.146234*nodeset_passives}
-.nodeset v(pre_vn)={1.46778 + 0.0203015*(vdd - 3.3) + -0.0340923*(vdd - 3.3)^2 + 0.00841577*nodeset_process + 0.146234*nodeset_passives}
-.nodeset v(slow)={1.46772 + 0.0203015*(vdd - 3.3) + -0.0339256*(vdd - 3.3)^2 + 0.00844076*nodeset_process + 0.146229*nodeset_passives}
-.nodeset v(slow_fb)={1.46772 + 0.0203015*(vdd - 3.3) + -0.0339256*(vdd - 3.3)^2 + 0.00844076*nodeset_process + 0.146229*nodeset_passives}
+.nodeset v(pre_out)={1.46781 + 0.0203015*(vdd - 3.3) + -0.0374849*(vdd - 3.3)^2 + 0.00812577*nodeset_process + 0.146229*nodeset_passives}
+.nodeset v(pre_vg)={1.46776 + 0.0203015*(vdd - 3.3) + -0.0377826*(vdd - 3.3)^2 + 0.00806328*nodeset_process + 0.146221*nodeset_passives}
+.nodeset v(pre_vn)={1.46776 + 0.0203015*(vdd - 3.3) + -0.0377826*(vdd - 3.3)^2 + 0.00806328*nodeset_process + 0.146221*nodeset_passives}
+.nodeset v(slow)={1.46771 + 0.0203015*(vdd - 3.3) + -0.0376634*(vdd - 3.3)^2 + 0.00809079*nodeset_process + 0.146219*nodeset_passives}
+.nodeset v(slow_fb)={1.46771 + 0.0203015*(vdd - 3.3) + -0.0376634*(vdd - 3.3)^2 + 0.00809079*nodeset_process + 0.146219*nodeset_passives}
 .nodeset v(spike)={-8.35966e-10 + 1.51505e-09*(vdd - 3.3) + 2.50152e-07*(vdd - 3.3)^2 + 2.13152e-08*nodeset_process}
 .nodeset v(vcm_out)={1.44269 + 0.0206519*(vdd - 3.3) + 0.046938*(vdd - 3.3)^2 + 0.0152549*nodeset_process + 0.1438*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(vcm_pre)={1.46772 + 0.0203017*(vdd - 3.3) + 0.0338185*(vdd - 3.3)^2 + 0.0142729*nodeset_process + 0.146117*nodeset_passives}
@@ -84,7 +84,7 @@
 .nodeset v(xbias.rpre12)={0.838699 + 0.0116009*(vdd - 3.3) + 0.0193194*(vdd - 3.3)^2 + 0.00815553*nodeset_process + 0.0834947*nodeset_passives}
 .nodeset v(xbias.rpre13)={0.78628 + 0.0108759*(vdd - 3.3) + 0.0181132*(vdd - 3.3)^2 + 0.0076456*nodeset_process + 0.0782761*nodeset_passives}
 .nodeset v(xbias.rpre14)={0.733861 + 0.0101508*(vdd - 3.3) + 0.0169021*(vdd - 3.3)^2 + 0.00713593*nodeset_process + 0.0730578*nodeset_passives}
-.nodeset v(xbias.rpre15)={0.681442 + 0.00942576*(vdd - 3.3) + 0.0157018*(vdd - 3.3)^2 + 0.00662626*nodeset_process + 0.067839*nodeset_passives}
+.nodeset v(xbias.rpre15)={0.681442 + 0.00942576*(vdd - 3.3) + 0.0157078*(vdd - 3.3)^2 + 0.00662601*nodeset_process + 0.0678393*nodeset_passives}
 .nodeset v(xbias.rpre16)={0.629024 + 0.0087007*(vdd - 3.3) + 0.0144967*(vdd - 3.3)^2 + 0.00611633*nodeset_process + 0.062621*nodeset_passives}
 .nodeset v(xbias.rpre17)={0.576605 + 0.00797564*(vdd - 3.3) + 0.0132857*(vdd - 3.3)^2 + 0.00560666*nodeset_process + 0.0574026*nodeset_passives}
 .nodeset v(xbias.rpre18)={0.524186 + 0.00725058*(vdd - 3.3) + 0.0120794*(vdd - 3.3)^2 + 0.00509674*nodeset_process + 0.0521841*nodeset_passives}
@@ -93,9 +93,9 @@
 .nodeset v(xbias.rpre20)={0.419349 + 0.00580047*(vdd - 3.3) + 0.00966329*(vdd - 3.3)^2 + 0.00407764*nodeset_process + 0.0417472*nodeset_passives}
 .nodeset v(xbias.rpre21)={0.36693 + 0.00507541*(vdd - 3.3) + 0.00845702*(vdd - 3.3)^2 + 0.00356796*nodeset_process + 0.0365289*nodeset_passives}
 .nodeset v(xbias.rpre22)={0.314512 + 0.00435035*(vdd - 3.3) + 0.00724598*(vdd - 3.3)^2 + 0.00305829*nodeset_process + 0.0313106*nodeset_passives}
-.nodeset v(xbias.rpre23)={0.262093 + 0.0036253*(vdd - 3.3) + 0.00604566*(vdd - 3.3)^2 + 0.00254887*nodeset_process + 0.026092*nodeset_passives}
+.nodeset v(xbias.rpre23)={0.262093 + 0.0036253*(vdd - 3.3) + 0.0060409*(vdd - 3.3)^2 + 0.00254887*nodeset_process + 0.026092*nodeset_passives}
 .nodeset v(xbias.rpre24)={0.209674 + 0.00289525*(vdd - 3.3) + 0.00483105*(vdd - 3.3)^2 + 0.00204044*nodeset_process + 0.0208735*nodeset_passives}
-.nodeset v(xbias.rpre25)={0.157256 + 0.00217517*(vdd - 3.3) + 0.00361644*(vdd - 3.3)^2 + 0.00152902*nodeset_process + 0.0156549*nodeset_passives}
+.nodeset v(xbias.rpre25)={0.157256 + 0.00217517*(vdd - 3.3) + 0.00362239*(vdd - 3.3)^2 + 0.00152877*nodeset_process + 0.0156552*nodeset_passives}
 .nodeset v(xbias.rpre26)={0.104838 + 0.00145012*(vdd - 3.3) + 0.00241374*(vdd - 3.3)^2 + 0.00101927*nodeset_process + 0.0104368*nodeset_passives}
 .nodeset v(xbias.rpre27)={0.0524186 + 0.00072456*(vdd - 3.3) + 0.0012077*(vdd - 3.3)^2 + 0.000509873*nodeset_process + 0.00521841*nodeset_passives}
 .nodeset v(xbias.rpre3)={1.31047 + 0.0181016*(vdd - 3.3) + 0.0301866*(vdd - 3.3)^2 + 0.0127506*nodeset_process + 0.130459*nodeset_passives}
@@ -172,7 +172,7 @@
 .nodeset v(xbias.xrrpre8.dt)={0}
 .nodeset v(xbias.xrrpre9.dt)={0}
 .nodeset v(xcmp.diode)={0.733476 + 0.00137022*(vdd - 3.3) + -0.0901733*(vdd - 3.3)^2 + -0.0749965*nodeset_process + 0.000496956*nodeset_passives + (0.001168 + -0.000385*(vdd - 3.3) + 2.77778e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.002327 + -0.000763333*(vdd - 3.3) + 4.44444e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.004748 + -0.00160833*(vdd - 3.3) + 0.000105556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xcmp.first)={0.122988 + -0.000435138*(vdd - 3.3) + 0.0347151*(vdd - 3.3)^2 + 0.00766103*nodeset_process + -0.00354249*nodeset_passives + (-0.003652 + -0.00045*(vdd - 3.3) + -0.000677778*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.000848333*(vdd - 3.3) + -0.00128333*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012976 + -0.00153167*(vdd - 3.3) + -0.00232778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.054157 + -0.008505*(vdd - 3.3) + -0.0115278*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.first)={0.122988 + -0.000435138*(vdd - 3.3) + 0.0347151*(vdd - 3.3)^2 + 0.00766078*nodeset_process + -0.00354274*nodeset_passives + (-0.003652 + -0.00045*(vdd - 3.3) + -0.000677778*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.00085*(vdd - 3.3) + -0.00128889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012976 + -0.00153167*(vdd - 3.3) + -0.00232778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.054157 + -0.00850167*(vdd - 3.3) + -0.0115167*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.gain)={3.29998 + 1*(vdd - 3.3) + -5.95179e-05*(vdd - 3.3)^2 + -4.99975e-06*nodeset_process}
 .nodeset v(xcmp.high)={-1.14116e-09 + 3.1115e-09*(vdd - 3.3) + 3.89598e-07*(vdd - 3.3)^2 + 3.31215e-08*nodeset_process}
 .nodeset v(xcmp.hp1)={3.28113 + 0.9999*(vdd - 3.3) + -0.00363099*(vdd - 3.3)^2 + -0.00106489*nodeset_process + -1.29726e-07*nodeset_passives}
@@ -183,10 +183,10 @@
 .nodeset v(xcmp.href)={0.596338 + 0.000595146*(vdd - 3.3) + -0.120159*(vdd - 3.3)^2 + -0.0815421*nodeset_process + -3.48786e-06*nodeset_passives}
 .nodeset v(xcmp.low)={3.29998 + 1*(vdd - 3.3)}
 .nodeset v(xcmp.na)={0.0473919 + 0.000217527*(vdd - 3.3) + 0.00830637*(vdd - 3.3)^2 + 0.00190135*nodeset_process + 7.95408e-05*nodeset_passives}
-.nodeset v(xcmp.ny)={0.0413512 + 4.80051e-05*(vdd - 3.3) + 0.00847508*(vdd - 3.3)^2 + 0.00198802*nodeset_process + -0.000486924*nodeset_passives + (-0.0010472 + 0.000284833*(vdd - 3.3) + -8.33333e-06*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.0020619 + 0.0005475*(vdd - 3.3) + -1.5e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.0044782 + 0.00134733*(vdd - 3.3) + -3.66667e-05*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.ny)={0.0413513 + 4.80051e-05*(vdd - 3.3) + 0.0084746*(vdd - 3.3)^2 + 0.001988*nodeset_process + -0.000486949*nodeset_passives + (-0.0010473 + 0.000284667*(vdd - 3.3) + -7.77778e-06*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.002062 + 0.0005475*(vdd - 3.3) + -1.38889e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.0044783 + 0.0013475*(vdd - 3.3) + -3.5e-05*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.steer)={0.182603 + 0.00110012*(vdd - 3.3) + 0.017631*(vdd - 3.3)^2 + 0.0176061*nodeset_process + 0.0024484*nodeset_passives + (0.001134 + -0.000376667*(vdd - 3.3) + -1.11111e-05*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.00226 + -0.000746667*(vdd - 3.3) + -1.11111e-05*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.004592 + -0.00156*(vdd - 3.3) + -2.22222e-05*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.tail)={2.16214 + 0.0216019*(vdd - 3.3) + -0.0791706*(vdd - 3.3)^2 + -0.0771185*nodeset_process + 0.144113*nodeset_passives + (0.00764 + -0.0019*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.01528 + -0.00381667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.03055 + -0.0076*(vdd - 3.3) + 0.000888889*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.06118 + -0.01525*(vdd - 3.3) + 0.00172222*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
-.nodeset v(xcmp.xcfirst.1)={0.122988 + -0.000435138*(vdd - 3.3) + 0.0347151*(vdd - 3.3)^2 + 0.00766103*nodeset_process + -0.00354249*nodeset_passives + (-0.003652 + -0.00045*(vdd - 3.3) + -0.000677778*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.000848333*(vdd - 3.3) + -0.00128333*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012976 + -0.00153167*(vdd - 3.3) + -0.00232778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.054157 + -0.008505*(vdd - 3.3) + -0.0115278*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
+.nodeset v(xcmp.xcfirst.1)={0.122988 + -0.000435138*(vdd - 3.3) + 0.0347151*(vdd - 3.3)^2 + 0.00766078*nodeset_process + -0.00354274*nodeset_passives + (-0.003652 + -0.00045*(vdd - 3.3) + -0.000677778*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (-0.007 + -0.00085*(vdd - 3.3) + -0.00128889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (-0.012976 + -0.00153167*(vdd - 3.3) + -0.00232778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (-0.054157 + -0.00850167*(vdd - 3.3) + -0.0115167*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xcmp.xcgain.1)={3.29998 + 1*(vdd - 3.3) + -5.95179e-05*(vdd - 3.3)^2 + -4.99975e-06*nodeset_process}
 .nodeset v(xcmp.xrth.dt)={0}
 .nodeset v(xdda.a)={0.953035 + 0.00218036*(vdd - 3.3) + -0.0431606*(vdd - 3.3)^2 + -0.0654271*nodeset_process + -4.85121e-05*nodeset_passives}
@@ -196,22 +196,22 @@
 .nodeset v(xdda.mna10)={0.0531724 + 0.000249538*(vdd - 3.3) + 0.0102618*(vdd - 3.3)^2 + 0.00234717*nodeset_process + -5.03085e-06*nodeset_passives}
 .nodeset v(xdda.mna11)={0.0414141 + 0.000195029*(vdd - 3.3) + 0.00802212*(vdd - 3.3)^2 + 0.00184005*nodeset_process + -3.95539e-06*nodeset_passives}
 .nodeset v(xdda.mna12)={0.030295 + 0.000143021*(vdd - 3.3) + 0.00588936*(vdd - 3.3)^2 + 0.00135452*nodeset_process + -2.87668e-06*nodeset_passives}
-.nodeset v(xdda.mna13)={0.0197299 + 9.30155e-05*(vdd - 3.3) + 0.00384767*(vdd - 3.3)^2 + 0.00088764*nodeset_process + -1.89514e-06*nodeset_passives}
+.nodeset v(xdda.mna13)={0.0197299 + 9.30152e-05*(vdd - 3.3) + 0.00384767*(vdd - 3.3)^2 + 0.000887641*nodeset_process + -1.89514e-06*nodeset_passives}
 .nodeset v(xdda.mna14)={0.00965008 + 4.57069e-05*(vdd - 3.3) + 0.00188812*(vdd - 3.3)^2 + 0.000436674*nodeset_process + -9.26167e-07*nodeset_passives}
 .nodeset v(xdda.mna2)={0.199612 + 0.000895135*(vdd - 3.3) + 0.0371826*(vdd - 3.3)^2 + 0.00836974*nodeset_process + -1.82822e-05*nodeset_passives}
 .nodeset v(xdda.mna3)={0.170395 + 0.00077511*(vdd - 3.3) + 0.031873*(vdd - 3.3)^2 + 0.00716567*nodeset_process + -1.5702e-05*nodeset_passives}
 .nodeset v(xdda.mna4)={0.146942 + 0.000670109*(vdd - 3.3) + 0.0276194*(vdd - 3.3)^2 + 0.00621756*nodeset_process + -1.35885e-05*nodeset_passives}
 .nodeset v(xdda.mna5)={0.126976 + 0.000585089*(vdd - 3.3) + 0.0239848*(vdd - 3.3)^2 + 0.00540993*nodeset_process + -1.1956e-05*nodeset_passives}
 .nodeset v(xdda.mna6)={0.109391 + 0.000505084*(vdd - 3.3) + 0.0207598*(vdd - 3.3)^2 + 0.00469504*nodeset_process + -1.05606e-05*nodeset_passives}
-.nodeset v(xdda.mna7)={0.0935573 + 0.000435065*(vdd - 3.3) + 0.0178359*(vdd - 3.3)^2 + 0.00404446*nodeset_process + -8.83115e-06*nodeset_passives}
+.nodeset v(xdda.mna7)={0.0935573 + 0.000435065*(vdd - 3.3) + 0.0178359*(vdd - 3.3)^2 + 0.00404449*nodeset_process + -8.80615e-06*nodeset_passives}
 .nodeset v(xdda.mna8)={0.0790765 + 0.000368557*(vdd - 3.3) + 0.0151403*(vdd - 3.3)^2 + 0.00344315*nodeset_process + -7.4696e-06*nodeset_passives}
-.nodeset v(xdda.mna9)={0.065679 + 0.000307546*(vdd - 3.3) + 0.0126266*(vdd - 3.3)^2 + 0.00287969*nodeset_process + -6.25251e-06*nodeset_passives}
+.nodeset v(xdda.mna9)={0.065679 + 0.000307546*(vdd - 3.3) + 0.0126266*(vdd - 3.3)^2 + 0.00287971*nodeset_process + -6.22751e-06*nodeset_passives}
 .nodeset v(xdda.mnx1)={0.241043 + 0.00106015*(vdd - 3.3) + 0.0448814*(vdd - 3.3)^2 + 0.0101825*nodeset_process + -2.15368e-05*nodeset_passives}
 .nodeset v(xdda.mnx10)={0.0531708 + 0.000249538*(vdd - 3.3) + 0.0102624*(vdd - 3.3)^2 + 0.00234729*nodeset_process + -5.05583e-06*nodeset_passives}
 .nodeset v(xdda.mnx11)={0.0414129 + 0.000195029*(vdd - 3.3) + 0.00802212*(vdd - 3.3)^2 + 0.00184015*nodeset_process + -3.95537e-06*nodeset_passives}
-.nodeset v(xdda.mnx12)={0.0302942 + 0.000143021*(vdd - 3.3) + 0.00588817*(vdd - 3.3)^2 + 0.0013546*nodeset_process + -2.90167e-06*nodeset_passives}
+.nodeset v(xdda.mnx12)={0.0302942 + 0.000143021*(vdd - 3.3) + 0.00588817*(vdd - 3.3)^2 + 0.00135462*nodeset_process + -2.87667e-06*nodeset_passives}
 .nodeset v(xdda.mnx13)={0.0197293 + 9.35134e-05*(vdd - 3.3) + 0.00384791*(vdd - 3.3)^2 + 0.000887516*nodeset_process + -1.92015e-06*nodeset_passives}
-.nodeset v(xdda.mnx14)={0.00964982 + 4.57069e-05*(vdd - 3.3) + 0.00188782*(vdd - 3.3)^2 + 0.000436687*nodeset_process + -8.98666e-07*nodeset_passives}
+.nodeset v(xdda.mnx14)={0.00964981 + 4.57072e-05*(vdd - 3.3) + 0.00188842*(vdd - 3.3)^2 + 0.000436711*nodeset_process + -9.23661e-07*nodeset_passives}
 .nodeset v(xdda.mnx2)={0.1996 + 0.00090012*(vdd - 3.3) + 0.0371909*(vdd - 3.3)^2 + 0.00836925*nodeset_process + -1.82822e-05*nodeset_passives}
 .nodeset v(xdda.mnx3)={0.170387 + 0.000775113*(vdd - 3.3) + 0.031873*(vdd - 3.3)^2 + 0.00716667*nodeset_process + -1.57019e-05*nodeset_passives}
 .nodeset v(xdda.mnx4)={0.146936 + 0.000675094*(vdd - 3.3) + 0.0276229*(vdd - 3.3)^2 + 0.00621681*nodeset_process + -1.38385e-05*nodeset_passives}
@@ -221,12 +221,12 @@
 .nodeset v(xdda.mnx8)={0.0790739 + 0.000368557*(vdd - 3.3) + 0.0151409*(vdd - 3.3)^2 + 0.00344338*nodeset_process + -7.49457e-06*nodeset_passives}
 .nodeset v(xdda.mnx9)={0.065677 + 0.000307545*(vdd - 3.3) + 0.0126273*(vdd - 3.3)^2 + 0.00287984*nodeset_process + -6.20249e-06*nodeset_passives}
 .nodeset v(xdda.moa1)={0.145008 + 0.000640093*(vdd - 3.3) + 0.0306074*(vdd - 3.3)^2 + 0.00710623*nodeset_process + 5.02444e-05*nodeset_passives}
-.nodeset v(xdda.moa2)={0.0819651 + 0.000368553*(vdd - 3.3) + 0.0176201*(vdd - 3.3)^2 + 0.00410056*nodeset_process + 1.76763e-05*nodeset_passives}
+.nodeset v(xdda.moa2)={0.081965 + 0.000368553*(vdd - 3.3) + 0.0176205*(vdd - 3.3)^2 + 0.00410056*nodeset_process + 1.76763e-05*nodeset_passives}
 .nodeset v(xdda.moa3)={0.0366921 + 0.000166525*(vdd - 3.3) + 0.00800509*(vdd - 3.3)^2 + 0.00187385*nodeset_process + 5.88827e-06*nodeset_passives}
 .nodeset v(xdda.mob1)={0.145008 + 0.000640093*(vdd - 3.3) + 0.0306074*(vdd - 3.3)^2 + 0.00710623*nodeset_process + 5.02444e-05*nodeset_passives}
-.nodeset v(xdda.mob2)={0.0819651 + 0.000368553*(vdd - 3.3) + 0.0176201*(vdd - 3.3)^2 + 0.00410056*nodeset_process + 1.76763e-05*nodeset_passives}
+.nodeset v(xdda.mob2)={0.081965 + 0.000368553*(vdd - 3.3) + 0.0176205*(vdd - 3.3)^2 + 0.00410056*nodeset_process + 1.76763e-05*nodeset_passives}
 .nodeset v(xdda.mob3)={0.0366921 + 0.000166525*(vdd - 3.3) + 0.00800509*(vdd - 3.3)^2 + 0.00187385*nodeset_process + 5.88827e-06*nodeset_passives}
-.nodeset v(xdda.tail1)={2.00486 + 0.0208016*(vdd - 3.3) + -0.216713*(vdd - 3.3)^2 + -0.101238*nodeset_process + 0.146198*nodeset_passives}
+.nodeset v(xdda.tail1)={2.00484 + 0.0207517*(vdd - 3.3) + -0.220439*(vdd - 3.3)^2 + -0.101573*nodeset_process + 0.146188*nodeset_passives}
 .nodeset v(xdda.tail2)={1.97983 + 0.0211021*(vdd - 3.3) + -0.135897*(vdd - 3.3)^2 + -0.094409*nodeset_process + 0.143773*nodeset_passives + (0.00725 + -0.00181667*(vdd - 3.3) + 0.000166667*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.029 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05801 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xdda.tap)={1.44268 + 0.0207017*(vdd - 3.3) + 0.0469618*(vdd - 3.3)^2 + 0.0152475*nodeset_process + 0.143802*nodeset_passives + (0.00725 + -0.0018*(vdd - 3.3) + 0.000222222*(vdd - 3.3)^2)*(bit(tcode, 1) - 0) + (0.0145 + -0.00361667*(vdd - 3.3) + 0.000388889*(vdd - 3.3)^2)*(bit(tcode, 2) - 0) + (0.02901 + -0.00723333*(vdd - 3.3) + 0.000777778*(vdd - 3.3)^2)*(bit(tcode, 4) - 0) + (0.05802 + -0.0145*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(tcode, 8) - 1)}
 .nodeset v(xdda.x)={0.931904 + 0.00202531*(vdd - 3.3) + -0.0359321*(vdd - 3.3)^2 + -0.0631128*nodeset_process + -9.08128e-05*nodeset_passives}
@@ -238,30 +238,30 @@
 .nodeset v(xdda.xrz.dt)={0}
 .nodeset v(xdda.zero)={0.931904 + 0.00202531*(vdd - 3.3) + -0.0359321*(vdd - 3.3)^2 + -0.0631128*nodeset_process + -9.08128e-05*nodeset_passives}
 .nodeset v(xfast.mirror)={0.54142 + 0.00199571*(vdd - 3.3) + -0.127947*(vdd - 3.3)^2 + -0.0844579*nodeset_process + -1.3293e-05*nodeset_passives + (0.002903 + 0.000765*(vdd - 3.3) + 0.000783333*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (0.005674 + 0.00148667*(vdd - 3.3) + 0.00152222*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (0.010871 + 0.00281333*(vdd - 3.3) + 0.0029*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (0.030989 + 0.00888*(vdd - 3.3) + 0.00874444*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
-.nodeset v(xfast.tail)={2.02635 + 0.0220023*(vdd - 3.3) + -0.205356*(vdd - 3.3)^2 + -0.0983062*nodeset_process + 0.14622*nodeset_passives + (0.00249 + 0.00095*(vdd - 3.3) + 0.000833333*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (0.00485 + 0.00183333*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (0.00921 + 0.00348333*(vdd - 3.3) + 0.00305556*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (0.02814 + 0.0109333*(vdd - 3.3) + 0.00944444*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
-.nodeset v(xfast.xcfilter1.1)={1.46771 + 0.0202517*(vdd - 3.3) + -0.0338303*(vdd - 3.3)^2 + 0.00846071*nodeset_process + 0.146229*nodeset_passives}
-.nodeset v(xfast.xcfilter2.1)={1.46771 + 0.0202517*(vdd - 3.3) + -0.0338303*(vdd - 3.3)^2 + 0.00846071*nodeset_process + 0.146229*nodeset_passives}
-.nodeset v(xpre.fold_out)={0.752429 + 0.00297544*(vdd - 3.3) + -0.0729302*(vdd - 3.3)^2 + -0.0703239*nodeset_process + 0.000528727*nodeset_passives}
-.nodeset v(xpre.fold_ref)={0.755088 + 0.00616047*(vdd - 3.3) + -0.0750045*(vdd - 3.3)^2 + -0.0702816*nodeset_process + -0.000125529*nodeset_passives}
+.nodeset v(xfast.tail)={2.02634 + 0.0220521*(vdd - 3.3) + -0.209082*(vdd - 3.3)^2 + -0.0986711*nodeset_process + 0.14621*nodeset_passives + (0.0025 + 0.000933333*(vdd - 3.3) + 0.000666667*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (0.00485 + 0.00183333*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (0.00921 + 0.00348333*(vdd - 3.3) + 0.00305556*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (0.02813 + 0.01095*(vdd - 3.3) + 0.00961111*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
+.nodeset v(xfast.xcfilter1.1)={1.4677 + 0.0203014*(vdd - 3.3) + -0.0376039*(vdd - 3.3)^2 + 0.00809579*nodeset_process + 0.146219*nodeset_passives}
+.nodeset v(xfast.xcfilter2.1)={1.4677 + 0.0203014*(vdd - 3.3) + -0.0376039*(vdd - 3.3)^2 + 0.00809579*nodeset_process + 0.146219*nodeset_passives}
+.nodeset v(xpre.fold_out)={0.752429 + 0.00297046*(vdd - 3.3) + -0.0729385*(vdd - 3.3)^2 + -0.0703234*nodeset_process + 0.000528727*nodeset_passives}
+.nodeset v(xpre.fold_ref)={0.755088 + 0.00616047*(vdd - 3.3) + -0.0749986*(vdd - 3.3)^2 + -0.0702811*nodeset_process + -0.000125529*nodeset_passives}
 .nodeset v(xpre.load_out)={2.49032 + 0.995199*(vdd - 3.3) + 0.055524*(vdd - 3.3)^2 + 0.0732335*nodeset_process + 0.000246742*nodeset_passives}
 .nodeset v(xpre.load_ref)={2.49086 + 0.995699*(vdd - 3.3) + 0.0552265*(vdd - 3.3)^2 + 0.073311*nodeset_process + 0.000169248*nodeset_passives}
 .nodeset v(xpre.mirror)={2.17551 + 0.996851*(vdd - 3.3) + 0.148026*(vdd - 3.3)^2 + 0.0998202*nodeset_process + -0.000580403*nodeset_passives}
 .nodeset v(xpre.nbias)={0.987726 + 0.00451041*(vdd - 3.3) + -0.0467712*(vdd - 3.3)^2 + -0.0676939*nodeset_process + -1.21829e-06*nodeset_passives}
 .nodeset v(xpre.ncasc)={1.60253 + 0.00440049*(vdd - 3.3) + -0.20762*(vdd - 3.3)^2 + -0.171934*nodeset_process + -5.87734e-06*nodeset_passives}
 .nodeset v(xpre.nstack)={0.732175 + 0.00219524*(vdd - 3.3) + -0.0955947*(vdd - 3.3)^2 + -0.0754379*nodeset_process + -2.70752e-06*nodeset_passives}
-.nodeset v(xpre.ovl)={0.120025 + 0.00156503*(vdd - 3.3) + -0.0400065*(vdd - 3.3)^2 + -0.000156656*nodeset_process + 0.000468148*nodeset_passives}
+.nodeset v(xpre.ovl)={0.120011 + 0.00156003*(vdd - 3.3) + -0.0432825*(vdd - 3.3)^2 + -0.000463886*nodeset_process + 0.000456878*nodeset_passives}
 .nodeset v(xpre.pcasc)={1.35745 + 0.992849*(vdd - 3.3) + 0.200591*(vdd - 3.3)^2 + 0.204046*nodeset_process + 6.55272e-06*nodeset_passives}
-.nodeset v(xpre.prgate)={2.15895 + 0.0253022*(vdd - 3.3) + -0.133799*(vdd - 3.3)^2 + -0.0926046*nodeset_process + 0.177179*nodeset_passives}
+.nodeset v(xpre.prgate)={2.15573 + 0.0252523*(vdd - 3.3) + -0.133835*(vdd - 3.3)^2 + -0.0924671*nodeset_process + 0.177061*nodeset_passives}
 .nodeset v(xpre.prs1)={3.24962 + 0.99945*(vdd - 3.3) + -0.00847632*(vdd - 3.3)^2 + -0.0024747*nodeset_process + 4.68756e-06*nodeset_passives}
 .nodeset v(xpre.prs2)={3.18887 + 0.99885*(vdd - 3.3) + -0.0188931*(vdd - 3.3)^2 + -0.00552426*nodeset_process + 9.30439e-06*nodeset_passives}
 .nodeset v(xpre.prs3)={3.10723 + 0.998*(vdd - 3.3) + -0.0331552*(vdd - 3.3)^2 + -0.00974122*nodeset_process + 2.12795e-05*nodeset_passives}
 .nodeset v(xpre.pstack)={2.41985 + 0.99605*(vdd - 3.3) + 0.0756793*(vdd - 3.3)^2 + 0.0787127*nodeset_process + 2.35854e-06*nodeset_passives}
-.nodeset v(xpre.tail)={2.06976 + 0.0214016*(vdd - 3.3) + -0.183916*(vdd - 3.3)^2 + -0.0920268*nodeset_process + 0.146126*nodeset_passives}
-.nodeset v(xpre.vp)={1.46778 + 0.0203015*(vdd - 3.3) + -0.0340923*(vdd - 3.3)^2 + 0.00841826*nodeset_process + 0.146236*nodeset_passives}
-.nodeset v(xpre.wa)={2.38938 + 0.9967*(vdd - 3.3) + 0.127377*(vdd - 3.3)^2 + 0.082185*nodeset_process + -0.000419985*nodeset_passives}
-.nodeset v(xpre.wb)={2.38955 + 0.996699*(vdd - 3.3) + 0.0161961*(vdd - 3.3)^2 + 0.0726182*nodeset_process + -0.000238068*nodeset_passives}
-.nodeset v(xpre.wtail)={0.598675 + 0.0172311*(vdd - 3.3) + 0.0630576*(vdd - 3.3)^2 + 0.06877*nodeset_process + 0.117278*nodeset_passives}
-.nodeset v(xpre.xcfn.1)={1.46782 + 0.0202517*(vdd - 3.3) + -0.0337113*(vdd - 3.3)^2 + 0.0084907*nodeset_process + 0.146239*nodeset_passives}
+.nodeset v(xpre.tail)={2.06974 + 0.0213517*(vdd - 3.3) + -0.187689*(vdd - 3.3)^2 + -0.0923643*nodeset_process + 0.146114*nodeset_passives}
+.nodeset v(xpre.vp)={1.46776 + 0.0203015*(vdd - 3.3) + -0.0378421*(vdd - 3.3)^2 + 0.00806329*nodeset_process + 0.146226*nodeset_passives}
+.nodeset v(xpre.wa)={2.38939 + 0.9967*(vdd - 3.3) + 0.130591*(vdd - 3.3)^2 + 0.082485*nodeset_process + -0.000409967*nodeset_passives}
+.nodeset v(xpre.wb)={2.38954 + 0.996699*(vdd - 3.3) + 0.0132201*(vdd - 3.3)^2 + 0.0723383*nodeset_process + -0.000248085*nodeset_passives}
+.nodeset v(xpre.wtail)={0.598669 + 0.0172361*(vdd - 3.3) + 0.0616315*(vdd - 3.3)^2 + 0.068633*nodeset_process + 0.117273*nodeset_passives}
+.nodeset v(xpre.xcfn.1)={1.46781 + 0.0203015*(vdd - 3.3) + -0.0374849*(vdd - 3.3)^2 + 0.00812577*nodeset_process + 0.146229*nodeset_passives}
 .nodeset v(xpre.xcfp.1)={0}
 .nodeset v(xpre.xcinn1.1)={-0.0500002}
 .nodeset v(xpre.xcinn10.1)={-0.0500002}
@@ -463,8 +463,8 @@
 .nodeset v(xpre.xcinp97.1)={0}
 .nodeset v(xpre.xcinp98.1)={0}
 .nodeset v(xpre.xcinp99.1)={0}
-.nodeset v(xpre.xcprgate.1)={2.15895 + 0.0253022*(vdd - 3.3) + -0.133799*(vdd - 3.3)^2 + -0.0926046*nodeset_process + 0.177179*nodeset_passives}
+.nodeset v(xpre.xcprgate.1)={2.15573 + 0.0252523*(vdd - 3.3) + -0.133835*(vdd - 3.3)^2 + -0.0924671*nodeset_process + 0.177061*nodeset_passives}
 .nodeset v(xslow.mirror)={0.489938 + 0.00186084*(vdd - 3.3) + -0.142165*(vdd - 3.3)^2 + -0.0886795*nodeset_process + -1.12695e-05*nodeset_passives + (0.002416 + 0.000816667*(vdd - 3.3) + 0.000755556*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (0.004708 + 0.00158333*(vdd - 3.3) + 0.00146667*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (0.008972 + 0.002995*(vdd - 3.3) + 0.00278333*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (0.026719 + 0.00949333*(vdd - 3.3) + 0.00861111*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
-.nodeset v(xslow.tail)={1.97816 + 0.0221525*(vdd - 3.3) + -0.221107*(vdd - 3.3)^2 + -0.103643*nodeset_process + 0.146217*nodeset_passives + (0.00242 + 0.00095*(vdd - 3.3) + 0.000833333*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (0.00471 + 0.00186667*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (0.00892 + 0.00355*(vdd - 3.3) + 0.00305556*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (0.0276 + 0.0112333*(vdd - 3.3) + 0.00977778*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
-.nodeset v(xslow.xcfilter1.1)={1.46772 + 0.0203015*(vdd - 3.3) + -0.0339256*(vdd - 3.3)^2 + 0.00844076*nodeset_process + 0.146229*nodeset_passives}
-.nodeset v(xslow.xcfilter2.1)={1.46772 + 0.0203015*(vdd - 3.3) + -0.0339256*(vdd - 3.3)^2 + 0.00844076*nodeset_process + 0.146229*nodeset_passives}
+.nodeset v(xslow.tail)={1.97815 + 0.0221525*(vdd - 3.3) + -0.224797*(vdd - 3.3)^2 + -0.103993*nodeset_process + 0.146207*nodeset_passives + (0.00242 + 0.00095*(vdd - 3.3) + 0.000833333*(vdd - 3.3)^2)*(bit(ccode, 1) - 0) + (0.00471 + 0.00186667*(vdd - 3.3) + 0.00155556*(vdd - 3.3)^2)*(bit(ccode, 2) - 0) + (0.00892 + 0.00355*(vdd - 3.3) + 0.00305556*(vdd - 3.3)^2)*(bit(ccode, 4) - 0) + (0.0276 + 0.0112167*(vdd - 3.3) + 0.00983333*(vdd - 3.3)^2)*(bit(ccode, 8) - 1)}
+.nodeset v(xslow.xcfilter1.1)={1.46771 + 0.0203015*(vdd - 3.3) + -0.0376634*(vdd - 3.3)^2 + 0.00809079*nodeset_process + 0.146219*nodeset_passives}
+.nodeset v(xslow.xcfilter2.1)={1.46771 + 0.0203015*(vdd - 3.3) + -0.0376634*(vdd - 3.3)^2 + 0.00809079*nodeset_process + 0.146219*nodeset_passives}

@@ -8,7 +8,7 @@ their DC level was undefined for Newton's method, and a transient from power-up 
 settle them.
 
 Fix: each pseudo-resistor is one NMOS (0.3/42 um) in weak inversion whose gate is held a replica Vgs
-above vcm_pre. The replica (16 units of 50/2 um) is fed about 16 nA by four series PMOS from the
+above vcm_pre. The replica (32 units of 25/2 um) is fed about 16 nA by four series PMOS from the
 preamplifier's 1 uA bias diode. In weak inversion the conductance at zero Vds is the replica current
 scaled by the W/L ratio and divided by UT, so it follows the bias current and hardly the corner. The
 NMOS sits in the substrate like its replica, so the body effect cancels, and no well of it rides on
