@@ -73,10 +73,12 @@ XMI2P low high vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMI3N out low vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the digital load
 XMI3P out low vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the digital load
 
-* Load the inverter nodes with their wiring
-* Without it these nodes held only the next gate, and a power-up stopped on a NaN from one Newton
-* step while the first inverter switched at 1.37 V (recovery at tt).
-XCWhigh high vss cparasitic c=5f
-XCWlow low vss cparasitic c=5f
+* Load the inverter nodes with their wiring and an edge-rate load
+* With only the next gate, or 5 fF, on these nodes, transients stopped on a NaN from one Newton step
+* while the first inverter switched (doc/failures/power-up-nan.md). 20 fF each slows their edges
+* about four times over 5 fF, still far under the comparator's microseconds of delay; the drawn
+* comparator must carry this load, as wiring or a small capacitor.
+XCWhigh high vss cparasitic c=20f
+XCWlow low vss cparasitic c=20f
 
 .ends comparator

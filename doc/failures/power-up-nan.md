@@ -28,6 +28,10 @@ single runs cannot tell a cause from chance; only the population can.
 
 ## Fix
 
-`high` and `low` in the comparator carry 5 fF of the kit's wire-load capacitor each, as estimated
-wiring, which slows their edges to a few nanoseconds at 1.4 V. The cause inside the models is not
-traced, so `transient_steps` stays in `signoff/pending`.
+`high` and `low` in the comparator carry 20 fF of the kit's wire-load capacitor each, which slows
+their edges. 5 fF, as estimated wiring, first took the power-up population above to 0 stops; the
+next whole run (clone of commit cbaeaa2, with the replica redrawn) then stopped one threshold
+search at tt (sample 4, 146 uV, 0.383 ms, as the comparator released). Its transient, run 120
+times with the spike from 141 to 150 uV and the supply's decoupling from 60 to 170 pF, stopped 2
+times with 5 fF and 0 times with 20 fF. The cause inside the models is not traced, so
+`transient_steps` stays in `signoff/pending`.
