@@ -89,7 +89,7 @@ make trim-check                       # the trim on the highest- and lowest-trip
 
 | Block | File | Circuit | Devices simulated | vdd current at tt |
 |---|---|---|---|---|
-| Preamplifier | `cells/preamp.spice`, drawn by `layout/preamp.py` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, one weak-inversion NMOS pseudo-resistor a side whose gate a replica holds at about 2e-11 S, fast-settle switches closed by the power-on pulse, and an output clamp on a window pair at pre_out | 87 extracted (217 before the redraw), 38 in the schematic | 12.1 uA |
+| Preamplifier | `cells/preamp.spice`, drawn by `layout/preamp.py` | Folded-cascode OTA with a PMOS input pair of 288 um2 each, Cin of 100 units and Cf of one 102 fF unit of cap_cmim, one weak-inversion NMOS pseudo-resistor a side whose gate a replica holds at about 2e-11 S, fast-settle switches closed by the power-on pulse, and an output clamp on a window pair at pre_out | 87 extracted (sign-off run on commit c1b6b0b; 217 before the redraw), 38 in the schematic | 12.1 uA |
 | Low-pass section | `cells/lpf.spice` | Single-stage OTA with a weak-inversion PMOS pair in unity feedback into 18.7 pF, two instances with 15.7 nA and 52 nA tails at code 8 | 6 each | 0.03 and 0.11 uA |
 | Difference stage | `cells/dda.spice` | Two-stage Miller DDA, both tails from one common-centroid mirror, NMOS output device referred to vss, rppd divider R2 = 3 R1 of four 100 kohm units | 46 (70 before the merge) | 3.15 uA |
 | Comparator | `cells/comparator.spice` | PMOS input stage, NMOS gain stage, three inverters, 40 kohm threshold resistor on vcm_out, and 40 nA of hysteresis current steered onto the threshold node | 27 (36) | 1.57 uA idle |
@@ -101,7 +101,7 @@ the same four nets are one kit device with `m`, whose mismatch sigma the kit sca
 parallel units. The block currents are from the supply bench with a 0 V source in each block's
 supply (copy of commit 2361a20, before the preamplifier's redraw added 0.25 uA).
 
-The preamplifier's layout is 270.0 x 332.2 um. Its 264 cap_cmim units form a common-centroid
+The preamplifier's layout is 270.0 x 332.2 um (`make layout` on commit c1b6b0b). Its 264 cap_cmim units form a common-centroid
 array in a ring of dummies, with Cf on its edge behind a grounded shield. The input pair is four
 units a side of two 30 um fingers in BAAB and ABBA rows with end dummies. The OTA's sinks, loads
 and cascodes are single fingers, because its offset reaches the output only at unity gain through
@@ -114,7 +114,7 @@ the pseudo-resistors. Every channel bench simulates the extracted preamplifier.
 Every bench is a plain ngspice deck in `benches/` (`doc/benches.md`), run at tt (3.3 V, 27 C),
 ss_cold (3.0 V, 0 C, worst-case passives) and ff_hot (3.6 V, 70 C, best-case passives). With the
 parallel units merged and the preamplifier redrawn, a channel transient evaluates about 270
-transistors instead of 490. `.ci/run` on a clean clone of commit db319dc with an empty HOME ended SIGNOFF PASS for both configurations in 9 minutes on 8 cores and 58.8 CPU-minutes of user time, which it prints itself (177.7 on commit 8afd76f), so two cores would need about 30 minutes (an estimate from the CPU time). Each bench's share is from the run named under Results, the
+transistors instead of 490. `.ci/run` on a clean clone of commit db319dc with an empty HOME ended SIGNOFF PASS for both configurations in 9 minutes on 8 cores and 58.8 CPU-minutes of user time, which it prints itself (177.7 on commit 8afd76f), so two cores would need about 30 minutes (an estimate from the CPU time). The trim search bench, added since, has raised it far: `.ci/run` on a clean clone of commit c1b6b0b with an empty HOME took 414.8 CPU-minutes and about 110 minutes on 8 cores here, trim_search about 233 and detect about 72 of them by the deck-to-last-file measure, so two cores would need about 210 minutes, over CI's limit (`ci_time` in `signoff/pending`). Each bench's share is from the run named under Results, the
 time from each run's deck to its last output file, which stands for CPU time.
 
 | Bench | Runs | Minutes before | Minutes now |
